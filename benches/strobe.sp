@@ -1,0 +1,61 @@
+SUMAC-STROBE strobe timing: clock receiver and strobe generator into the sample array, two laps
+
+.include $ROOT/benches/include/clock_source.sp
+
+* supplies and bias
+Vdd VDD 0 {vdd}
+Vddd VDDD 0 {vddd}
+Ibias VDD ibias 10u
+
+* clock, EN at 1 V because clock_source scales the legs by EN
+Ven en 0 1
+xck CKP CKN en clock_source
+
+xrx CKP CKN ibias CKA CKB VDD 0 clock_receiver
+* trigger latch clock gates, estimate
+Ctrig_a CKA 0 20f
+Ctrig_b CKB 0 20f
+
+* RUN from a controller flop on CLK125, high for exactly 8 CLK125 periods. RUN
+* stays low for 13 ns, so that the clock has started and the rings have cleared
+* from whatever state power-up left.
+Vctl ctl 0 {vddd}
+Vreset reset_b 0 pwl(0 0 0.5n 0 0.55n {vddd})
+Vrequest request 0 pwl(0 0 13n 0 13.05n {vddd} 77n {vddd} 77.05n 0)
+xrun CLK125 request reset_b 0 0 ctl ctl RUN sky130_fd_sc_hd__dfrtp_1
+* controller clock pin and wire, estimate
+Cclk125 CLK125 0 20f
+
+xsg CKA CKB RUN CLK125
++ STROBE0 STROBE1 STROBE2 STROBE3 STROBE4 STROBE5 STROBE6 STROBE7 STROBE8 STROBE9 STROBE10 STROBE11 STROBE12 STROBE13 STROBE14 STROBE15 STROBE16 STROBE17 STROBE18 STROBE19 STROBE20 STROBE21 STROBE22 STROBE23 STROBE24 STROBE25 STROBE26 STROBE27 STROBE28 STROBE29 STROBE30 STROBE31
++ STROBEB0 STROBEB1 STROBEB2 STROBEB3 STROBEB4 STROBEB5 STROBEB6 STROBEB7 STROBEB8 STROBEB9 STROBEB10 STROBEB11 STROBEB12 STROBEB13 STROBEB14 STROBEB15 STROBEB16 STROBEB17 STROBEB18 STROBEB19 STROBEB20 STROBEB21 STROBEB22 STROBEB23 STROBEB24 STROBEB25 STROBEB26 STROBEB27 STROBEB28 STROBEB29 STROBEB30 STROBEB31
++ VDDD 0 strobe_generator
+
+* input at mid-range through 50 ohm, bus held at the precharge level
+Vin vin_src 0 0.25
+Rin vin_src VIN 50
+Vbus BUS 0 0.1
+xarray VIN BUS
++ STROBE0 STROBE1 STROBE2 STROBE3 STROBE4 STROBE5 STROBE6 STROBE7 STROBE8 STROBE9 STROBE10 STROBE11 STROBE12 STROBE13 STROBE14 STROBE15 STROBE16 STROBE17 STROBE18 STROBE19 STROBE20 STROBE21 STROBE22 STROBE23 STROBE24 STROBE25 STROBE26 STROBE27 STROBE28 STROBE29 STROBE30 STROBE31
++ STROBEB0 STROBEB1 STROBEB2 STROBEB3 STROBEB4 STROBEB5 STROBEB6 STROBEB7 STROBEB8 STROBEB9 STROBEB10 STROBEB11 STROBEB12 STROBEB13 STROBEB14 STROBEB15 STROBEB16 STROBEB17 STROBEB18 STROBEB19 STROBEB20 STROBEB21 STROBEB22 STROBEB23 STROBEB24 STROBEB25 STROBEB26 STROBEB27 STROBEB28 STROBEB29 STROBEB30 STROBEB31
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ VDDD 0 sample_array
+
+.control
+set num_threads=1
+option klu
+save v(CLK125) v(RUN) v(VDDD) vdd#branch vddd#branch v(xarray.strobe_cell0) v(xarray.strobe_cell1) v(xarray.strobe_cell2) v(xarray.strobe_cell3) v(xarray.strobe_cell4) v(xarray.strobe_cell5) v(xarray.strobe_cell6) v(xarray.strobe_cell7) v(xarray.strobe_cell8) v(xarray.strobe_cell9) v(xarray.strobe_cell10) v(xarray.strobe_cell11) v(xarray.strobe_cell12) v(xarray.strobe_cell13) v(xarray.strobe_cell14) v(xarray.strobe_cell15) v(xarray.strobe_cell16) v(xarray.strobe_cell17) v(xarray.strobe_cell18) v(xarray.strobe_cell19) v(xarray.strobe_cell20) v(xarray.strobe_cell21) v(xarray.strobe_cell22) v(xarray.strobe_cell23) v(xarray.strobe_cell24) v(xarray.strobe_cell25) v(xarray.strobe_cell26) v(xarray.strobe_cell27) v(xarray.strobe_cell28) v(xarray.strobe_cell29) v(xarray.strobe_cell30) v(xarray.strobe_cell31)
+* 40 ps steps keep the interpolated crossings within 0.3 ps rms
+tran 40p 94n 12n
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata strobe.txt v(CLK125) v(RUN) v(VDDD) v(xarray.strobe_cell0) v(xarray.strobe_cell1) v(xarray.strobe_cell2) v(xarray.strobe_cell3) v(xarray.strobe_cell4) v(xarray.strobe_cell5) v(xarray.strobe_cell6) v(xarray.strobe_cell7) v(xarray.strobe_cell8) v(xarray.strobe_cell9) v(xarray.strobe_cell10) v(xarray.strobe_cell11) v(xarray.strobe_cell12) v(xarray.strobe_cell13) v(xarray.strobe_cell14) v(xarray.strobe_cell15) v(xarray.strobe_cell16) v(xarray.strobe_cell17) v(xarray.strobe_cell18) v(xarray.strobe_cell19) v(xarray.strobe_cell20) v(xarray.strobe_cell21) v(xarray.strobe_cell22) v(xarray.strobe_cell23) v(xarray.strobe_cell24) v(xarray.strobe_cell25) v(xarray.strobe_cell26) v(xarray.strobe_cell27) v(xarray.strobe_cell28) v(xarray.strobe_cell29) v(xarray.strobe_cell30) v(xarray.strobe_cell31)
+
+* supply currents over six CLK125 periods of the laps
+let receiver = -i(Vdd) * 1e3
+let generator = -i(Vddd) * 1e3
+meas tran receiver_ma avg receiver from=36n to=84n
+meas tran generator_ma avg generator from=36n to=84n
+.endc
+.end

@@ -1,0 +1,96 @@
+SUMAC-STROBE trigger, pulse phase swept over the decision grid
+
+* supplies and bias references
+Vdd vdd 0 {vdd}
+Ick vdd ibias_ck 10u
+Itr vdd ibias_trig 10u
+
+* clock through the real receiver
+Ven en 0 {vdd}
+.include $ROOT/benches/include/clock_source.sp
+xck ckp ckn en clock_source
+xrx ckp ckn ibias_ck cka ckb vdd 0 clock_receiver
+* strobe generator clock pins, estimate
+Cloada cka 0 80f
+Cloadb ckb 0 80f
+
+* Each slot is 10.05 ns, so the pulse moves 50 ps against the 2 ns clock
+* from one slot to the next and 20 slots cover the 1 ns decision grid.
+* CLR is high for the first ns of every slot, the pulse starts 2 ns in and
+* TRIG is read 50 ps before the next CLR, against 0.8 V (half the lowest
+* supply).
+Vth vth 0 0.35
+Vpulse src 0 pulse(0.1 0.37 2n 100p 100p 1n 10.05n)
+Rsrc src vin 50
+Vclr clr 0 pulse({vdd} 0 1n 50p 50p 8.95n 10.05n)
+
+xdut vin vth cka ckb clr ibias_trig trig vdd 0 trigger
+
+.control
+set num_threads=1
+save v(trig) v(xdut.held) v(xdut.level)
+let slots = 20
+let slot = 10.05n
+let step = 5p
+let missed = 0
+let false_fires = 0
+let time_above_ns = 1e3
+let quiet_margin_mv = 1e3
+let fire_margin_mv = 1e3
+
+foreach threshold 0.15 0.25 0.35
+  foreach side 1 -1
+    let top = $threshold + 0.02 * $side
+    alter vth dc = $threshold
+    alter @vpulse[pulse] = [ 0.1 $&top 2n 100p 100p 1n 10.05n ]
+    tran 5p 201n 0 20p
+    linearize v(trig) v(xdut.held) v(xdut.level)
+    let excess = v(xdut.held) - v(xdut.level)
+    let above = excess gt 0
+    let k = 0
+    while k < slots
+      let start = k * slot
+      let i_before = floor((start + 1.95n) / step)
+      let i_after = floor((start + slot - 50p) / step)
+      let i_end = floor((start + slot - 1.1n) / step)
+      let stale = v(trig)[i_before] gt 0.8
+      let fired = v(trig)[i_after] gt 0.8
+      let positive = mean(above[i_before, i_end]) * (i_end - i_before) * step
+      let peak = vecmax(excess[i_before, i_end])
+      if $side > 0
+        if fired eq 0 or stale
+          let missed = missed + 1
+        end
+        if peak * 1e3 < fire_margin_mv
+          let fire_margin_mv = peak * 1e3
+        end
+        if $threshold > 0.3
+          let phase_ps = k * 50
+          let above_ns = positive * 1e9
+          echo "phase $&phase_ps ps: above $&above_ns ns"
+          if above_ns < time_above_ns
+            let time_above_ns = above_ns
+          end
+        end
+      else
+        if fired or stale
+          let false_fires = false_fires + 1
+        end
+        if -peak * 1e3 < quiet_margin_mv
+          let quiet_margin_mv = -peak * 1e3
+        end
+      end
+      let k = k + 1
+    end
+    echo "threshold $threshold V, side $side: $&missed missed, $&false_fires false so far"
+    destroy all
+  end
+end
+
+echo "missed = $&missed"
+echo "false_fires = $&false_fires"
+echo "time_above_ns = $&time_above_ns"
+echo "fire_margin_mv = $&fire_margin_mv"
+echo "quiet_margin_mv = $&quiet_margin_mv"
+.endc
+.end

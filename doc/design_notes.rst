@@ -1,0 +1,133 @@
+Design notes
+============
+
+Each design failure met while building the channel, with its cause and fix, and the estimates
+that the review asked for. Figures name the run that made them.
+
+Failures and fixes
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Where
+     - Failure and cause
+     - Fix
+   * - Clock receiver skew
+     - Mirrors into rail-to-rail push-pull outputs gave 9 to 12 ps sigma of even/odd skew, because load and mirror mismatch moved the slewing output edges.
+     - Linear outputs on 2.6 kohm loads, AC-coupled (100 fF, 19 kohm) into the two inverter chains, which are biased from one shared replica inverter. The skew sigma fell to about 3 ps.
+   * - Clock receiver pair
+     - With its body on the tail the input pair sat in triode, and a pull-down twice the pull-up then held CKA stuck at tt.
+     - Pair body to VDD, equal pull-up and pull-down.
+   * - Clock receiver tail
+     - The tail drew 235 uA instead of 300 uA, because a 60/1 device mirrored from a 2/1 diode falls in another model bin.
+     - Equal finger widths and an lvt diode.
+   * - Clock receiver at ss_cold
+     - A regular-threshold first inverter was barely on at its trip point slow and cold, which gave a 14 ps skew outlier.
+     - lvt PMOS in the first inverters and in the replica.
+   * - RUN retiming
+     - The RUN_A register, with a multiplexer enable and a delayed clock, missed the stop at ss_cold, because the select changed within the clock delay and the set-up time was about 0.4 ns.
+     - A gated clock delayed by 0.3 ns for RUN_A, RUN_B clocked through an equal delay, and a stronger master input stage.
+   * - Gated RUN_A clock
+     - With a CKA duty cycle of 60 to 66 % under mismatch, an enable registered on CKB glitched the gated clock and no pointer was injected (one of 30 samples).
+     - The enable is registered on the falling edge of CKA.
+   * - Strobe width
+     - STROBE stayed high only 1.80 ns at ss_cold.
+     - Tap driver PMOS raised to 2.5 um.
+   * - Sampling-edge matching
+     - Measured over 60 instances at ss_cold, pfet 2/0.15 gave 10.5 mV and nfet 1/0.3 gave 11.1 mV of threshold sigma, above the 10 mV target.
+     - Sampling-edge devices are pfet 3/0.15 (6.7 mV), nfet 1.5/0.3 (8.0 mV), tap nfet 3/0.15 (7.1 mV) and clock buffers 12/24 um (4.1 and 3.0 mV).
+   * - Strobe bench
+     - Power-up states set with .nodeset were not kept under mismatch.
+     - RUN stays low for the first 13 ns, so the rings clear themselves before the arm.
+   * - Record bench and co-simulation
+     - With large time steps while the clock was parked, ngspice rejected steps after the controller had already advanced, and the Icarus shim reported a time reversal, which voids the run.
+     - Every bench input of the controller switches in 1 ps, so its crossing sits on a breakpoint, the clock is selected inside the co-simulation wrapper instead of in a kit multiplexer, and the controller's time precision is 100 ps.
+   * - Trigger preamplifiers
+     - The preamplifiers could not limit at 20 mV of overdrive. The 40/1 lvt pair is in strong inversion at 100 uA a side, so each stage gains only 2 to 3 and the positive excursion at the latch was 30 to 70 mV.
+     - A third, mirror-loaded stage swings rail to rail into a peak hold (a follower onto 60 fF, released through 30 kohm in about 1.8 ns), and the StrongARMs compare the held node with a replica level.
+   * - Trigger quiet pulses
+     - Pulses 20 mV below threshold glitched positive. The VIN edge couples through the gate-drain capacitance of the 40/1 input device onto the first stage output.
+     - Neutralising capacitors slowed the first stage and were taken out again. The swing node must slew about 0.6 V before the held node passes the level, which rejects the glitch (133 mV of quiet margin or more).
+   * - Trigger level
+     - A fixed decision level drifted by 3 to 40 mV of input across the corners.
+     - The level is a quarter-size replica of the balanced stretcher with a copy of the follower, so the decision sits at zero input at every corner.
+   * - Trigger headroom
+     - Tails 1 and 3 were 18 and 26 mV short of Vdsat at ss_cold with regular-threshold bias devices (Vdsat 0.27 V).
+     - lvt bias mirrors at L 0.5 um and four times the W/L (Vdsat 0.11 V).
+   * - Trigger bench
+     - At ss_cold the hold lasts 4 to 5 ns, so TRIG was set again right after a 50 ps CLR pulse in 8 ns slots.
+     - CLR is 1 ns wide and the slots are 10.05 ns.
+   * - Readout noise
+     - The readout gave 0.91 mV input-referred. Thermal and 1/f noise of the unfiltered 1:16 bias mirror modulated the follower current.
+     - Long mirror devices (4/4 um) and a res_high_po and MIM low-pass on the source gate, which bring it to 0.31 mV.
+   * - Readout current
+     - The follower source gave 137 uA instead of 150 uA at tt, because its Vds differs from the diode's.
+     - The source width is set to 130 um.
+   * - ADC sampling edge
+     - With RDEN falling on the same edge as SAMPLE, the read switch opening kicked VOUT while the ADC switch was still closing, and the settled error read 2.1 mV.
+     - The controller gives every change of a read an edge of its own: PRE and the address in the first cycle, SAMPLE from the second, RDEN from the third, SAMPLE falling at the end of the fourth and RDEN at the end of the fifth. RDEN is low before the address moves, so the decoder cannot glitch onto the next cell while PRE is on. The ADC value is taken 0.25 ns before the SAMPLE edge, clear of the ADC switch's own feedthrough.
+   * - inl bench
+     - Long time steps left a 0.5 mV sawtooth on VOUT at ss_cold. This is point-to-point ringing of trapezoidal integration.
+     - Damped trapezoidal integration (xmu = 0.4) in that bench.
+   * - Clock source
+     - The bench clock source scaled its legs by the EN voltage, so EN at the supply gave CKP swinging 0.04 to 0.4 V instead of 0.2 to 0.4 V.
+     - EN is compared with 0.5 V inside the source.
+   * - Whole-channel speed
+     - The whole channel runs at about 3 CPU seconds a nanosecond in ngspice at tt, so a record bench with the 500 MHz clock running through two readouts of 1.5 us would take about 3 hours a corner.
+     - The record bench parks the 500 MHz clock during each readout, when the rings and the trigger are idle, and a bench 125 MHz clock takes over the controller from inside the first read. The acquisition and the stop still run on the channel's own CLK125.
+
+MTBF of the single TRIG register
+--------------------------------
+
+The controller registers TRIG once on CLK125 (finding 5 of the design review), so a TRIG edge
+close to a CLK125 edge can leave that register metastable. RUN is combinational from it, and the
+strobe generator samples RUN 4 ns after the CLK125 edge, so the register has about 3.3 ns to
+resolve once the AND gate, the output buffers and the RUN_A set-up time are taken off. If it
+resolves later, the rings and the controller can disagree on the stop by one CLK125 period, and
+the record is read out in the wrong order (8 cells off).
+
+The bench ``trig_register`` finds the data time that balances a sky130_fd_sc_hd__dfrtp_1 by
+bisection and then measures its clock-to-Q delay for data 10 fs to 1 ps before that point.
+``signoff sim signoff/sumac_strobe.toml trig_register`` gave these delays:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Data before balance
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 10 fs
+     - 0.438 ns
+     - 3.945 ns
+     - 0.247 ns
+   * - 100 fs
+     - 0.361 ns
+     - 2.918 ns
+     - 0.212 ns
+   * - 1 ps
+     - 0.267 ns
+     - 1.183 ns
+     - 0.174 ns
+   * - fitted tau
+     - 38 ps
+     - 620 ps
+     - 16 ps
+
+The failure rate is 2 x W x f_CLK125 x f_TRIG, where W is the data time before (or after) the
+balance point that still takes longer than 3.3 ns. At tt, W is far below 1e-40 s and the MTBF is
+beyond any lifetime. At ss_cold the master latch of the kit flip-flop regenerates through
+high-threshold PMOS devices that are nearly off at mid-rail, tau is about 0.6 ns, and W is about
+55 fs. With one record every 1.6 us (the highest trigger rate, 620 kHz) the MTBF is then about
+0.1 s, and with 1,000 triggers a second it is about 70 s. This is not acceptable for a product.
+
+A second kit register would add 8 ns of latency, which the POST range cannot spare, and would
+still give only e^13 more at ss_cold. The fix we intend is to retime TRIG inside the channel with
+a flip-flop of regular and lvt devices (the strobe generator's kind), clocked on the mid-period
+CKA edge that already retimes RUN. TRIG then changes 4 ns away from every CLK125 edge, the
+controller's register never sees a late edge, and the metastable window moves to a flip-flop whose
+tau is tens of picoseconds. This change touches the trigger, the strobe generator and the
+controller, so it is left for the work that closes the corners and completes the controller, and
+it is listed in signoff/pending.

@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan of the channel was reviewed before any design work by reviewers who had only the
+specification and the plan. Each finding below was a failing case worked by hand from the SKY130
+model files, and the plan was fixed before the first circuit. The last column names the bench,
+test or run of this repository that covers the finding, and says plainly where that is still
+pending. Bench figures are judged by ``signoff run signoff/sumac_strobe.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The regular pfet_01v8 threshold (about 1.13 V slow and cold) leaves no headroom: a
+       trigger preamplifier tail at VTH 0.35 V would sit above a 1.62 V supply, and the
+       readout follower would starve its current source.
+     - blocker
+     - Every PMOS input pair and the follower are pfet_01v8_lvt. The clock common mode is
+       0.3 V. The first trigger pair is 40/1 um for lvt matching.
+     - Bench ``headroom``: every tail and current source of the clock receiver, trigger and
+       readout, with VIN and VTH at 0.42 V and BUS at 0.27 V on a 1.62 V supply, at each
+       corner's process and temperature (so ss_cold and the ff, 85 C, 1.62 V crossing).
+       Goal ``headroom.margin_mv`` of 50 mV or more.
+   * - 2
+     - The trigger misses 1 ns pulses from the 0.1 V baseline: slow preamplifiers leave less
+       than 1 ns above the decision level, and some pulse phases meet no decision.
+     - blocker
+     - Limiting preamplifiers with 150 ps or less a stage slow and cold, budgeted to give
+       1.2 ns or more above the decision level at VTH 0.35 V.
+     - Bench ``trigger_phase`` (phase stepped 50 ps over the 1 ns grid at each threshold,
+       every corner, goals of zero misses and zero false fires) and bench ``trigger`` (the
+       three worst phases in 30 mismatch samples at every corner, rows trigger_fires and
+       trigger_quiet).
+   * - 3
+     - RUN stops the two rings in a race: when it reaches ring B first, the newest sample is
+       even and the last cell read is 32 ns old.
+     - blocker
+     - RUN is registered on CKA only at the edge halfway through the CLK125 period, ring B
+       follows from a copy registered on CKB and takes its pointer from ring A's stage 0.
+     - Bench ``run_sweep``: RUN delay swept 0.2 to 3.8 ns at tt, ss_cold and ff_hot, goals
+       of zero wrong stops and no strobe shorter than 1.8 ns.
+   * - 4
+     - An NMOS-only ADC sampling switch cannot pass VOUT (about 1 V and more), so the ADC
+       capacitor stays at its reset level.
+     - blocker
+     - The host ADC input is modelled as a transmission gate (nfet_01v8 4/0.15,
+       pfet_01v8_lvt 8/0.35) onto 1 pF.
+     - Bench ``inl`` prints ``adc_settle_mv``, the settled difference between the ADC
+       capacitor and VOUT at the sampling edge, held below 0.2 mV by a goal at every corner.
+       VOUT's range at every corner goes into the datasheet, which is still pending.
+   * - 5
+     - With POST 3 the start of the pulse is lost in more than half of the arrival phases.
+     - serious
+     - POST is 0 to 2 (3 acts as 2), TRIG is registered once, and RUN drops on the edge
+       that ends the count.
+     - In rtl/acq_controller.sv. The record bench prints ``pulse_latency_ns`` for its one
+       pulse. The controller bench with the pulse arrival stepped over two CLK125 periods at
+       each POST is pending with the rest of the controller.
+   * - 6
+     - A trigger from the first lap, or from a pulse during readout, is held by the latch and
+       stops the next record late.
+     - serious
+     - CLR is held from the stop until one full lap after the next arm.
+     - In rtl/acq_controller.sv and exercised by the record bench (two records, the second
+       armed after a readout). The controller bench with pulses 1, 16 and 31 ns after arm and
+       during the last read is pending with the rest of the controller.
+   * - 7
+     - Minimum-size devices on the strobe path give 20 to 55 mV of threshold sigma, so the
+       sample-interval spread reaches about 20 ps.
+     - serious
+     - Every device on a sampling-edge path is sized for 10 mV sigma or less, and random
+       terms are budgeted at 2.2 sigma for the worst of 30 samples.
+     - Bench ``strobe``: 30 mismatch samples at ss_cold, rows strobe_spread and strobe_count,
+       each cell's sampling-instant offset printed so that signoff gives its sigma.
+   * - 8
+     - With the 500 MHz clock running through every readout, CI outgrows its time.
+     - serious
+     - Benches without the controller stop the clock during readout, the record bench sets
+       its own minutes, and the planted fault sits on a short bench.
+     - The CPU time of each bench at each corner is kept in the README's results, from the
+       CI run named there.
+   * - 9
+     - A sharp record pulse makes the record error depend on its phase rather than on the
+       circuit.
+     - serious
+     - The record pulse has 0.5 ns edges and 2.1 ns at half height, at a fixed phase.
+     - tests/test_record_score.py: single-pole records at a 120 ps time constant pass at 40
+       pulse phases, and a record with two cells swapped fails.

@@ -1,0 +1,150 @@
+// Acquisition controller core of the SUMAC-STROBE channel, on CLK125.
+// An arm starts the rings and holds CLR for one lap, so neither a stale cell nor an old
+// trigger can stop the record. TRIG passes through exactly one register; RUN then drops on
+// the CLK125 edge that ends POST x 8 samples, and the stop position follows from the cycles
+// counted since the arm. The 32 cells are then read oldest first, 6 cycles a cell.
+
+`timescale 1ns / 100ps
+
+module acq_controller (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       arm,
+    input  logic       force_trigger,
+    input  logic [1:0] post,
+    input  logic       trig,
+    output logic       run,
+    output logic       clr,
+    output logic       pre,
+    output logic       rden,
+    output logic       adc_sample,
+    output logic [4:0] raddr,
+    output logic [4:0] oldest,
+    output logic       busy
+);
+
+    typedef enum logic [1:0] {IDLE, ACQUIRE, READ} state_t;
+
+    localparam int unsigned LAP_CYCLES = 4;
+    localparam int unsigned READ_CYCLES = 6;
+
+    state_t     state;
+    logic       run_q;
+    logic       clr_q;
+    logic [1:0] cycle_count;
+    logic       lap_done;
+    logic       trig_q;
+    logic       force_q;
+    logic [1:0] post_q;
+    logic [1:0] post_count;
+    logic [2:0] read_phase;
+    logic [4:0] read_count;
+
+    // The one register on TRIG; TRIG comes from latches on the same clock, so a
+    // metastable sample has most of a CLK125 period to resolve.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) trig_q <= 1'b0;
+        else        trig_q <= trig;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) force_q <= 1'b0;
+        else        force_q <= force_trigger;
+
+    // stop decision
+    logic hit;
+    logic stop_now;
+
+    assign hit      = (state == ACQUIRE) && lap_done && (trig_q || force_q);
+    assign stop_now = hit && (post_count == post_q);
+
+    // RUN falls right after the edge that ends the count, not one cycle later,
+    // so that POST = 0 stops on the edge that registers TRIG.
+    assign run = run_q && !stop_now;
+    assign clr = clr_q;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state       <= IDLE;
+            run_q       <= 1'b0;
+            clr_q       <= 1'b1;
+            cycle_count <= 2'd0;
+            lap_done    <= 1'b0;
+            post_q      <= 2'd0;
+            post_count  <= 2'd0;
+            read_phase  <= 3'd0;
+            read_count  <= 5'd0;
+            oldest      <= 5'd0;
+            raddr       <= 5'd0;
+            pre         <= 1'b0;
+            rden        <= 1'b0;
+            adc_sample  <= 1'b0;
+        end else begin
+            case (state)
+                IDLE: begin
+                    if (arm) begin
+                        state       <= ACQUIRE;
+                        run_q       <= 1'b1;
+                        cycle_count <= 2'd0;
+                        lap_done    <= 1'b0;
+                        post_count  <= 2'd0;
+                        post_q      <= (post == 2'd3) ? 2'd2 : post;
+                    end
+                end
+
+                ACQUIRE: begin
+                    cycle_count <= cycle_count + 2'd1;
+                    if (cycle_count == 2'(LAP_CYCLES - 1)) begin
+                        lap_done <= 1'b1;
+                        clr_q    <= 1'b0;
+                    end
+
+                    if (hit && !stop_now)
+                        post_count <= post_count + 2'd1;
+
+                    // Eight samples a cycle: the oldest cell is 8 x (cycles since arm) mod 32.
+                    if (stop_now) begin
+                        state      <= READ;
+                        run_q      <= 1'b0;
+                        clr_q      <= 1'b1;
+                        oldest     <= {cycle_count, 3'b000};
+                        raddr      <= {cycle_count, 3'b000};
+                        read_count <= 5'd0;
+                        read_phase <= 3'd0;
+                        pre        <= 1'b1;
+                    end
+                end
+
+                // Every change of a read has an edge of its own, so SAMPLE opens the
+                // ADC switch before RDEN opens the read switch, and RDEN is low before
+                // the address changes or PRE closes.
+                READ: begin
+                    read_phase <= (read_phase == 3'(READ_CYCLES - 1)) ? 3'd0 : read_phase + 3'd1;
+                    case (read_phase)
+                        3'd0: begin
+                            pre        <= 1'b0;
+                            adc_sample <= 1'b1;
+                        end
+                        3'd1: rden <= 1'b1;
+                        3'd3: adc_sample <= 1'b0;
+                        3'd4: rden <= 1'b0;
+                        3'd5: begin
+                            if (read_count == 5'd31) begin
+                                state <= IDLE;
+                            end else begin
+                                read_count <= read_count + 5'd1;
+                                raddr      <= raddr + 5'd1;
+                                pre        <= 1'b1;
+                            end
+                        end
+                        default: ;
+                    endcase
+                end
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+    assign busy = (state != IDLE);
+
+endmodule

@@ -1,0 +1,127 @@
+#!/usr/bin/env python3
+"""Sampling instants of the 32 cells from the strobe bench: interval spread, lost or doubled strobes, per-cell offsets."""
+import os
+import sys
+
+import numpy as np
+
+CELLS = 32
+PERIOD = 1e-9          # sample interval
+FRAME = 8e-9           # CLK125 period
+FIRST_SAMPLE = 8e-9    # cell 0 samples 8 ns after the CLK125 edge that saw RUN rise
+
+
+class BenchError(Exception):
+    pass
+
+
+def read_table(path):
+    """Columns by name from a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+            data = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read {path}: {error}")
+    if not names or data.size == 0 or data.shape[1] != len(names):
+        raise BenchError(f"{path} has no table or its header does not match its columns")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise BenchError(f"{path} holds non-finite values or time that does not increase")
+    return {name.lower(): data[:, column] for column, name in enumerate(names)}
+
+
+def column(table, name):
+    for key in (name, f"v({name})"):
+        if key in table:
+            return table[key]
+    raise BenchError(f"the table has no column {name}")
+
+
+def crossings(time, wave, level, rising):
+    """Times where the wave crosses level upwards (rising) or downwards, by linear interpolation."""
+    above = wave > level
+    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def threshold(table):
+    supply = table.get("v(vddd)")
+    if supply is not None:
+        return float(np.median(supply)) / 2
+    value = os.environ.get("SIGNOFF_VDDD") or os.environ.get("SIGNOFF_VDD")
+    if not value:
+        raise BenchError("no supply column and no SIGNOFF_VDDD to set the vdd/2 threshold")
+    return float(value) / 2
+
+
+def frame_edge(clock_edges, when):
+    """The last CLK125 rising edge at or before the time when."""
+    before = clock_edges[clock_edges <= when]
+    if before.size == 0:
+        raise BenchError("RUN moved before the first CLK125 edge")
+    return before[-1]
+
+
+def analyse(table):
+    time = column(table, "time")
+    level = threshold(table)
+    clock_edges = crossings(time, column(table, "clk125"), level, True)
+    run = column(table, "run")
+    run_up = crossings(time, run, level, True)
+    run_down = crossings(time, run, level, False)
+    if run_up.size != 1 or run_down.size != 1 or run_down[0] < run_up[0]:
+        raise BenchError(f"expected RUN to rise once and then fall once, saw {run_up.size} rises and {run_down.size} falls")
+    arm = frame_edge(clock_edges, run_up[0])
+    stop = frame_edge(clock_edges, run_down[0])
+    frames = int(round((stop - arm) / FRAME))
+    if frames < 4 or frames % 4:
+        raise BenchError(f"RUN was high for {frames} CLK125 periods, not a whole number of laps")
+    laps = frames // 4
+    start = arm + FIRST_SAMPLE
+
+    instants = np.full((laps, CELLS), np.nan)
+    errors = 0
+    for cell in range(CELLS):
+        falls = crossings(time, column(table, f"xarray.strobe_cell{cell}"), level, False)
+        falls = falls[falls > arm]
+        lap = np.floor((falls - start - cell * PERIOD) / (CELLS * PERIOD) + 0.5).astype(int)
+        errors += int(np.sum((lap < 0) | (lap >= laps)))
+        for number in range(laps):
+            mine = falls[lap == number]
+            if mine.size == 1:
+                instants[number, cell] = mine[0]
+            else:
+                errors += 1
+
+    figures = {"count_errors": errors}
+    if errors:
+        return figures
+    ideal = start + np.arange(laps)[:, None] * CELLS * PERIOD + np.arange(CELLS)[None, :] * PERIOD
+    intervals = np.diff(instants.ravel())
+    figures["interval_rms_ps"] = float(np.sqrt(np.mean((intervals - PERIOD) ** 2))) * 1e12
+    offsets = (instants - ideal).mean(axis=0)
+    offsets -= offsets.mean()
+    figures["even_odd_skew_ps"] = float(offsets[1::2].mean() - offsets[0::2].mean()) * 1e12
+    for cell in range(CELLS):
+        figures[f"offset_ps_cell{cell}"] = float(offsets[cell]) * 1e12
+    return figures
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = analyse(read_table(os.path.join(folder, "strobe.txt")))
+    except BenchError as error:
+        print(f"strobe_timing: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+    if figures["count_errors"]:
+        print("strobe_timing: lost or doubled strobes, so no interval figures", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
