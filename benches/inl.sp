@@ -20,16 +20,16 @@ Vsrc src 0 pwl(
 + 9809.1n 0.4 )
 Rsrc src vin 50
 
-* Clock runs only while a level is acquired. EN moves 0.5 ns after a CKP
-* rising edge, while CKP is high, and swings 0 to 1 because the clock
-* source scales its legs by EN.
+* Clock runs only while a level is acquired, from 11 ns before RUN rises, so
+* that the AC-coupled clock receiver has settled before the rings start.
+* EN moves 0.5 ns after a CKP rising edge, while CKP is high.
 .include $ROOT/benches/include/clock_source.sp
 Ven en 0 pwl(
-+ 0 1 70.5n 1 70.6n 0 1648.5n 0 1648.6n 1 1702.5n 1
-+ 1702.6n 0 3280.5n 0 3280.6n 1 3334.5n 1 3334.6n 0 4912.5n 0
-+ 4912.6n 1 4966.5n 1 4966.6n 0 6544.5n 0 6544.6n 1 6598.5n 1
-+ 6598.6n 0 8176.5n 0 8176.6n 1 8230.5n 1 8230.6n 0 9808.5n 0
-+ 9808.6n 1 9862.5n 1 9862.6n 0 )
++ 0 1 70.5n 1 70.6n 0 1638.5n 0 1638.6n 1 1702.5n 1
++ 1702.6n 0 3270.5n 0 3270.6n 1 3334.5n 1 3334.6n 0 4902.5n 0
++ 4902.6n 1 4966.5n 1 4966.6n 0 6534.5n 0 6534.6n 1 6598.5n 1
++ 6598.6n 0 8166.5n 0 8166.6n 1 8230.5n 1 8230.6n 0 9798.5n 0
++ 9798.6n 1 9862.5n 1 9862.6n 0 )
 xck ckp ckn en clock_source
 
 * RUN for 32 ns, so one lap of all 32 cells. D moves 1.5 ns after a CKP
@@ -120,27 +120,27 @@ save v(src) v(vout) v(vadc) v(sample) v(raddr0) v(raddr1) v(raddr2) v(raddr3) v(
 stop when time > 70.8n
 tran 4n 11444n
 delete all
-alter @v.xck.vphase[pulse] = [ 0 1 1648n 100p 100p 0.9n 2n ]
+alter @v.xck.vphase[pulse] = [ 0 1 1638n 100p 100p 0.9n 2n ]
 stop when time > 1702.8n
 resume
 delete all
-alter @v.xck.vphase[pulse] = [ 0 1 3280n 100p 100p 0.9n 2n ]
+alter @v.xck.vphase[pulse] = [ 0 1 3270n 100p 100p 0.9n 2n ]
 stop when time > 3334.8n
 resume
 delete all
-alter @v.xck.vphase[pulse] = [ 0 1 4912n 100p 100p 0.9n 2n ]
+alter @v.xck.vphase[pulse] = [ 0 1 4902n 100p 100p 0.9n 2n ]
 stop when time > 4966.8n
 resume
 delete all
-alter @v.xck.vphase[pulse] = [ 0 1 6544n 100p 100p 0.9n 2n ]
+alter @v.xck.vphase[pulse] = [ 0 1 6534n 100p 100p 0.9n 2n ]
 stop when time > 6598.8n
 resume
 delete all
-alter @v.xck.vphase[pulse] = [ 0 1 8176n 100p 100p 0.9n 2n ]
+alter @v.xck.vphase[pulse] = [ 0 1 8166n 100p 100p 0.9n 2n ]
 stop when time > 8230.8n
 resume
 delete all
-alter @v.xck.vphase[pulse] = [ 0 1 9808n 100p 100p 0.9n 2n ]
+alter @v.xck.vphase[pulse] = [ 0 1 9798n 100p 100p 0.9n 2n ]
 stop when time > 9862.8n
 resume
 delete all

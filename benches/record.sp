@@ -22,25 +22,26 @@ Vth vth 0 0.2
 * EN moves while CKP is high. The controller's bench inputs switch in 1 ps,
 * so that their crossings sit on breakpoints and a rejected time step never
 * moves an event back in time under the co-simulation.
-Vck_en ck_en 0 pwl(0 {vddd} 100.5n {vddd} 100.6n 0 1640.5n 0 1640.6n {vddd} 1800.5n {vddd} 1800.6n 0)
+Vck_en ck_en 0 pwl(0 {vddd} 100.5n {vddd} 100.6n 0 1640.5n 0 1640.6n {vddd} 1740.5n {vddd} 1740.6n 0)
 xck ckp ckn ck_en clock_source
 Vbench_raw bench_raw 0 pulse(0 {vddd} 0 1p 1p 4n 8n)
-Bbench bench_clk 0 V = v(bench_raw)*(u(time - 110n)*u(1646n - time) + u(time - 1806n))
-Vselect clock_select 0 pwl(0 0 100n 0 100.001n {vddd} 1650n {vddd} 1650.001n 0 1800n 0 1800.001n {vddd})
+Bbench bench_clk 0 V = v(bench_raw)*(u(time - 110n)*u(1646n - time) + u(time - 1750n))
+Vselect clock_select 0 pwl(0 0 100n 0 100.001n {vddd} 1650n {vddd} 1650.001n 0 1740n 0 1740.001n {vddd})
 
-* Input through 50 ohm: the sine until the first readout is under way, then the
+* Input through 50 ohm: the sine until the first record has stopped, then the
 * 0.1 V baseline with one pulse of 2.1 ns at half height and 0.5 ns edges. The
-* pulse starts at 1760 ns, a fixed phase of the clock. scripts/record_score.py
-* holds the same stimulus.
+* pulse starts at 1700 ns, a fixed phase of the clock. scripts/record_score.py
+* holds the same stimulus. The baseline during readout also keeps the trigger's
+* front end, which runs through readout, from setting the time steps.
 Vsine sine 0 sin(0.25 0.135 100meg)
-Vpulse pulse 0 pulse(0 0.25 1760n 0.5n 0.5n 1.6n 10u)
-Bsource source 0 V = time < 1000n ? v(sine) : 0.1 + v(pulse)
+Vpulse pulse 0 pulse(0 0.25 1700n 0.5n 0.5n 1.6n 10u)
+Bsource source 0 V = time < 100.5n ? v(sine) : 0.1 + v(pulse)
 Rsource source vin 50
 
 * Controller stimulus: reset, a forced stop for the sine record, and an arm for
 * the pulse record with POST = 1.
 Vrst_n rst_n 0 pwl(0 0 30n 0 30.001n {vddd})
-Varm arm 0 pwl(0 0 40n 0 40.001n {vddd} 52n {vddd} 52.001n 0 1700n 0 1700.001n {vddd} 1712n {vddd} 1712.001n 0)
+Varm arm 0 pwl(0 0 40n 0 40.001n {vddd} 52n {vddd} 52.001n 0 1652n 0 1652.001n {vddd} 1664n {vddd} 1664.001n 0)
 Vforce force 0 pwl(0 0 40n 0 40.001n {vddd} 120n {vddd} 120.001n 0)
 Vpost1 post1 0 0
 Vpost0 post0 0 {vddd}
@@ -62,14 +63,14 @@ set num_threads=1
 * steps at each of its edges, so it is held low while parked and restarted
 * on the same 2 ns grid.
 stop when time > 100.7n
-tran 0.1n 3360n 0 1n
+tran 0.1n 3290n 0 1n
 delete all
 alter @v.xck.vphase[pulse] = [ 0 1 100u 100p 100p 0.9n 2n ]
 stop when time > 1639n
 resume
 delete all
 alter @v.xck.vphase[pulse] = [ 0 1 1640n 100p 100p 0.9n 2n ]
-stop when time > 1800.7n
+stop when time > 1740.7n
 resume
 delete all
 alter @v.xck.vphase[pulse] = [ 0 1 100u 100p 100p 0.9n 2n ]

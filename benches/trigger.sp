@@ -14,24 +14,62 @@ xrx ckp ckn ibias_ck cka ckb vdd 0 clock_receiver
 Cloada cka 0 80f
 Cloadb ckb 0 80f
 
-* Each slot is 10.05 ns, so the pulse moves 50 ps against the 2 ns clock
-* from one slot to the next. The three slots put the pulse 600, 650 and
-* 700 ps after the start of the phase sweep, the phases with the shortest
-* time above the decision level in trigger_phase (ff_hot, nominal). CLR is
-* high for the first ns of every slot and TRIG is read 50 ps before the
-* next CLR, against 0.8 V (half the lowest supply).
+* The first 10 ns hold CLR high while the AC-coupled clock receiver starts.
+* Six pulses, each in a slot of its own that opens with CLR high for 1 ns;
+* the pulse starts 1.6 ns after CLR falls and TRIG is read 50 ps before the
+* next CLR, against 0.8 V (half the lowest supply). Pulse train A starts at
+* 12.05, 32.1 and 52.15 ns and train B 11 ns after each of those, so the
+* pulses sit 50, 100 and 150 ps (train A) and 1050, 1100 and 1150 ps (train B)
+* into the 2 ns clock period, as counted in trigger_phase. Those are the
+* phases with the shortest time above the decision level in trigger_phase
+* (nominal, every corner), once for each of the two latches: the latch on CKA
+* and the one on CKB meet those phases in the opposite order.
 Vth vth 0 0.35
-Vpulse src 0 pulse(0.1 0.37 2.6n 100p 100p 1n 10.05n)
+Vpulse_a src_a 0 pulse(0.1 0.37 12.05n 100p 100p 1n 20.05n)
+Vpulse_b src src_a pulse(0 0.27 23.05n 100p 100p 1n 20.05n)
 Rsrc src vin 50
-Vclr clr 0 pulse({vdd} 0 1n 50p 50p 8.95n 10.05n)
+Vclr_a clr_a 0 pulse({vdd} 0 10.45n 50p 50p 18.95n 20.05n)
+Vclr_b clr clr_a pulse(0 {vdd} 20.45n 50p 50p 0.95n 20.05n)
 
 xdut vin vth cka ckb clr ibias_trig trig vdd 0 trigger
 
 .control
 set num_threads=1
-save v(trig) v(xdut.held) v(xdut.level)
-let slots = 3
-let slot = 10.05n
+save v(trig) v(xdut.held) v(xdut.level) v(xdut.first_n) v(xdut.first_p)
+
+* Static input-referred offset of this sample, for the design notes: VIN is
+* swept in DC around each threshold with the clocks at rest, and the offset
+* is where the first stage's outputs cross (offset_stage1_mv) and where the
+* held node crosses the replica level (offset_mv, the whole front end), at
+* 0.25 V. offset_max_mv is the largest of the three thresholds' magnitudes.
+let offset_max_mv = 0
+let offset_stage1_mv = 0
+let offset_mv = 0
+foreach threshold 0.15 0.25 0.35
+  alter vth dc = $threshold
+  alter @vpulse_a[pulse] = [ $threshold $threshold 1 100p 100p 1n 2 ]
+  alter @vpulse_b[pulse] = [ 0 0 1 100p 100p 1n 2 ]
+  let low = $threshold - 0.06
+  let high = $threshold + 0.06
+  dc vpulse_a $&low $&high 0.2m
+  let first = v(xdut.first_p) - v(xdut.first_n)
+  let front = v(xdut.held) - v(xdut.level)
+  meas dc cross_first when first=0
+  meas dc cross_front when front=0
+  let stage1_mv = (cross_first - $threshold) * 1e3
+  let front_mv = (cross_front - $threshold) * 1e3
+  if abs(front_mv) > offset_max_mv
+    let offset_max_mv = abs(front_mv)
+  end
+  if $threshold > 0.2 and $threshold < 0.3
+    let offset_stage1_mv = stage1_mv
+    let offset_mv = front_mv
+  end
+  destroy all
+end
+let slots = 6
+* slot starts, 2.6 ns before each pulse, and the end of the last slot
+compose starts values 9.45n 20.45n 29.5n 40.5n 49.55n 60.55n 69.6n
 let step = 5p
 let missed = 0
 let false_fires = 0
@@ -43,17 +81,20 @@ foreach threshold 0.15 0.25 0.35
   foreach side 1 -1
     let top = $threshold + 0.02 * $side
     alter vth dc = $threshold
-    alter @vpulse[pulse] = [ 0.1 $&top 2.6n 100p 100p 1n 10.05n ]
-    tran 5p 30.15n 0 20p
+    let step_up = top - 0.1
+    alter @vpulse_a[pulse] = [ 0.1 $&top 12.05n 100p 100p 1n 20.05n ]
+    alter @vpulse_b[pulse] = [ 0 $&step_up 23.05n 100p 100p 1n 20.05n ]
+    tran 5p 69.6n 0 20p
     linearize v(trig) v(xdut.held) v(xdut.level)
     let excess = v(xdut.held) - v(xdut.level)
     let above = excess gt 0
     let k = 0
     while k < slots
-      let start = k * slot
+      let start = starts[k]
+      let finish = starts[k + 1]
       let i_before = floor((start + 2.55n) / step)
-      let i_after = floor((start + slot - 50p) / step)
-      let i_end = floor((start + slot - 1.1n) / step)
+      let i_after = floor((finish - 50p) / step)
+      let i_end = floor((finish - 1.1n) / step)
       let stale = v(trig)[i_before] gt 0.8
       let fired = v(trig)[i_after] gt 0.8
       let positive = mean(above[i_before, i_end]) * (i_end - i_before) * step
@@ -91,5 +132,8 @@ echo "false_fires = $&false_fires"
 echo "time_above_ns = $&time_above_ns"
 echo "fire_margin_mv = $&fire_margin_mv"
 echo "quiet_margin_mv = $&quiet_margin_mv"
+echo "offset_stage1_mv = $&offset_stage1_mv"
+echo "offset_mv = $&offset_mv"
+echo "offset_max_mv = $&offset_max_mv"
 .endc
 .end

@@ -14,22 +14,24 @@ xrx ckp ckn ibias_ck cka ckb vdd 0 clock_receiver
 Cloada cka 0 80f
 Cloadb ckb 0 80f
 
+* The first 10 ns hold CLR high while the AC-coupled clock receiver starts.
 * Each slot is 10.05 ns, so the pulse moves 50 ps against the 2 ns clock
-* from one slot to the next and 20 slots cover the 1 ns decision grid.
+* from one slot to the next and 40 slots cover the whole 2 ns clock period,
+* so each of the two latches, CKA's and CKB's, meets its own worst phases.
 * CLR is high for the first ns of every slot, the pulse starts 2 ns in and
 * TRIG is read 50 ps before the next CLR, against 0.8 V (half the lowest
 * supply).
 Vth vth 0 0.35
-Vpulse src 0 pulse(0.1 0.37 2n 100p 100p 1n 10.05n)
+Vpulse src 0 pulse(0.1 0.37 12n 100p 100p 1n 10.05n)
 Rsrc src vin 50
-Vclr clr 0 pulse({vdd} 0 1n 50p 50p 8.95n 10.05n)
+Vclr clr 0 pulse({vdd} 0 11n 50p 50p 8.95n 10.05n)
 
 xdut vin vth cka ckb clr ibias_trig trig vdd 0 trigger
 
 .control
 set num_threads=1
 save v(trig) v(xdut.held) v(xdut.level)
-let slots = 20
+let slots = 40
 let slot = 10.05n
 let step = 5p
 let missed = 0
@@ -42,14 +44,14 @@ foreach threshold 0.15 0.25 0.35
   foreach side 1 -1
     let top = $threshold + 0.02 * $side
     alter vth dc = $threshold
-    alter @vpulse[pulse] = [ 0.1 $&top 2n 100p 100p 1n 10.05n ]
-    tran 5p 201n 0 20p
+    alter @vpulse[pulse] = [ 0.1 $&top 12n 100p 100p 1n 10.05n ]
+    tran 5p 412n 0 20p
     linearize v(trig) v(xdut.held) v(xdut.level)
     let excess = v(xdut.held) - v(xdut.level)
     let above = excess gt 0
     let k = 0
     while k < slots
-      let start = k * slot
+      let start = 10n + k * slot
       let i_before = floor((start + 1.95n) / step)
       let i_after = floor((start + slot - 50p) / step)
       let i_end = floor((start + slot - 1.1n) / step)
@@ -64,10 +66,11 @@ foreach threshold 0.15 0.25 0.35
         if peak * 1e3 < fire_margin_mv
           let fire_margin_mv = peak * 1e3
         end
+        let phase_ps = k * 50
+        let peak_mv = peak * 1e3
+        let above_ns = positive * 1e9
+        echo "threshold $threshold V, phase $&phase_ps ps: peak $&peak_mv mV, above $&above_ns ns"
         if $threshold > 0.3
-          let phase_ps = k * 50
-          let above_ns = positive * 1e9
-          echo "phase $&phase_ps ps: above $&above_ns ns"
           if above_ns < time_above_ns
             let time_above_ns = above_ns
           end

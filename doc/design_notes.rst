@@ -53,6 +53,18 @@ Failures and fixes
    * - Trigger level
      - A fixed decision level drifted by 3 to 40 mV of input across the corners.
      - The level is a quarter-size replica of the balanced stretcher with a copy of the follower, so the decision sits at zero input at every corner.
+   * - Trigger offset in mismatch
+     - In the 30-sample trigger bench, sample 7 at tt missed 10 of the 18 firing pulses at 0.25 and 0.35 V, with only 22 mV left between the held node and the level. A DC sweep of the same netlist under the same draws (now part of the bench, ``offset_mv``) put its static front-end offset at +13.8 mV, 10.0 mV of it in the first stage; over samples 1 to 30 at tt the offset had a sigma of 3.9 mV and a mean of +2.3 mV, the first stage alone 3.3 mV. The plan had budgeted 2.1 mV for the first pair. By the kit's res_high_po mismatch model the load resistors give only about 1.3 mV, so the lvt PMOS pairs are the larger part: the first pair is short of its budget, and the 12/0.35 second pair adds about 2.3 mV referred to the input. With 20 mV of overdrive, 1 ns pulses and the phases that leave the least time above the level, an offset of about 10 mV is already too much.
+     - Not fixed in this first cut: the first and second pairs need more area, or the front end needs offset storage, and the speed has to be kept. trigger_fires stays pending with its figure until the mismatch work.
+   * - Trigger bench phase coverage
+     - The bench stepped the pulse over 1 ns, but the two latches decide on alternate phases of the 2 ns clock, so a dead or offset CKA latch could pass (second review, case 2).
+     - trigger_phase steps over the whole 2 ns period. The mismatch bench runs the three worst phases twice, 1 ns apart, once for each latch.
+   * - inl bench at ff_hot
+     - Every odd cell read about 75 mV wrong at 0.25 V: in that lap ring B gave no strobe at all. The bench restarted the parked clock only 0.9 ns before RUN, the first CKA edge from the AC-coupled receiver came 0.12 ns late, and in that lap CLK125 and RUN followed that late edge. The other laps, whose CLK125 phase differed after the restart, were correct.
+     - The bench restarts the clock 11 ns before RUN, as the trigger bench does. Why ring B alone took no pointer from that late start has not been traced inside the strobe generator yet. Until it has, the channel needs its 500 MHz clock running for 10 ns or more before an arm, which goes into the datasheet.
+   * - POST range
+     - From a pulse start to the newest sample takes up to about 17 ns (the next latch decision, the next CLK125 edge and the mid-period CKA edge that stops ring A), so at POST = 2 the 2 ns pulse falls out of the 32 ns record (second review, case 1).
+     - POST is 0 or 1; 2 and 3 act as 1.
    * - Trigger headroom
      - Tails 1 and 3 were 18 and 26 mV short of Vdsat at ss_cold with regular-threshold bias devices (Vdsat 0.27 V).
      - lvt bias mirrors at L 0.5 um and four times the W/L (Vdsat 0.11 V).
@@ -123,11 +135,12 @@ high-threshold PMOS devices that are nearly off at mid-rail, tau is about 0.6 ns
 55 fs. With one record every 1.6 us (the highest trigger rate, 620 kHz) the MTBF is then about
 0.1 s, and with 1,000 triggers a second it is about 70 s. This is not acceptable for a product.
 
-A second kit register would add 8 ns of latency, which the POST range cannot spare, and would
+A second kit register would add 8 ns of latency, which the 32 ns record cannot spare at POST = 1, and would
 still give only e^13 more at ss_cold. The fix we intend is to retime TRIG inside the channel with
 a flip-flop of regular and lvt devices (the strobe generator's kind), clocked on the mid-period
 CKA edge that already retimes RUN. TRIG then changes 4 ns away from every CLK125 edge, the
-controller's register never sees a late edge, and the metastable window moves to a flip-flop whose
-tau is tens of picoseconds. This change touches the trigger, the strobe generator and the
+controller's register never sees a late edge, and the metastable window moves to that flip-flop,
+whose tau at ss_cold has not been measured yet and must be, with the same bench, before the fix
+is taken. This change touches the trigger, the strobe generator and the
 controller, so it is left for the work that closes the corners and completes the controller, and
 it is listed in signoff/pending.

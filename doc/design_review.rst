@@ -33,10 +33,11 @@ pending. Bench figures are judged by ``signoff run signoff/sumac_strobe.toml``.
      - blocker
      - Limiting preamplifiers with 150 ps or less a stage slow and cold, budgeted to give
        1.2 ns or more above the decision level at VTH 0.35 V.
-     - Bench ``trigger_phase`` (phase stepped 50 ps over the 1 ns grid at each threshold,
-       every corner, goals of zero misses and zero false fires) and bench ``trigger`` (the
-       three worst phases in 30 mismatch samples at every corner, rows trigger_fires and
-       trigger_quiet).
+     - Bench ``trigger_phase`` (phase stepped 50 ps over the whole 2 ns clock period at each
+       threshold, every corner, goals of zero misses and zero false fires) and bench
+       ``trigger`` (the three worst phases of each latch in 30 mismatch samples at every
+       corner, rows trigger_fires and trigger_quiet). trigger_fires is still unmet in
+       mismatch and is pending (see the second review below).
    * - 3
      - RUN stops the two rings in a race: when it reaches ring B first, the newest sample is
        even and the last cell read is 32 ns old.
@@ -57,8 +58,8 @@ pending. Bench figures are judged by ``signoff run signoff/sumac_strobe.toml``.
    * - 5
      - With POST 3 the start of the pulse is lost in more than half of the arrival phases.
      - serious
-     - POST is 0 to 2 (3 acts as 2), TRIG is registered once, and RUN drops on the edge
-       that ends the count.
+     - TRIG is registered once and RUN drops on the edge that ends the count. The second
+       review below narrows POST to 0 and 1.
      - In rtl/acq_controller.sv. The record bench prints ``pulse_latency_ns`` for its one
        pulse. The controller bench with the pulse arrival stepped over two CLK125 periods at
        each POST is pending with the rest of the controller.
@@ -92,3 +93,42 @@ pending. Bench figures are judged by ``signoff run signoff/sumac_strobe.toml``.
      - The record pulse has 0.5 ns edges and 2.1 ns at half height, at a fixed phase.
      - tests/test_record_score.py: single-pole records at a 120 ps time constant pass at 40
        pulse phases, and a record with two cells swapped fails.
+
+Second review
+-------------
+
+A second reading of the plan against the specification gave two more cases, worked by hand with
+nothing simulated. Both held for the plan as it stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The plan's 13 ns from pulse start to the newest sample cannot be met: a pulse that just
+       misses a decision waits for the next latch decision, the next CLK125 edge and the
+       mid-period CKA edge that stops ring A, more than 15 ns in all. With POST = 2 the newest
+       sample is then over 31 ns after the pulse start, and the 2 ns pulse is overwritten.
+     - serious
+     - RUN is gated combinationally by the registered TRIG, so POST = 0 stops on the edge that
+       registers TRIG. POST is 0 or 1 (2 and 3 act as 1), which keeps a budget of 17 ns +
+       POST x 8 ns inside the 32 ns record.
+     - rtl/acq_controller.sv. The record bench prints ``pulse_latency_ns`` (pulse start to
+       newest sample) for its one pulse phase at POST = 1. The controller bench with the pulse
+       stepped over all eight CLK125 phases at POST 0 and 1 is pending with the rest of the
+       controller.
+   * - 2
+     - The trigger bench stepped the pulse over only 1 ns. The latches decide on alternate
+       clock phases, so the pattern repeats every 2 ns, and every pulse of that sweep met the
+       CKB decision. A dead or offset CKA latch would have passed both trigger rows.
+     - serious
+     - ``trigger_phase`` steps the pulse over the whole 2 ns period, and the mismatch bench
+       ``trigger`` runs the three worst phases once for each latch (50 to 150 ps and 1050 to
+       1150 ps into the period), for the firing and the quiet pulses alike.
+     - Benches ``trigger_phase`` (goals, every corner) and ``trigger`` (rows trigger_fires and
+       trigger_quiet, 30 samples at every corner).

@@ -2,7 +2,9 @@
 // An arm starts the rings and holds CLR for one lap, so neither a stale cell nor an old
 // trigger can stop the record. TRIG passes through exactly one register; RUN then drops on
 // the CLK125 edge that ends POST x 8 samples, and the stop position follows from the cycles
-// counted since the arm. The 32 cells are then read oldest first, 6 cycles a cell.
+// counted since the arm. POST is 0 or 1 (2 and 3 act as 1): from the start of a pulse to the
+// registered TRIG and the stop of both rings takes up to about 17 ns, so POST = 2 would push a
+// 2 ns pulse out of the 32 ns record. The 32 cells are then read oldest first, 6 cycles a cell.
 
 `timescale 1ns / 100ps
 
@@ -35,8 +37,8 @@ module acq_controller (
     logic       lap_done;
     logic       trig_q;
     logic       force_q;
-    logic [1:0] post_q;
-    logic [1:0] post_count;
+    logic       post_q;
+    logic       post_count;
     logic [2:0] read_phase;
     logic [4:0] read_count;
 
@@ -69,8 +71,8 @@ module acq_controller (
             clr_q       <= 1'b1;
             cycle_count <= 2'd0;
             lap_done    <= 1'b0;
-            post_q      <= 2'd0;
-            post_count  <= 2'd0;
+            post_q      <= 1'b0;
+            post_count  <= 1'b0;
             read_phase  <= 3'd0;
             read_count  <= 5'd0;
             oldest      <= 5'd0;
@@ -86,8 +88,8 @@ module acq_controller (
                         run_q       <= 1'b1;
                         cycle_count <= 2'd0;
                         lap_done    <= 1'b0;
-                        post_count  <= 2'd0;
-                        post_q      <= (post == 2'd3) ? 2'd2 : post;
+                        post_count  <= 1'b0;
+                        post_q      <= (post != 2'd0);
                     end
                 end
 
@@ -99,7 +101,7 @@ module acq_controller (
                     end
 
                     if (hit && !stop_now)
-                        post_count <= post_count + 2'd1;
+                        post_count <= 1'b1;
 
                     // Eight samples a cycle: the oldest cell is 8 x (cycles since arm) mod 32.
                     if (stop_now) begin
