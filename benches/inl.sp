@@ -1,10 +1,11 @@
 SUMAC-STROBE DC linearity: 7 levels sampled into every cell and read back
 
-* Loose truncation control and device bypass keep the run near its CPU
-* budget, because only settled values matter here. Damped trapezoidal
-* integration stops the point-to-point ringing that long steps otherwise
-* leave on VOUT.
-.options bypass=1 trtol=40 xmu=0.4
+* Device bypass keeps the run near its CPU budget. Truncation control stays
+* at its default: with trtol=40 the time steps grew too long for the strobe
+* generator's flip-flops at ff_hot, and whole CLK125 cycles of strobes were
+* lost in some laps. Damped trapezoidal integration stops the point-to-point
+* ringing that long steps otherwise leave on VOUT.
+.options bypass=1 xmu=0.4
 
 * supplies and bias
 Vdd vdd 0 {vdd}
@@ -20,21 +21,23 @@ Vsrc src 0 pwl(
 + 9809.1n 0.4 )
 Rsrc src vin 50
 
-* Clock runs only while a level is acquired, from 11 ns before RUN rises, so
-* that the AC-coupled clock receiver has settled before the rings start.
+* Clock runs only while a level is acquired. It restarts 35 ns before RUN
+* rises, so that the AC-coupled clock receiver has settled and every register
+* of the strobe generator has been clocked with RUN low before the rings
+* start.
 * EN moves 0.5 ns after a CKP rising edge, while CKP is high.
 .include $ROOT/benches/include/clock_source.sp
 Ven en 0 pwl(
-+ 0 1 70.5n 1 70.6n 0 1638.5n 0 1638.6n 1 1702.5n 1
-+ 1702.6n 0 3270.5n 0 3270.6n 1 3334.5n 1 3334.6n 0 4902.5n 0
-+ 4902.6n 1 4966.5n 1 4966.6n 0 6534.5n 0 6534.6n 1 6598.5n 1
-+ 6598.6n 0 8166.5n 0 8166.6n 1 8230.5n 1 8230.6n 0 9798.5n 0
-+ 9798.6n 1 9862.5n 1 9862.6n 0 )
++ 0 1 94.5n 1 94.6n 0 1638.5n 0 1638.6n 1 1726.5n 1
++ 1726.6n 0 3270.5n 0 3270.6n 1 3358.5n 1 3358.6n 0 4902.5n 0
++ 4902.6n 1 4990.5n 1 4990.6n 0 6534.5n 0 6534.6n 1 6622.5n 1
++ 6622.6n 0 8166.5n 0 8166.6n 1 8254.5n 1 8254.6n 0 9798.5n 0
++ 9798.6n 1 9886.5n 1 9886.6n 0 )
 xck ckp ckn en clock_source
 
 * RUN for 32 ns, so one lap of all 32 cells. D moves 1.5 ns after a CKP
 * rising edge, clear of every CLK125 edge at each corner.
-Vrun run_d 0 pulse(0 {vddd} 17.5n 100p 100p 31.9n 1632n)
+Vrun run_d 0 pulse(0 {vddd} 41.5n 100p 100p 31.9n 1632n)
 xrun clk125 run_d 0 0 vddd vddd run sky130_fd_sc_hd__dfxtp_1
 
 * Read sequence, one slot of 48 ns a read, as the controller drives it: address
@@ -117,31 +120,31 @@ save v(src) v(vout) v(vadc) v(sample) v(raddr0) v(raddr1) v(raddr2) v(raddr3) v(
 * and its edges alone would force about ten time steps a nanosecond through
 * the readout. Each time the clock is parked we hold the phase low until the
 * next level starts, where it resumes on the same 2 ns grid.
-stop when time > 70.8n
+stop when time > 94.8n
 tran 4n 11444n
 delete all
 alter @v.xck.vphase[pulse] = [ 0 1 1638n 100p 100p 0.9n 2n ]
-stop when time > 1702.8n
+stop when time > 1726.8n
 resume
 delete all
 alter @v.xck.vphase[pulse] = [ 0 1 3270n 100p 100p 0.9n 2n ]
-stop when time > 3334.8n
+stop when time > 3358.8n
 resume
 delete all
 alter @v.xck.vphase[pulse] = [ 0 1 4902n 100p 100p 0.9n 2n ]
-stop when time > 4966.8n
+stop when time > 4990.8n
 resume
 delete all
 alter @v.xck.vphase[pulse] = [ 0 1 6534n 100p 100p 0.9n 2n ]
-stop when time > 6598.8n
+stop when time > 6622.8n
 resume
 delete all
 alter @v.xck.vphase[pulse] = [ 0 1 8166n 100p 100p 0.9n 2n ]
-stop when time > 8230.8n
+stop when time > 8254.8n
 resume
 delete all
 alter @v.xck.vphase[pulse] = [ 0 1 9798n 100p 100p 0.9n 2n ]
-stop when time > 9862.8n
+stop when time > 9886.8n
 resume
 delete all
 alter @v.xck.vphase[pulse] = [ 0 1 22848n 100p 100p 0.9n 2n ]

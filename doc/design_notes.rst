@@ -54,14 +54,14 @@ Failures and fixes
      - A fixed decision level drifted by 3 to 40 mV of input across the corners.
      - The level is a quarter-size replica of the balanced stretcher with a copy of the follower, so the decision sits at zero input at every corner.
    * - Trigger offset in mismatch
-     - In the 30-sample trigger bench, sample 7 at tt missed 10 of the 18 firing pulses at 0.25 and 0.35 V, with only 22 mV left between the held node and the level. A DC sweep of the same netlist under the same draws (now part of the bench, ``offset_mv``) put its static front-end offset at +13.8 mV, 10.0 mV of it in the first stage; over samples 1 to 30 at tt the offset had a sigma of 3.9 mV and a mean of +2.3 mV, the first stage alone 3.3 mV. The plan had budgeted 2.1 mV for the first pair. By the kit's res_high_po mismatch model the load resistors give only about 1.3 mV, so the lvt PMOS pairs are the larger part: the first pair is short of its budget, and the 12/0.35 second pair adds about 2.3 mV referred to the input. With 20 mV of overdrive, 1 ns pulses and the phases that leave the least time above the level, an offset of about 10 mV is already too much.
-     - Not fixed in this first cut: the first and second pairs need more area, or the front end needs offset storage, and the speed has to be kept. trigger_fires stays pending with its figure until the mismatch work.
+     - In the 30-sample trigger bench, 5 of the 90 samples missed firing pulses: sample 7 missed 10 of its 18 at tt and all 18 at ff_hot, with 22 mV (tt) and -33 mV (ff_hot) left between the held node and the level. The bench now also sweeps VIN in DC through the same netlist under the same draws (``offset_mv``, ``offset_stage1_mv``). Over the 30 samples (``signoff sim signoff/sumac_strobe.toml trigger --corner tt,ss_cold,ff_hot``, 2026-12-20) the static offset had a sigma of 4.0, 3.7 and 4.5 mV at tt, ss_cold and ff_hot, a mean of +1.8 to +2.8 mV and a largest value of +16.2 mV (ff_hot sample 7); the first stage alone had a sigma of 3.2 to 3.5 mV. The plan had budgeted 2.1 mV for the first pair. A hand estimate from the kit's res_high_po mismatch coefficient gives about 1.3 mV for the first stage's load resistors, so the lvt PMOS pairs are the larger part: the first pair is short of its budget, and a diagnostic sweep of the second stage's crossing at tt (not kept in the project) put the 12/0.35 second pair's share at about 2.3 mV referred to the input. With 20 mV of overdrive, 1 ns pulses and the phases that leave the least time above the level, an offset near 10 mV is already too much.
+     - Not fixed in this first cut: the first and second pairs need more area, or the front end needs offset storage, at unchanged speed. trigger_fires stays pending with its figure until the mismatch work.
    * - Trigger bench phase coverage
      - The bench stepped the pulse over 1 ns, but the two latches decide on alternate phases of the 2 ns clock, so a dead or offset CKA latch could pass (second review, case 2).
      - trigger_phase steps over the whole 2 ns period. The mismatch bench runs the three worst phases twice, 1 ns apart, once for each latch.
    * - inl bench at ff_hot
-     - Every odd cell read about 75 mV wrong at 0.25 V: in that lap ring B gave no strobe at all. The bench restarted the parked clock only 0.9 ns before RUN, the first CKA edge from the AC-coupled receiver came 0.12 ns late, and in that lap CLK125 and RUN followed that late edge. The other laps, whose CLK125 phase differed after the restart, were correct.
-     - The bench restarts the clock 11 ns before RUN, as the trigger bench does. Why ring B alone took no pointer from that late start has not been traced inside the strobe generator yet. Until it has, the channel needs its 500 MHz clock running for 10 ns or more before an arm, which goes into the datasheet.
+     - At ff_hot some laps lost whole CLK125 cycles of strobes (cells 8 to 31 of one lap, cells 24 to 31 of others, or every odd cell), and the cells left unwritten read up to 135 mV off. The bench ran with trtol=40 to save time, and the time steps grew too long for the strobe generator's flip-flops; the bench's own RUN register also glitched once. With default truncation control the same bench read 0.75 mV at ff_hot (``signoff sim`` of the bench with only that option changed, 2026-12-20), while dropping device bypass alone did not help.
+     - Default truncation control, with device bypass kept. The clock also restarts 35 ns before RUN instead of 0.9 ns, so the AC-coupled receiver has settled before the rings start.
    * - POST range
      - From a pulse start to the newest sample takes up to about 17 ns (the next latch decision, the next CLK125 edge and the mid-period CKA edge that stops ring A), so at POST = 2 the 2 ns pulse falls out of the 32 ns record (second review, case 1).
      - POST is 0 or 1; 2 and 3 act as 1.
@@ -80,6 +80,9 @@ Failures and fixes
    * - ADC sampling edge
      - With RDEN falling on the same edge as SAMPLE, the read switch opening kicked VOUT while the ADC switch was still closing, and the settled error read 2.1 mV.
      - The controller gives every change of a read an edge of its own: PRE and the address in the first cycle, SAMPLE from the second, RDEN from the third, SAMPLE falling at the end of the fourth and RDEN at the end of the fifth. RDEN is low before the address moves, so the decoder cannot glitch onto the next cell while PRE is on. The ADC value is taken 0.25 ns before the SAMPLE edge, clear of the ADC switch's own feedthrough.
+   * - ADC settling in the read slot
+     - The inl bench's ``adc_settle_mv`` is 0.236 mV at tt and 0.482 mV at ss_cold, over the 0.2 mV goal, and 0.031 mV at ff_hot (``signoff sim`` of the inl bench at each corner, 2026-12-20). VOUT is still rising when SAMPLE falls: 16 ns after RDEN at tt it moves about 0.2 mV a nanosecond at the 0.4 V level, and the 1 pF ADC input lags it. The read sequence gives each change its own CLK125 edge, which leaves only 16 ns between RDEN rising and SAMPLE falling in six cycles.
+     - Not fixed yet; the goal is pending. The intended fix raises RDEN on the falling CLK125 edge after PRE falls and lowers SAMPLE at the end of the fifth cycle and RDEN on the falling edge after it, which gives 28 ns, and then looks at the slow tail of the follower's current source.
    * - inl bench
      - Long time steps left a 0.5 mV sawtooth on VOUT at ss_cold. This is point-to-point ringing of trapezoidal integration.
      - Damped trapezoidal integration (xmu = 0.4) in that bench.

@@ -52,9 +52,11 @@ pending. Bench figures are judged by ``signoff run signoff/sumac_strobe.toml``.
      - blocker
      - The host ADC input is modelled as a transmission gate (nfet_01v8 4/0.15,
        pfet_01v8_lvt 8/0.35) onto 1 pF.
-     - Bench ``inl`` prints ``adc_settle_mv``, the settled difference between the ADC
-       capacitor and VOUT at the sampling edge, held below 0.2 mV by a goal at every corner.
-       VOUT's range at every corner goes into the datasheet, which is still pending.
+     - Bench ``inl`` prints ``adc_settle_mv``, the difference between the ADC capacitor and
+       VOUT at the sampling edge, held below 0.2 mV by a goal at every corner. The goal is met
+       at ff_hot only and is pending: VOUT is still rising when SAMPLE falls 16 ns after RDEN
+       (design notes). VOUT's range at every corner goes into the datasheet, which is still
+       pending.
    * - 5
      - With POST 3 the start of the pulse is lost in more than half of the arrival phases.
      - serious

@@ -22,6 +22,16 @@ acquisition controller core is synthesisable SystemVerilog (rtl/acq_controller.s
 top level, spice/sumac_strobe.spice, wires the blocks and is included by the whole-channel
 benches. doc/ holds the design review table and the design notes.
 
+This is the first cut of the whole channel at typical: every block is transistors and every row
+of the specification has its bench, but corners and mismatch are not closed yet, the sample array
+is not drawn, and the model, the rest of the controller and the datasheet are still to come. What
+is open is listed, with its figure, in signoff/pending.
+
+![The whole-channel record at typical: a 100 MHz sine and a self-triggered pulse, read back](doc/record_typical.png)
+
+The plot is from `signoff sim signoff/sumac_strobe.toml record --corner tt` on 2026-12-20
+(scripts/plot_record.py).
+
 ## Results
 
 RESULTS_TABLE
