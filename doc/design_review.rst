@@ -35,9 +35,11 @@ pending. Bench figures are judged by ``signoff run signoff/sumac_strobe.toml``.
        1.2 ns or more above the decision level at VTH 0.35 V.
      - Bench ``trigger_phase`` (phase stepped 50 ps over the whole 2 ns clock period at each
        threshold, every corner, goals of zero misses and zero false fires) and bench
-       ``trigger`` (the three worst phases of each latch in 30 mismatch samples at every
-       corner, rows trigger_fires and trigger_quiet). trigger_fires is still unmet in
-       mismatch and is pending (see the second review below).
+       ``trigger`` (the three worst phases of each latch in 30 mismatch samples, rows
+       trigger_fires and trigger_quiet). ``signoff run`` takes those samples at tt only; the
+       30 samples at ss_cold and ff_hot come from ``signoff sim`` with ``--corner`` and the
+       gap is on the pending list. trigger_fires is still unmet in mismatch and is
+       pending (design notes, trigger offset in mismatch).
    * - 3
      - RUN stops the two rings in a race: when it reaches ring B first, the newest sample is
        even and the last cell read is 32 ns old.
@@ -133,4 +135,5 @@ nothing simulated. Both held for the plan as it stood.
        ``trigger`` runs the three worst phases once for each latch (50 to 150 ps and 1050 to
        1150 ps into the period), for the firing and the quiet pulses alike.
      - Benches ``trigger_phase`` (goals, every corner) and ``trigger`` (rows trigger_fires and
-       trigger_quiet, 30 samples at every corner).
+       trigger_quiet, 30 samples, judged at tt by ``signoff run`` and run at every corner with
+       ``signoff sim``).
