@@ -40,9 +40,13 @@ RESULTS_TABLE
 
 The main job records a 100 MHz sine and a self-triggered pulse with the whole channel at typical,
 reads both back through the controller, and leaves a plot of the two records in
-build/record_typical.png:
+build/record_typical.png (about half an hour of one core):
 
     make record
+
+The record bench runs the 500 MHz clock only while the channel acquires. During each readout the
+rings and the trigger are idle, so the clock is parked and a bench 125 MHz clock takes over the
+controller; a running clock costs several CPU seconds a nanosecond of simulation.
 
 The tests (the measurement scripts' own tests, then `signoff run` on every configuration in
 signoff/) are run by:
