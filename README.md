@@ -22,7 +22,7 @@ acquisition controller core is synthesisable SystemVerilog (rtl/acq_controller.s
 top level, spice/sumac_strobe.spice, wires the blocks and is included by the whole-channel
 benches. doc/ holds the design review table and the design notes.
 
-This is the first cut of the whole channel at typical: every block is transistors and every row
+This is the first cut of the whole channel at typical: every block is transistors and every transistor row
 of the specification has its bench, but corners and mismatch are not closed yet, the sample array
 is not drawn, and the model, the rest of the controller and the datasheet are still to come. What
 is open is listed, with its figure, in signoff/pending.
@@ -34,7 +34,66 @@ The plot is from `signoff sim signoff/sumac_strobe.toml record --corner tt` on 2
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the CI run of 2026-12-20 on commit 8bbe3e1 (`.ci/run` on a clean clone with an empty HOME), whose
+`signoff run signoff/sumac_strobe.toml` ended SIGNOFF OPEN. Every transistor figure is simulated
+from the SPICE netlists (schematic): nothing is drawn or extracted yet. "Worst" is the worst value
+over the corners and mismatch samples that the row takes; signoff takes mismatch samples at tt
+only unless the row names its corners.
+
+| Row | Limit | Worst | Where | Netlist | Run | Status |
+|---|---|---|---|---|---|---|
+| bandwidth | at least 500 MHz | 785.8 MHz | ss_cold | schematic | CI | met |
+| inl | at most 3 mV | 0.749 mV | ff_hot | schematic | CI | met |
+| strobe_spread | at most 15 ps rms | 7.10 ps | ss_cold, sample 21 of 30 | schematic | CI | met |
+| strobe_count | 0 | 0 | ss_cold, 30 samples | schematic | CI | met |
+| trigger_fires | 0 missed | 10 | tt, sample 7 of 30 | schematic | CI | pending |
+| trigger_fires, ss_cold and ff_hot | 0 missed | 18 | ff_hot, sample 7 (5 of 90 samples miss) | schematic | own: `signoff sim ... trigger --corner tt,ss_cold,ff_hot`, 2026-12-20 | pending |
+| trigger_quiet | 0 false fires | 0 | tt, 30 samples | schematic | CI | met |
+| trigger_quiet, ss_cold and ff_hot | 0 false fires | 0 | every corner, 30 samples each | schematic | own: as above | met (not judged by signoff) |
+| noise | at most 0.6 mV rms | 0.451 mV (estimate: .noise plus kT/C) | ff_hot, 85 C | schematic | CI | met |
+| power | at most 8 mW | 5.66 mW | tt | schematic | CI | met |
+| model_agreement | at most 3 mV rms | not built | | model | | pending |
+| enob (stretch) | at least 6 bits | not built | | model | | pending |
+| record_typical | at most 5 mV rms | 0.615 mV | tt | schematic | CI | met |
+| record_corners | at most 10 mV rms | 1.072 mV | ss_cold | schematic | CI | met |
+| controller_bench, controller_reset | 0 | not built | | logic | | pending |
+| controller_route, controller_setup, controller_hold | 0 / 0 ns / 0 ns | not built | | logic | | pending |
+
+The project's own checks from the design review are stretch rows, each held by a goal:
+
+| Check | Goal | Worst | Where | Run | Status |
+|---|---|---|---|---|---|
+| headroom (finding 1) | at least 50 mV | 109.0 mV | ss_cold (173.2 mV tt, 233.1 mV at the ff_hot 1.62 V crossing) | CI | met |
+| adc_settle (finding 4) | at most 0.2 mV | 0.482 mV | ss_cold (0.236 mV tt, 0.031 mV ff_hot) | CI | pending |
+| run_stop (finding 3) | 0 wrong stops | 0 | every corner | CI | met |
+| run_strobe_width (finding 3) | at least 1.8 ns | 1.827 ns | ss_cold | CI | met |
+| trigger_phase_fires (finding 2) | 0 missed | 0 | every corner, nominal | CI | met |
+| trigger_phase_quiet (finding 2) | 0 false fires | 0 | every corner, nominal | CI | met |
+
+The record bench also prints the time from the pulse start to the newest sample at POST = 1:
+19.31 ns at tt, 19.36 ns at ss_cold and 19.32 ns at ff_hot, for its one pulse phase.
+
+CPU time of each bench at each corner in that run (one ngspice thread a run, eight runs at a
+time on this machine, so these are wall times of one-thread runs):
+
+| Bench | Corners | Runs | Seconds a run | CPU minutes in all |
+|---|---|---|---|---|
+| bandwidth | tt, ss_cold, ff_hot | 1 each | 1 | 0.1 |
+| headroom | tt, ss_cold, ff_hot | 1 each | 1 | 0.1 |
+| noise (85 C) | tt, ss_cold, ff_hot | 1 each | 2 | 0.1 |
+| inl | tt / ss_cold / ff_hot | 1 each | 1064 / 1045 / 1081 | 53 |
+| power | tt | 1 | 539 | 9 |
+| record | tt / ss_cold / ff_hot | 1 each | 2065 / 1969 / 2056 | 102 |
+| run_sweep | tt / ss_cold / ff_hot | 1 each | 310 / 283 / 275 | 14 |
+| strobe | ss_cold | 30 samples | 120 | 60 |
+| trigger | tt | 30 samples | 37 | 19 |
+| trigger_phase | tt / ss_cold / ff_hot | 1 each | 167 / 145 / 148 | 8 |
+
+The whole `signoff run` took 3013 s of wall time (spec) on 8 cores, and `.ci/run` about 52 minutes.
+The trigger bench at ss_cold and ff_hot, run outside CI with `signoff sim`, took 114 s and 30 s a
+sample. The bench trig_register, which gives the MTBF figures of the design notes, is run with
+`signoff sim` only, because no row uses it.
+
 
 ## Running it
 
