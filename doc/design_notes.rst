@@ -92,6 +92,12 @@ Failures and fixes
    * - Whole-channel speed
      - The whole channel runs at about 3 CPU seconds a nanosecond in ngspice at tt, so a record bench with the 500 MHz clock running through two readouts of 1.5 us would take about 3 hours a corner.
      - The record bench parks the 500 MHz clock during each readout, when the rings and the trigger are idle, and a bench 125 MHz clock takes over the controller from inside the first read. The acquisition and the stop still run on the channel's own CLK125.
+   * - Sign-off configuration of the review checks
+     - The design review's checks (headroom, ADC settling, RUN sweep, trigger phase) were plain goals on bench figures. A goal sees only the figures of [[spec]] rows, so signoff never ran those benches and the goals ended in ERROR, which failed CI. The headroom row then went unmeasured, because its bench holds its own 1.62 V supply and never uses the corner's.
+     - Each check is a stretch row of the project's configuration, held by a goal on that row; the headroom row says in its reason that the bench sets its own supply.
+   * - Trigger bench, last slot
+     - With the two pulse trains the last slot was read after CLR had already risen again, so one firing pulse a threshold counted as missed at nominal.
+     - The last slot ends where CLR rises, at 69.6 ns.
 
 MTBF of the single TRIG register
 --------------------------------

@@ -14,7 +14,7 @@ COLUMNS = ["v(src)", "v(vout)", "v(vadc)", "v(sample)",
 # falls through half its swing, where the edge has not yet kicked VOUT through
 # the input switch. No interpolation, because the step across the edge can be
 # long.
-LEAD = 0.25e-9
+GUARD = 0.25e-9
 
 
 class FitError(Exception):
@@ -38,7 +38,7 @@ def load(path):
 
 
 def sampling_points(time, sample):
-    """Index of the last point LEAD before each falling edge of SAMPLE."""
+    """Index of the last point GUARD before each falling edge of SAMPLE."""
     low, high = sample.min(), sample.max()
     if high - low < 0.5:
         raise FitError("SAMPLE never switches")
@@ -49,7 +49,7 @@ def sampling_points(time, sample):
         raise FitError("no sampling edge")
     fraction = (sample[crossing] - middle) / (sample[crossing] - sample[crossing + 1])
     edge = time[crossing] + fraction * (time[crossing + 1] - time[crossing])
-    index = np.searchsorted(time, edge - LEAD, side="right") - 1
+    index = np.searchsorted(time, edge - GUARD, side="right") - 1
     if np.any(index < 0) or np.any(sample[index] < low + 0.9 * (high - low)):
         raise FitError("SAMPLE is not high just before a sampling edge")
     return index, middle

@@ -17,7 +17,7 @@ PULSE_EDGE_NS = 0.5
 PULSE_HALF_WIDTH_NS = 2.1
 
 # ADC value taken this long before the SAMPLE falling edge
-ADC_LEAD_S = 0.25e-9
+ADC_GUARD_S = 0.25e-9
 
 # Reads of a record are oldest first, so read r was sampled r ns after the oldest.
 SAMPLE_TIMES_NS = np.arange(CELLS) * SAMPLE_PERIOD_NS
@@ -102,10 +102,10 @@ def read_wave(path):
     return data[:, 0], data[:, 1], data[:, 3]
 
 
-def adc_values(time, sample, vadc, threshold, lead=ADC_LEAD_S):
-    """The ADC value is v(VADC) at the last time point a lead before SAMPLE falls.
+def adc_values(time, sample, vadc, threshold, guard=ADC_GUARD_S):
+    """The ADC value is v(VADC) at the last time point a guard time before SAMPLE falls.
 
-    The lead keeps the ADC switch's own feedthrough out of the value, as in the
+    The guard time keeps the ADC switch's own feedthrough out of the value, as in the
     inl bench. No interpolation, because the step across the edge can be long.
     """
     above = sample > threshold
@@ -114,7 +114,7 @@ def adc_values(time, sample, vadc, threshold, lead=ADC_LEAD_S):
     for index in falls:
         crossing = time[index] + (sample[index] - threshold) / (sample[index] - sample[index + 1]) \
             * (time[index + 1] - time[index])
-        before = np.nonzero(time <= crossing - lead)[0]
+        before = np.nonzero(time <= crossing - guard)[0]
         if before.size == 0:
             raise ScoreError("SAMPLE falls before the waveform starts")
         values.append(vadc[before[-1]])

@@ -104,7 +104,7 @@ def test_adc_value_is_taken_just_before_the_falling_edge_only():
     sample = np.where((time % 2e-9) < 1e-9, 1.8, 0.0)
     vadc = time * 1e9
     values = rs.adc_values(time, sample, vadc, 0.9)
-    # falls at 1, 3, 5, 7, 9 ns less the 0.25 ns lead; rises would give 2, 4, 6, 8
+    # falls at 1, 3, 5, 7, 9 ns less the 0.25 ns guard time; rises would give 2, 4, 6, 8
     assert np.allclose(values, [0.75, 2.75, 4.75, 6.75, 8.75], atol=2e-3)
 
 
