@@ -1,11 +1,16 @@
 # SUMAC-STROBE
-PYTHON ?= python3
 SIGNOFF ?= signoff
+SYSTEM_PYTHON ?= /usr/bin/python3
+VENV := build/venv
+PYTHON := $(abspath $(VENV))/bin/python
+
+# signoff's post scripts call python3, so the project's environment comes first
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/sumac_strobe.toml
 RECORD_RUN := build/signoff/sumac_strobe.sim.record/spec/record/tt
 
-.PHONY: all cosim record test pytest signoff clean
+.PHONY: all cosim python record test pytest signoff clean
 
 all: cosim
 
@@ -15,8 +20,19 @@ build/cosim/acq_controller.vvp: rtl/acq_controller.sv benches/cosim/acq_controll
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 
+# Python environment of the scripts and their tests
+python: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(SYSTEM_PYTHON) -c 'import ensurepip' 2>/dev/null || { \
+	    apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-venv; }
+	rm -rf $(VENV)
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
 # main job: the whole-channel record at typical, with its plot
-record: cosim
+record: cosim python
 	$(SIGNOFF) sim $(MAIN) record --corner tt
 	cd scripts && $(PYTHON) plot_record.py ../$(RECORD_RUN)/record_wave.txt "signoff sim record, tt" ../build/record_typical.png
 	@echo "plot: build/record_typical.png"
@@ -24,10 +40,10 @@ record: cosim
 # the project's tests: measurement scripts, then sign-off of every configuration
 test: pytest signoff
 
-pytest:
+pytest: python
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim python
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
