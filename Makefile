@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/sumac_strobe.toml
 RECORD_RUN := build/signoff/sumac_strobe.sim.record/spec/record/tt
 
-.PHONY: all cosim python record test pytest signoff clean
+.PHONY: all cosim python record crossings test pytest signoff clean
 
 all: cosim
 
@@ -36,6 +36,10 @@ record: cosim python
 	$(SIGNOFF) sim $(MAIN) record --corner tt
 	cd scripts && $(PYTHON) plot_record.py ../$(RECORD_RUN)/record_wave.txt "signoff sim record, tt" ../build/record_typical.png
 	@echo "plot: build/record_typical.png"
+
+# Crossed corners, outside CI: about an hour on 8 cores, result in doc/crossings.md
+crossings: cosim python
+	$(PYTHON) scripts/crossings.py --jobs $(shell nproc)
 
 # the project's tests: measurement scripts, then sign-off of every configuration
 test: pytest signoff

@@ -1,10 +1,12 @@
 // Acquisition controller core of the SUMAC-STROBE channel, on CLK125.
 // An arm starts the rings and holds CLR for one lap, so neither a stale cell nor an old
-// trigger can stop the record. TRIG passes through exactly one register; RUN then drops on
-// the CLK125 edge that ends POST x 8 samples, and the stop position follows from the cycles
-// counted since the arm. POST is 0 or 1 (2 and 3 act as 1): from the start of a pulse to the
-// registered TRIG and the stop of both rings takes up to about 17 ns, so POST = 2 would push a
-// 2 ns pulse out of the 32 ns record. The 32 cells are then read oldest first, 6 cycles a cell.
+// trigger can stop the record. TRIG arrives already registered on CLK125 by the channel's own
+// TRIG register, whose lvt master resolves a metastable capture long before the rings sample
+// RUN; RUN then drops on the CLK125 edge that ends POST x 8 samples, and the stop position
+// follows from the cycles counted since the arm. POST is 0 or 1 (2 and 3 act as 1): from the
+// start of a pulse to the registered TRIG and the stop of both rings takes up to about 17 ns,
+// so POST = 2 would push a 2 ns pulse out of the 32 ns record. The 32 cells are then read
+// oldest first, 6 cycles a cell.
 
 `timescale 1ns / 100ps
 
@@ -35,18 +37,11 @@ module acq_controller (
     logic       clr_q;
     logic [1:0] cycle_count;
     logic       lap_done;
-    logic       trig_q;
     logic       force_q;
     logic       post_q;
     logic       post_count;
     logic [2:0] read_phase;
     logic [4:0] read_count;
-
-    // The one register on TRIG; TRIG comes from latches on the same clock, so a
-    // metastable sample has most of a CLK125 period to resolve.
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) trig_q <= 1'b0;
-        else        trig_q <= trig;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) force_q <= 1'b0;
@@ -56,11 +51,11 @@ module acq_controller (
     logic hit;
     logic stop_now;
 
-    assign hit      = (state == ACQUIRE) && lap_done && (trig_q || force_q);
+    assign hit      = (state == ACQUIRE) && lap_done && (trig || force_q);
     assign stop_now = hit && (post_count == post_q);
 
     // RUN falls right after the edge that ends the count, not one cycle later,
-    // so that POST = 0 stops on the edge that registers TRIG.
+    // so that POST = 0 stops on the edge at which the channel registers TRIG.
     assign run = run_q && !stop_now;
     assign clr = clr_q;
 

@@ -38,6 +38,11 @@ xread BUS VPRE PRE RDEN RADDR0 RADDR1 RADDR2 RADDR3 RADDR4
 + RSEL24 RSEL25 RSEL26 RSEL27 RSEL28 RSEL29 RSEL30 RSEL31
 + IBIAS_RD VOUT VDD VSS readout
 
-xtrigger VIN VTH CKA CKB CLR IBIAS_TRIG TRIG VDD VSS trigger
+xtrigger VIN VTH CKA CKB CLR IBIAS_TRIG TRIG_LATCH VDD VSS trigger
+
+* The latch sets TRIG_LATCH at any time in the CLK125 period. It is registered
+* here on CLK125, in place of a kit flip-flop in the controller, because this
+* register resolves far faster when slow and cold.
+xsync TRIG_LATCH CLK125 TRIG VDDD VSS trig_sync
 
 .ends sumac_strobe
