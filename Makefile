@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/sumac_strobe.toml
 RECORD_RUN := build/signoff/sumac_strobe.sim.record/spec/record/tt
 
-.PHONY: all cosim python record test pytest signoff clean
+.PHONY: all cosim python layout record test pytest signoff clean
 
 all: cosim
 
@@ -31,6 +31,10 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
+# the drawn sample array (build/layout/sample_array.gds), redrawn every time
+layout: python
+	$(PYTHON) layout/sample_array.py
+
 # main job: the whole-channel record at typical, with its plot
 record: cosim python
 	$(SIGNOFF) sim $(MAIN) record --corner tt
@@ -43,7 +47,7 @@ test: pytest signoff
 pytest: python
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim python
+signoff: cosim python layout
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
