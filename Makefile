@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/sumac_strobe.toml
 RECORD_RUN := build/signoff/sumac_strobe.sim.record/spec/record/tt
 
-.PHONY: all cosim python layout record test pytest signoff clean
+.PHONY: all cosim python layout layout-image record test pytest signoff clean
 
 all: cosim
 
@@ -34,6 +34,10 @@ $(VENV)/installed: requirements.txt
 # the drawn sample array (build/layout/sample_array.gds), redrawn every time
 layout: python
 	$(PYTHON) layout/sample_array.py
+
+# the layout picture of the design notes (doc/sample_array.png)
+layout-image: layout
+	$(PYTHON) layout/plot.py build/layout/sample_array.gds doc/sample_array.png
 
 # main job: the whole-channel record at typical, with its plot
 record: cosim python

@@ -47,15 +47,15 @@ TRACK_Y = 3.5
 PLATE_Y = 3.0           # the VSS bottom plate reaches down to 0.4 um from the input bus
 HOLD_Y = 4.6            # 2 um above the input bus (capm.11 asks 1.34 um)
 READ_Y = 13.6
-ISLAND = (14.5, 15.0)   # met3 landing of the top plate, 1.34 um above the capacitor
+LANDING = (14.5, 15.0)  # met3 landing of the top plate, 1.4 um above the capacitor
 READ_BUS = (15.5, 16.0)  # met2, 0.5 um
 TOP_RAIL = (16.4, 16.9)
 HOLD_X = 1.0
-VSS_X = (0.2, 0.5)
-CS_X = (3.0, 3.3)
+VSS_COLUMN = (0.2, 0.5)
+HOLD_COLUMN = (3.0, 3.3)
 NMOS_X = 1.3
 PMOS_X = 3.7
-NTAP_X = (5.45, 5.75)
+WELL_TAP = (5.45, 5.75)
 READ_X = 3.7
 
 # Transistor sections, bottom to top: strip, gate, strip. A strip of 0.29 um
@@ -147,7 +147,7 @@ def tap_wire(cell, pad, top):
         box(cell, MET1, x - 0.15, 0.0, x + 0.15, y + 0.145)
 
 
-def draw_cell(layout, nmos_width=TRACK_NMOS_WIDTH):
+def draw_cell(layout):
     cell = layout.create_cell("sample_array_cell")
 
     # rails and buses, abutting from cell to cell
@@ -158,9 +158,9 @@ def draw_cell(layout, nmos_width=TRACK_NMOS_WIDTH):
     box(cell, MET2, 0, TOP_RAIL[0], PITCH, TOP_RAIL[1])
 
     # track switches
-    nmos_in, nmos_hold, nmos_gate = transistor(cell, NMOS_X, TRACK_Y, nmos_width, NSDM, False, False)
+    nmos_in, nmos_hold, nmos_gate = transistor(cell, NMOS_X, TRACK_Y, TRACK_NMOS_WIDTH, NSDM, False, False)
     pmos_in, pmos_hold, pmos_gate = transistor(cell, PMOS_X, TRACK_Y, TRACK_PMOS_WIDTH, PSDM, True, False)
-    box(cell, NWELL, PMOS_X - 0.18, TRACK_Y - 0.18, NTAP_X[1] + 0.18, TRACK_Y + 2 * STRIP + GATE + 0.18)
+    box(cell, NWELL, PMOS_X - 0.18, TRACK_Y - 0.18, WELL_TAP[1] + 0.18, TRACK_Y + 2 * STRIP + GATE + 0.18)
     tap_wire(cell, nmos_gate, False)
     tap_wire(cell, pmos_gate, False)
 
@@ -182,10 +182,10 @@ def draw_cell(layout, nmos_width=TRACK_NMOS_WIDTH):
     # node runs beside the input strips (0.14 fF more coupling to VIN otherwise).
     drain = TRACK_Y + STRIP + GATE + 0.06
     box(cell, LI, nmos_hold[0], drain, pmos_hold[1], drain + 0.65)
-    middle = (CS_X[0] + CS_X[1]) / 2
+    middle = (HOLD_COLUMN[0] + HOLD_COLUMN[1]) / 2
     for y in (drain + 0.2, drain + 0.56):
         square(cell, MCON, middle, y, CONTACT)
-    box(cell, MET1, CS_X[0], drain + 0.055, CS_X[1], ISLAND[0] - 0.05)
+    box(cell, MET1, HOLD_COLUMN[0], drain + 0.055, HOLD_COLUMN[1], LANDING[0] - 0.05)
 
     # hold capacitor: met3 bottom plate on VSS, met4 top plate
     box(cell, MET3, 0, PLATE_Y, PITCH, HOLD_Y + HOLD_SIDE + 0.14)
@@ -205,38 +205,39 @@ def draw_cell(layout, nmos_width=TRACK_NMOS_WIDTH):
     for x in row_positions(0, PITCH, 0.2, 1.6, 0.2):
         square(cell, VIA3, x, HOLD_Y - 0.65, 0.2)
 
-    island = (ISLAND[0] + ISLAND[1]) / 2
-    box(cell, MET4, middle - 0.25, HOLD_Y + HOLD_SIDE, middle + 0.25, ISLAND[1])
-    box(cell, MET3, middle - 0.25, ISLAND[0], middle + 0.25, ISLAND[1])
-    square(cell, VIA3, middle, island, 0.2)
-    square(cell, VIA2, middle, island, 0.2)
-    box(cell, MET2, middle - 0.2, ISLAND[0] - 0.4, middle + 0.2, ISLAND[1] - 0.05)
-    square(cell, VIA1, middle, ISLAND[0] - 0.225, 0.15)
+    # top plate down to the hold column
+    landing = (LANDING[0] + LANDING[1]) / 2
+    box(cell, MET4, middle - 0.25, HOLD_Y + HOLD_SIDE, middle + 0.25, LANDING[1])
+    box(cell, MET3, middle - 0.25, LANDING[0], middle + 0.25, LANDING[1])
+    square(cell, VIA3, middle, landing, 0.2)
+    square(cell, VIA2, middle, landing, 0.2)
+    box(cell, MET2, middle - 0.2, LANDING[0] - 0.4, middle + 0.2, LANDING[1] - 0.05)
+    square(cell, VIA1, middle, LANDING[0] - 0.225, 0.15)
 
     # read switch
     read_hold, read_bus, read_gate = transistor(cell, READ_X, READ_Y, READ_WIDTH, NSDM, True)
-    box(cell, MET1, CS_X[0], READ_Y + 0.03, read_hold[1], READ_Y + 0.26)
+    box(cell, MET1, HOLD_COLUMN[0], READ_Y + 0.03, read_hold[1], READ_Y + 0.26)
     box(cell, MET1, read_bus[0], READ_Y + 0.47, read_bus[1], READ_BUS[1] - 0.05)
     via_stack(cell, read_bus[0], read_bus[1], READ_BUS[1] - 0.225, [(VIA1, 0.15, 0.32)])
     tap_wire(cell, read_gate, True)
 
     # substrate and well ties
-    tap(cell, VSS_X[0], VSS_X[1], TRACK_Y, TRACK_Y + 0.73, PSDM)
-    tap(cell, VSS_X[0], VSS_X[1], READ_Y, READ_Y + 0.73, PSDM)
-    tap(cell, NTAP_X[0], NTAP_X[1], TRACK_Y, TRACK_Y + 0.73, NSDM)
+    tap(cell, VSS_COLUMN[0], VSS_COLUMN[1], TRACK_Y, TRACK_Y + 0.73, PSDM)
+    tap(cell, VSS_COLUMN[0], VSS_COLUMN[1], READ_Y, READ_Y + 0.73, PSDM)
+    tap(cell, WELL_TAP[0], WELL_TAP[1], TRACK_Y, TRACK_Y + 0.73, NSDM)
 
     # VSS: one met1 column from rail to rail, tied to the bottom plate at both ends
-    box(cell, MET1, VSS_X[0], VSS_RAIL[0], VSS_X[1], TOP_RAIL[1])
-    square(cell, VIA1, sum(VSS_X) / 2, sum(VSS_RAIL) / 2, 0.15)
-    square(cell, VIA1, sum(VSS_X) / 2, sum(TOP_RAIL) / 2, 0.15)
+    box(cell, MET1, VSS_COLUMN[0], VSS_RAIL[0], VSS_COLUMN[1], TOP_RAIL[1])
+    square(cell, VIA1, sum(VSS_COLUMN) / 2, sum(VSS_RAIL) / 2, 0.15)
+    square(cell, VIA1, sum(VSS_COLUMN) / 2, sum(TOP_RAIL) / 2, 0.15)
     for y in (HOLD_Y + 0.3, HOLD_Y + HOLD_SIDE - 0.3):
-        box(cell, MET2, VSS_X[0] - 0.1, y - 0.3, VSS_X[1] + 0.1, y + 0.3)
-        square(cell, VIA1, sum(VSS_X) / 2, y - 0.15, 0.15)
-        square(cell, VIA2, sum(VSS_X) / 2, y + 0.1, 0.2)
+        box(cell, MET2, VSS_COLUMN[0] - 0.1, y - 0.3, VSS_COLUMN[1] + 0.1, y + 0.3)
+        square(cell, VIA1, sum(VSS_COLUMN) / 2, y - 0.15, 0.15)
+        square(cell, VIA2, sum(VSS_COLUMN) / 2, y + 0.1, 0.2)
 
     # VDD to the n-well tap
-    box(cell, MET1, NTAP_X[0], VDD_RAIL[0], NTAP_X[1], TRACK_Y + 0.73)
-    square(cell, VIA1, sum(NTAP_X) / 2, sum(VDD_RAIL) / 2, 0.15)
+    box(cell, MET1, WELL_TAP[0], VDD_RAIL[0], WELL_TAP[1], TRACK_Y + 0.73)
+    square(cell, VIA1, sum(WELL_TAP) / 2, sum(VDD_RAIL) / 2, 0.15)
 
     return cell, nmos_gate, pmos_gate, read_gate
 
@@ -247,11 +248,11 @@ def label(cell, layer, text, x0, y0, x1, y1):
     cell.shapes(cell.layout().layer(layer[0], PIN)).insert(db.DText(text, db.DTrans(db.DVector((x0 + x1) / 2, (y0 + y1) / 2))))
 
 
-def draw(nmos_width=TRACK_NMOS_WIDTH):
+def draw():
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("sample_array")
-    cell, nmos_gate, pmos_gate, read_gate = draw_cell(layout, nmos_width)
+    cell, nmos_gate, pmos_gate, read_gate = draw_cell(layout)
 
     # cells 0 to 31, with a dummy at each end (index -1 and 32)
     for index in range(-1, CELLS + 1):
