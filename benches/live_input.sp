@@ -3,8 +3,9 @@ SUMAC-STROBE live input during readout: every cell read with VIN still and with 
 * Two copies of the array, readout and ADC load run side by side on the same
 * read sequence, one with a still input and one with a live input. Sharing
 * one simulation gives both the same time steps: in two separate runs the
-* charge that PRE leaves on the bus differed by up to 0.7 mV from read to
-* read with the time steps alone.
+* charge that PRE leaves on the bus moved by up to 0.75 mV between the runs
+* with the time steps alone. Device bypass stays off for the same reason, and
+* the integration is damped as in the inl bench.
 .options xmu=0.4
 
 * supplies and bias
