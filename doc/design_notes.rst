@@ -271,6 +271,14 @@ tt,ss_cold,ff_hot`` and, for the schematic, ``signoff sim signoff/sumac_strobe.t
 signoff/sumac_strobe.toml live_input`` at each corner, all on 2026-12-20. Extraction costs 6.8% of
 the bandwidth at ss_cold and 85 C, mostly through the 12 fF of wiring on the hold node.
 
+The whole read chain still works on the extracted array. ``signoff sim signoff/sumac_strobe.toml
+inl --corner tt`` (2026-12-20, run twice with the same figures) gave an INL of 0.438 mV, gains of
+0.579 to 0.581 and an ADC settling error of 0.249 mV (the goal is 0.2 mV, and this stays pending
+with the readout work). Each run took 1712 and 1635 CPU seconds on a machine shared with other
+runs, while the schematic netlist took 1504 s beside the second one, so extraction costs the bench
+about 9%. The inl bench is then close to the 30 minute limit of a run. The schematic now carries
+no wire loads and reads with a gain of 0.78, so it serves LVS only.
+
 Two layout faults are planted in the drawing script, and the build step of each redraws the
 layout: the track switch NMOS drawn 0.5 um wide instead of 1.5 um, which the bandwidth row
 catches, and the via2 row between the input bus and the track switches left out, which LVS
