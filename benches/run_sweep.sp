@@ -66,11 +66,11 @@ meas tran clock_edge when v(CLK125)=v(half) rise=1 td=12n
 alterparam tc = $&clock_edge
 reset
 
-save v(CLK125) v(RUN) v(VDDD) v(xarray.strobe_cell0) v(xarray.strobe_cell1) v(xarray.strobe_cell2) v(xarray.strobe_cell3) v(xarray.strobe_cell4) v(xarray.strobe_cell5) v(xarray.strobe_cell6) v(xarray.strobe_cell7) v(xarray.strobe_cell8) v(xarray.strobe_cell9) v(xarray.strobe_cell10) v(xarray.strobe_cell11) v(xarray.strobe_cell12) v(xarray.strobe_cell13) v(xarray.strobe_cell14) v(xarray.strobe_cell15) v(xarray.strobe_cell16) v(xarray.strobe_cell17) v(xarray.strobe_cell18) v(xarray.strobe_cell19) v(xarray.strobe_cell20) v(xarray.strobe_cell21) v(xarray.strobe_cell22) v(xarray.strobe_cell23) v(xarray.strobe_cell24) v(xarray.strobe_cell25) v(xarray.strobe_cell26) v(xarray.strobe_cell27) v(xarray.strobe_cell28) v(xarray.strobe_cell29) v(xarray.strobe_cell30) v(xarray.strobe_cell31)
+save v(CLK125) v(RUN) v(VDDD) v(STROBE0) v(STROBE1) v(STROBE2) v(STROBE3) v(STROBE4) v(STROBE5) v(STROBE6) v(STROBE7) v(STROBE8) v(STROBE9) v(STROBE10) v(STROBE11) v(STROBE12) v(STROBE13) v(STROBE14) v(STROBE15) v(STROBE16) v(STROBE17) v(STROBE18) v(STROBE19) v(STROBE20) v(STROBE21) v(STROBE22) v(STROBE23) v(STROBE24) v(STROBE25) v(STROBE26) v(STROBE27) v(STROBE28) v(STROBE29) v(STROBE30) v(STROBE31)
 tran 100p 232n
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata sweep.txt v(CLK125) v(RUN) v(VDDD) v(xarray.strobe_cell0) v(xarray.strobe_cell1) v(xarray.strobe_cell2) v(xarray.strobe_cell3) v(xarray.strobe_cell4) v(xarray.strobe_cell5) v(xarray.strobe_cell6) v(xarray.strobe_cell7) v(xarray.strobe_cell8) v(xarray.strobe_cell9) v(xarray.strobe_cell10) v(xarray.strobe_cell11) v(xarray.strobe_cell12) v(xarray.strobe_cell13) v(xarray.strobe_cell14) v(xarray.strobe_cell15) v(xarray.strobe_cell16) v(xarray.strobe_cell17) v(xarray.strobe_cell18) v(xarray.strobe_cell19) v(xarray.strobe_cell20) v(xarray.strobe_cell21) v(xarray.strobe_cell22) v(xarray.strobe_cell23) v(xarray.strobe_cell24) v(xarray.strobe_cell25) v(xarray.strobe_cell26) v(xarray.strobe_cell27) v(xarray.strobe_cell28) v(xarray.strobe_cell29) v(xarray.strobe_cell30) v(xarray.strobe_cell31)
+wrdata sweep.txt v(CLK125) v(RUN) v(VDDD) v(STROBE0) v(STROBE1) v(STROBE2) v(STROBE3) v(STROBE4) v(STROBE5) v(STROBE6) v(STROBE7) v(STROBE8) v(STROBE9) v(STROBE10) v(STROBE11) v(STROBE12) v(STROBE13) v(STROBE14) v(STROBE15) v(STROBE16) v(STROBE17) v(STROBE18) v(STROBE19) v(STROBE20) v(STROBE21) v(STROBE22) v(STROBE23) v(STROBE24) v(STROBE25) v(STROBE26) v(STROBE27) v(STROBE28) v(STROBE29) v(STROBE30) v(STROBE31)
 .endc
 .end

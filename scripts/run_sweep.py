@@ -18,7 +18,7 @@ def analyse(table):
 
     rises, falls = [], []
     for cell in range(CELLS):
-        wave = column(table, f"xarray.strobe_cell{cell}")
+        wave = column(table, f"strobe{cell}")
         rises.append(crossings(time, wave, level, True))
         falls.append(crossings(time, wave, level, False))
 

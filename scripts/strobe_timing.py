@@ -83,7 +83,7 @@ def analyse(table):
     instants = np.full((laps, CELLS), np.nan)
     errors = 0
     for cell in range(CELLS):
-        falls = crossings(time, column(table, f"xarray.strobe_cell{cell}"), level, False)
+        falls = crossings(time, column(table, f"strobe{cell}"), level, False)
         falls = falls[falls > arm]
         lap = np.floor((falls - start - cell * PERIOD) / (CELLS * PERIOD) + 0.5).astype(int)
         errors += int(np.sum((lap < 0) | (lap >= laps)))

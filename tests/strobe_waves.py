@@ -23,7 +23,7 @@ def table(path, runs, instants, end, widths=None):
         width = (widths or {}).get(cell, 1.9e-9)
         pulses = [item if isinstance(item, tuple) else (item, width) for item in times]
         columns.append(sum((pulse(time, t - span, t) for t, span in pulses), np.zeros_like(time)))
-    names = ["time", "v(clk125)", "v(run)", "v(vddd)"] + [f"v(xarray.strobe_cell{k})" for k in range(32)]
+    names = ["time", "v(clk125)", "v(run)", "v(vddd)"] + [f"v(strobe{k})" for k in range(32)]
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
         np.savetxt(handle, np.column_stack(columns), fmt="%.6e")

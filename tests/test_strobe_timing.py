@@ -105,6 +105,6 @@ def test_garbled_table(capsys):
 def test_missing_column(tmp_path, capsys):
     path = strobe_waves.table(tmp_path / "strobe.txt", [RUN], strobe_waves.ideal(ARM, 64), END)
     lines = path.read_text().split("\n")
-    path.write_text("\n".join([lines[0].replace("strobe_cell9)", "strobe_cellx)")] + lines[1:]))
+    path.write_text("\n".join([lines[0].replace("strobe9)", "strobex)")] + lines[1:]))
     code, result = run(capsys, tmp_path)
     assert code != 0 and result == {}
