@@ -42,7 +42,8 @@ layout-image: layout
 # main job: the whole-channel record at typical, with its plot
 record: cosim python
 	$(SIGNOFF) sim $(MAIN) record --corner tt
-	cd scripts && $(PYTHON) plot_record.py ../$(RECORD_RUN)/record_wave.txt "signoff sim record, tt" ../build/record_typical.png
+	cd scripts && $(PYTHON) plot_record.py ../$(RECORD_RUN)/record_sine.txt ../$(RECORD_RUN)/record_pulse.txt \
+	    "signoff sim record, tt" ../build/record_typical.png
 	@echo "plot: build/record_typical.png"
 
 # Crossed corners, outside CI: about an hour on 8 cores, result in doc/crossings.md

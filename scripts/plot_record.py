@@ -13,11 +13,14 @@ import record_score as rs  # noqa: E402
 
 
 def main(argv):
-    if len(argv) != 4:
-        print("usage: plot_record.py RECORD_WAVE_TXT RUN_NAME OUTPUT_PNG", file=sys.stderr)
+    if len(argv) != 5:
+        print("usage: plot_record.py SINE_WAVE_TXT PULSE_WAVE_TXT RUN_NAME OUTPUT_PNG", file=sys.stderr)
         return 2
-    time, sample, vadc = rs.read_wave(argv[1])
-    reads = rs.adc_values(time, sample, vadc, 0.5 * float(np.max(sample)))
+    parts = []
+    for path in argv[1:3]:
+        time, sample, vadc = rs.read_wave(path)
+        parts.append(rs.adc_values(time, sample, vadc, 0.5 * float(np.max(sample))))
+    reads = np.concatenate(parts)
     if reads.size != 2 * rs.CELLS:
         print(f"plot_record: expected {2 * rs.CELLS} reads, found {reads.size}", file=sys.stderr)
         return 1
@@ -48,9 +51,9 @@ def main(argv):
         axis.set_ylabel("ADC input (V)")
         axis.grid(True, linewidth=0.3)
     axes[1].legend(fontsize=7)
-    figure.suptitle(f"Whole-channel record at tt, transistors, {argv[2]}", fontsize=9)
+    figure.suptitle(f"Whole-channel record at tt, transistors, {argv[3]}", fontsize=9)
     figure.tight_layout()
-    figure.savefig(argv[3])
+    figure.savefig(argv[4])
     return 0
 
 

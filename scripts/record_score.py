@@ -9,7 +9,7 @@ import numpy as np
 CELLS = 32
 SAMPLE_PERIOD_NS = 1.0
 
-# Stimulus of benches/record.sp
+# Stimulus of the record benches (benches/record_sine.sp and benches/record_pulse.sp)
 SINE_FREQ_GHZ = 0.1
 SINE_AMPLITUDE_V = 0.135
 PULSE_AMPLITUDE_V = 0.25
@@ -123,11 +123,14 @@ def adc_values(time, sample, vadc, threshold, guard=ADC_GUARD_S):
 
 def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = argv[1] if len(argv) > 1 else os.path.join(folder, "record_wave.txt")
+    paths = argv[1:] or [os.path.join(folder, "record_wave.txt")]
     try:
-        time, sample, vadc = read_wave(path)
-        threshold = 0.5 * float(np.max(sample))
-        reads = adc_values(time, sample, vadc, threshold)
+        parts = []
+        for path in paths:
+            time, sample, vadc = read_wave(path)
+            threshold = 0.5 * float(np.max(sample))
+            parts.append(adc_values(time, sample, vadc, threshold))
+        reads = np.concatenate(parts)
         if reads.size != 2 * CELLS:
             raise ScoreError(f"expected {2 * CELLS} ADC samples, found {reads.size}")
         sine_error, sine_gain = score_sine(reads[:CELLS])

@@ -175,3 +175,23 @@ def test_script_fails_on_garbled_file(tmp_path):
 def test_script_fails_on_missing_reads(tmp_path):
     write_wave(tmp_path / "d.txt", np.concatenate([sine_record(), pulse_record()])[:60])
     assert run_script(tmp_path / "d.txt").returncode != 0
+
+
+def test_script_scores_the_sine_and_pulse_files_of_two_runs(tmp_path):
+    bad = 3e-3 * np.where(np.arange(32) % 2 == 0, 1.0, -1.0)
+    write_wave(tmp_path / "sine.txt", sine_record())
+    write_wave(tmp_path / "pulse.txt", pulse_record(start=20.7) + bad)
+    result = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "sine.txt"), str(tmp_path / "pulse.txt")],
+                            capture_output=True, text=True)
+    scores = figures(result.stdout)
+    assert result.returncode == 0
+    assert scores["error_mv"] == pytest.approx(scores["pulse_error_mv"])
+    assert scores["pulse_error_mv"] > 4 > scores["sine_error_mv"]
+    assert scores["pulse_latency_ns"] == pytest.approx(10.3, abs=0.01)
+
+
+def test_script_fails_when_one_of_two_runs_left_no_file(tmp_path):
+    write_wave(tmp_path / "sine.txt", sine_record())
+    result = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "sine.txt"), str(tmp_path / "pulse.txt")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "error_mv" not in result.stdout

@@ -1,0 +1,62 @@
+record_pulse: whole channel records a self-triggered 2 ns pulse, read back by the controller
+.include $ROOT/spice/sumac_strobe.spice
+.include $ROOT/benches/include/clock_source.sp
+.include $ROOT/benches/include/adc_load.sp
+.include $ROOT/benches/include/controller.sp
+
+* supplies and bias references
+Vdd vdd 0 {vdd}
+Vddd vddd 0 {vddd}
+Ibias_ck vdd ibias_ck 10u
+Ibias_trig vdd ibias_trig 10u
+Ibias_rd vdd ibias_rd 10u
+Vpre vpre 0 0.1
+Vth vth 0 0.2
+
+* Clocks as in record_sine.sp. The arm is registered on the CLK125 edge at
+* 20.5 ns and CLR falls one lap later, at 52.5 ns. The pulse is registered
+* on the edge at 68.5 ns at every corner, so the stop comes on the one at
+* 76.5 ns and the handover 16 ns later, where it comes in the sine record.
+Vck_en ck_en 0 pwl(0 {vddd} 92.5n {vddd} 92.6n 0)
+xck ckp ckn ck_en clock_source
+Vbench_raw bench_raw 0 pulse(0 {vddd} 0 1p 1p 4n 8n)
+Bbench bench_clk 0 V = v(bench_raw)*u(time - 102n)
+Vselect clock_select 0 pwl(0 0 92n 0 92.001n {vddd})
+
+* Input through 50 ohm: the 0.1 V baseline with one pulse of 2.1 ns at half
+* height and 0.5 ns edges. The pulse starts at 63 ns, on the 1 ns grid of the
+* clock source. scripts/record_score.py holds the same stimulus.
+Vpulse source 0 pulse(0.1 0.35 63n 0.5n 0.5n 1.6n 10u)
+Rsource source vin 50
+
+* controller: reset, then an arm at POST = 1
+Vrst_n rst_n 0 pwl(0 0 6n 0 6.001n {vddd})
+Varm arm 0 pwl(0 0 16n 0 16.001n {vddd} 28n {vddd} 28.001n 0)
+Vforce force 0 0
+Vpost1 post1 0 0
+Vpost0 post0 0 {vddd}
+
+xctl clk125 bench_clk clock_select trig rst_n arm force post1 post0 run clr pre rden sample
++ raddr4 raddr3 raddr2 raddr1 raddr0 busy vddd 0 controller
+
+xdut vin ckp ckn vth vpre ibias_ck ibias_trig ibias_rd run clr
++ raddr0 raddr1 raddr2 raddr3 raddr4 rden pre clk125 trig vout vdd vddd 0 sumac_strobe
+
+xadc vout sample vadc vdd 0 adc_load
+
+.save v(sample) v(vadc)
+
+.control
+set num_threads=1
+
+* The phase generator of the parked clock source would still force time
+* steps at each of its edges, so it is held low while parked.
+stop when time > 92.7n
+tran 0.1n 1640n 0 1n
+delete all
+alter @v.xck.vphase[pulse] = [ 0 1 100u 100p 100p 0.9n 2n ]
+resume
+
+wrdata record_pulse.txt v(sample) v(vadc)
+.endc
+.end
