@@ -41,16 +41,15 @@ Vrun run_d 0 pulse(0 {vddd} 41.5n 100p 100p 31.9n 1632n)
 xrun clk125 run_d 0 0 vddd vddd run sky130_fd_sc_hd__dfxtp_1
 
 * Read sequence, one slot of 48 ns a read, as the controller drives it: address
-* and PRE in the first 8 ns, SAMPLE from 8 ns, RDEN from 16 ns, SAMPLE falling
-* at 32 ns and RDEN at 40 ns, so every change has a cycle of its own. The
-* sources ramp in 1 ns and the kit inverters sharpen them, which saves time
-* steps at each edge. Reads are gated off in the two acquisition slots of each
-* level, so the address counter keeps running and each level starts two cells
-* further on.
+* and PRE in the first 8 ns, SAMPLE from 8 ns, RDEN from 12 ns (a falling
+* CLK125 edge), SAMPLE falling at 40 ns and RDEN at 44 ns. The sources ramp in
+* 1 ns and the kit inverters sharpen them, which saves time steps at each edge.
+* Reads are gated off in the two acquisition slots of each level, so the
+* address counter keeps running and each level starts two cells further on.
 Vwindow window 0 pulse(0 1 113.7n 0.6n 0.6n 1535.4n 1632n)
 Vpre_slot pre_slot 0 pulse(0 {vddd} 18.5n 1n 1n 7n 48n)
-Vrden_slot rden_slot 0 pulse(0 {vddd} 34.5n 1n 1n 23n 48n)
-Vsample_slot sample_slot 0 pulse(0 {vddd} 26.5n 1n 1n 23n 48n)
+Vrden_slot rden_slot 0 pulse(0 {vddd} 30.5n 1n 1n 31n 48n)
+Vsample_slot sample_slot 0 pulse(0 {vddd} 26.5n 1n 1n 31n 48n)
 Bpre preb 0 v = {vddd} - v(pre_slot) * v(window)
 Brden rdenb 0 v = {vddd} - v(rden_slot) * v(window)
 Bsample sampleb 0 v = {vddd} - v(sample_slot) * v(window)

@@ -78,7 +78,6 @@ module acq_controller (
             oldest      <= 5'd0;
             raddr       <= 5'd0;
             pre         <= 1'b0;
-            rden        <= 1'b0;
             adc_sample  <= 1'b0;
         end else begin
             case (state)
@@ -116,9 +115,8 @@ module acq_controller (
                     end
                 end
 
-                // Every change of a read has an edge of its own, so SAMPLE opens the
-                // ADC switch before RDEN opens the read switch, and RDEN is low before
-                // the address changes or PRE closes.
+                // SAMPLE closes the ADC switch as PRE releases the bus and opens it at
+                // the end of the fifth cycle. RDEN moves on the falling edges between.
                 READ: begin
                     read_phase <= (read_phase == 3'(READ_CYCLES - 1)) ? 3'd0 : read_phase + 3'd1;
                     case (read_phase)
@@ -126,9 +124,7 @@ module acq_controller (
                             pre        <= 1'b0;
                             adc_sample <= 1'b1;
                         end
-                        3'd1: rden <= 1'b1;
-                        3'd3: adc_sample <= 1'b0;
-                        3'd4: rden <= 1'b0;
+                        3'd4: adc_sample <= 1'b0;
                         3'd5: begin
                             if (read_count == 5'd31) begin
                                 state <= IDLE;
@@ -146,6 +142,13 @@ module acq_controller (
             endcase
         end
     end
+
+    // RDEN rises half a cycle after PRE falls and falls half a cycle after SAMPLE,
+    // so the follower has 28 ns to settle into the ADC and the read switch never
+    // moves on an edge of PRE, SAMPLE or the address.
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) rden <= 1'b0;
+        else        rden <= (state == READ) && (read_phase >= 3'd1) && (read_phase <= 3'd4);
 
     assign busy = (state != IDLE);
 
