@@ -99,6 +99,60 @@ Failures and fixes
      - With the two pulse trains the last slot was read after CLR had already risen again, so one firing pulse a threshold counted as missed at nominal.
      - The last slot ends where CLR rises, at 69.6 ns.
 
+Start-up of the clock receiver and the strobe generator
+-------------------------------------------------------
+
+The clock receiver's chains are biased by a replica inverter and reach it through AC coupling,
+and the rings of the strobe generator clear themselves while RUN is low, so neither block has a
+reset. The bench ``startup`` ramps both supplies and the bias reference from zero over 100 ns
+with the clock running, arms one lap about 11 ns later, stops the clock for 100 ns, restarts it
+and arms one more lap 11 ns after the restart. It loads the blocks as the strobe bench does,
+with the sample array's taps. scripts/startup.py takes the time from the end of the ramp (the
+supply within 0.1 %) or from the restart until CKA and CKB swing between 10 % and 90 % of the
+supply every 1 ns, and counts the strobes lost, doubled or stray in each first lap. The first
+lap's count runs on until the second arm, so a strobe while the clock is stopped counts too.
+
+``signoff sim signoff/sumac_strobe.toml startup`` at each corner, 2026-12-20:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Goal
+     - tt
+     - ss_cold
+     - ff_hot
+   * - after the ramp (``ramp_start_ns``)
+     - at most 10 ns
+     - 0.46 ns
+     - 0.52 ns
+     - 0.41 ns
+   * - after the restart (``restart_start_ns``)
+     - at most 10 ns
+     - 1.97 ns
+     - 2.20 ns
+     - 1.93 ns
+   * - strobe errors, first lap after the ramp
+     - 0
+     - 0
+     - 0
+     - 0
+   * - strobe errors, first lap after the restart
+     - 0
+     - 0
+     - 0
+     - 0
+
+Both blocks started and recovered at every corner, and nothing had to be mended. The chains
+already toggle rail to rail when the supply passes 1.36 to 1.43 V, 12 to 30 ns before the ramp
+ends, so the figure after the ramp is only the wait for the next clock edge. While the clock is
+stopped, the coupling networks relax to the replica level within about 10 ns, and both CKA and
+CKB then settle high (about 40 mV below the rail, where the weak cross-coupled pair pulls
+against the chain drivers). The rings see a static clock with RUN low and stay clear. After the
+restart the first edge that reverses a phase's parked level makes a full swing, so recovery
+takes one to two edges. The 10 ns goals are five time constants of the 100 fF, 19 kohm coupling,
+and the record bench arms its controller 11.4 ns after it restarts the clock.
+
 MTBF of the single TRIG register
 --------------------------------
 

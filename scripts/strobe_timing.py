@@ -63,6 +63,35 @@ def frame_edge(clock_edges, when):
     return before[-1]
 
 
+def run_laps(clock_edges, run_up, run_down):
+    """The CLK125 edge that armed the rings and the number of whole laps that RUN was high."""
+    arm = frame_edge(clock_edges, run_up)
+    stop = frame_edge(clock_edges, run_down)
+    frames = int(round((stop - arm) / FRAME))
+    if frames < 4 or frames % 4:
+        raise BenchError(f"RUN was high for {frames} CLK125 periods, not a whole number of laps")
+    return arm, frames // 4
+
+
+def lap_instants(table, time, level, arm, laps, end=np.inf):
+    """Each cell's sampling instant in each lap, and the strobes lost, doubled or stray between arm and end."""
+    start = arm + FIRST_SAMPLE
+    instants = np.full((laps, CELLS), np.nan)
+    errors = 0
+    for cell in range(CELLS):
+        falls = crossings(time, column(table, f"xarray.strobe_cell{cell}"), level, False)
+        falls = falls[(falls > arm) & (falls < end)]
+        lap = np.floor((falls - start - cell * PERIOD) / (CELLS * PERIOD) + 0.5).astype(int)
+        errors += int(np.sum((lap < 0) | (lap >= laps)))
+        for number in range(laps):
+            mine = falls[lap == number]
+            if mine.size == 1:
+                instants[number, cell] = mine[0]
+            else:
+                errors += 1
+    return instants, errors
+
+
 def analyse(table):
     time = column(table, "time")
     level = threshold(table)
@@ -72,27 +101,9 @@ def analyse(table):
     run_down = crossings(time, run, level, False)
     if run_up.size != 1 or run_down.size != 1 or run_down[0] < run_up[0]:
         raise BenchError(f"expected RUN to rise once and then fall once, saw {run_up.size} rises and {run_down.size} falls")
-    arm = frame_edge(clock_edges, run_up[0])
-    stop = frame_edge(clock_edges, run_down[0])
-    frames = int(round((stop - arm) / FRAME))
-    if frames < 4 or frames % 4:
-        raise BenchError(f"RUN was high for {frames} CLK125 periods, not a whole number of laps")
-    laps = frames // 4
+    arm, laps = run_laps(clock_edges, run_up[0], run_down[0])
     start = arm + FIRST_SAMPLE
-
-    instants = np.full((laps, CELLS), np.nan)
-    errors = 0
-    for cell in range(CELLS):
-        falls = crossings(time, column(table, f"xarray.strobe_cell{cell}"), level, False)
-        falls = falls[falls > arm]
-        lap = np.floor((falls - start - cell * PERIOD) / (CELLS * PERIOD) + 0.5).astype(int)
-        errors += int(np.sum((lap < 0) | (lap >= laps)))
-        for number in range(laps):
-            mine = falls[lap == number]
-            if mine.size == 1:
-                instants[number, cell] = mine[0]
-            else:
-                errors += 1
+    instants, errors = lap_instants(table, time, level, arm, laps)
 
     figures = {"count_errors": errors}
     if errors:
