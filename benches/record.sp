@@ -19,6 +19,10 @@ Vth vth 0 0.2
 * are idle then and a running clock costs about 3 CPU seconds a nanosecond.
 * The handovers fall inside the first read, and the bench clock's first edge
 * comes 8 to 20 ns after the last CLK125 edge, so no controller cycle is short.
+* RDEN is registered on falling edges. The first handover comes while CLK125
+* is low, and the second about 20 ns after the stop, in the third cycle of the
+* first read, where RDEN stays high, so a falling edge made by the switch
+* cannot move it.
 * EN moves while CKP is high. The controller's bench inputs switch in 1 ps,
 * so that their crossings sit on breakpoints and a rejected time step never
 * moves an event back in time under the co-simulation.

@@ -82,7 +82,10 @@ Failures and fixes
      - The controller gives every change of a read an edge of its own: PRE and the address in the first cycle, SAMPLE from the second, RDEN from the third, SAMPLE falling at the end of the fourth and RDEN at the end of the fifth (RDEN later moved to the falling edges, see the next row). RDEN is low before the address moves, so the decoder cannot glitch onto the next cell while PRE is on. The ADC value is taken 0.25 ns before the SAMPLE edge, clear of the ADC switch's own feedthrough.
    * - ADC settling in the read slot
      - The inl bench's ``adc_settle_mv`` is 0.236 mV at tt and 0.482 mV at ss_cold, over the 0.2 mV goal, and 0.031 mV at ff_hot (``signoff sim`` of the inl bench at each corner, 2026-12-20). VOUT is still rising when SAMPLE falls: 16 ns after RDEN at tt it moves about 0.2 mV a nanosecond at the 0.4 V level, and the 1 pF ADC input lags it. The read sequence gives each change its own CLK125 edge, which leaves only 16 ns between RDEN rising and SAMPLE falling in six cycles.
-     - RDEN is now registered on the falling CLK125 edge. It rises 4 ns after PRE falls and SAMPLE rises, SAMPLE falls at the end of the fifth cycle, 28 ns after RDEN, and RDEN falls 4 ns later, 4 ns before the address moves and PRE rises. The inl bench then gave 0.051 mV at tt, 0.092 mV at ss_cold and 0.028 mV at ff_hot, with inl at 0.45, 0.42 and 0.72 mV (``signoff sim signoff/sumac_strobe.toml inl`` at each corner, 2026-12-20). The follower's current source needed no change. In a diagnostic deck of the array, readout and ADC load with every cell at 0.4 V (not kept in the project), VOUT moved 0.009 mV a nanosecond at the new sampling edge at tt against 0.21 mV with the old sequence, and the filtered source gate drifted less than 0.5 mV over eight reads. The largest value at ss_cold is the last read of a level, which the bench samples 4.4 ns after it restarts the clock for the next level. The running clock leaves a ripple of a few tens of microvolts on VOUT there, against about 0.05 mV of lag in the other reads.
+     - RDEN is now registered on the falling CLK125 edge. It rises 4 ns after PRE falls and SAMPLE rises, SAMPLE falls at the end of the fifth cycle, 28 ns after RDEN, and RDEN falls 4 ns later, 4 ns before the address moves and PRE rises. The inl bench then gave 0.051 mV at tt, 0.092 mV at ss_cold and 0.028 mV at ff_hot, with inl at 0.45, 0.42 and 0.72 mV (``signoff sim signoff/sumac_strobe.toml inl`` at each corner, 2026-12-20). The follower's current source needed no change. In a diagnostic deck of the array, readout and ADC load with every cell at 0.4 V (not kept in the project), VOUT moved 0.009 mV a nanosecond at the new sampling edge at tt against 0.21 mV with the old sequence, and the filtered source gate drifted less than 0.5 mV over eight reads. The largest value at ss_cold is the last read of a level, which the bench samples 4.4 ns after it restarts the clock for the next level. The running clock leaves a ripple of a few tens of microvolts on VOUT there, against about 0.05 mV of lag in the other reads. The bench is no slower: its first level alone, run side by side with the old sequence at tt, took 336 against 333 CPU seconds, with 6420 against 6424 time points.
+   * - Record bench time
+     - After the read sequence moved to the falling edges, the record bench at tt did not finish inside its 60-minute time-out (``signoff sim signoff/sumac_strobe.toml record --corner tt``, 2026-12-20). The machine was shared with other jobs. Run side by side from a copy of the configuration whose only change is a 150-minute time-out for that bench, the record took 72.7 CPU minutes with the new controller and 73.2 with the previous one, against 34 minutes in the CI run of 8bbe3e1. The sequence costs no time, but the time-out leaves little margin on a loaded machine.
+     - Not changed. In that run the record bench read all 64 values of both records in order, with 0.621 mV rms at tt (0.615 mV with the previous controller) and the same 19.31 ns pulse latency.
    * - inl bench
      - Long time steps left a 0.5 mV sawtooth on VOUT at ss_cold. This is point-to-point ringing of trapezoidal integration.
      - Damped trapezoidal integration (xmu = 0.4) in that bench.

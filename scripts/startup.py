@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Start-up bench: time until CKA and CKB toggle at full swing, and the strobe count of the first lap, after the supply ramp and after the clock restart."""
+"""Start-up bench: when CKA and CKB reach full swing, and the first lap's strobe count, after the ramp and after the restart."""
 import os
 import sys
 
