@@ -79,10 +79,13 @@ Failures and fixes
      - The source width is set to 130 um.
    * - ADC sampling edge
      - With RDEN falling on the same edge as SAMPLE, the read switch opening kicked VOUT while the ADC switch was still closing, and the settled error read 2.1 mV.
-     - The controller gives every change of a read an edge of its own: PRE and the address in the first cycle, SAMPLE from the second, RDEN from the third, SAMPLE falling at the end of the fourth and RDEN at the end of the fifth. RDEN is low before the address moves, so the decoder cannot glitch onto the next cell while PRE is on. The ADC value is taken 0.25 ns before the SAMPLE edge, clear of the ADC switch's own feedthrough.
+     - The controller gives every change of a read an edge of its own: PRE and the address in the first cycle, SAMPLE from the second, RDEN from the third, SAMPLE falling at the end of the fourth and RDEN at the end of the fifth (RDEN later moved to the falling edges, see the next row). RDEN is low before the address moves, so the decoder cannot glitch onto the next cell while PRE is on. The ADC value is taken 0.25 ns before the SAMPLE edge, clear of the ADC switch's own feedthrough.
    * - ADC settling in the read slot
      - The inl bench's ``adc_settle_mv`` is 0.236 mV at tt and 0.482 mV at ss_cold, over the 0.2 mV goal, and 0.031 mV at ff_hot (``signoff sim`` of the inl bench at each corner, 2026-12-20). VOUT is still rising when SAMPLE falls: 16 ns after RDEN at tt it moves about 0.2 mV a nanosecond at the 0.4 V level, and the 1 pF ADC input lags it. The read sequence gives each change its own CLK125 edge, which leaves only 16 ns between RDEN rising and SAMPLE falling in six cycles.
-     - Not fixed yet; the goal is pending. The intended fix raises RDEN on the falling CLK125 edge after PRE falls and lowers SAMPLE at the end of the fifth cycle and RDEN on the falling edge after it, which gives 28 ns, and then looks at the slow tail of the follower's current source.
+     - RDEN is now registered on the falling CLK125 edge. It rises 4 ns after PRE falls and SAMPLE rises, SAMPLE falls at the end of the fifth cycle, 28 ns after RDEN, and RDEN falls 4 ns later, 4 ns before the address moves and PRE rises. The inl bench then gave 0.051 mV at tt, 0.092 mV at ss_cold and 0.028 mV at ff_hot, with inl at 0.45, 0.42 and 0.72 mV (``signoff sim signoff/sumac_strobe.toml inl`` at each corner, 2026-12-20). The follower's current source needed no change. In a diagnostic deck of the array, readout and ADC load with every cell at 0.4 V (not kept in the project), VOUT moved 0.009 mV a nanosecond at the new sampling edge at tt against 0.21 mV with the old sequence, and the filtered source gate drifted less than 0.5 mV over eight reads. The largest value at ss_cold is the last read of a level, which the bench samples 4.4 ns after it restarts the clock for the next level. The running clock leaves a ripple of a few tens of microvolts on VOUT there, against about 0.05 mV of lag in the other reads. The bench is no slower: its first level alone, run side by side with the old sequence at tt, took 336 against 333 CPU seconds, with 6420 against 6424 time points.
+   * - Record bench time
+     - After the read sequence moved to the falling edges, the record bench at tt did not finish inside its 60-minute time-out (``signoff sim signoff/sumac_strobe.toml record --corner tt``, 2026-12-20). The machine was shared with other jobs. Run side by side from a copy of the configuration whose only change is a 150-minute time-out for that bench, the record took 72.7 CPU minutes with the new controller and 73.2 with the previous one, against 34 minutes in the CI run of 8bbe3e1. The sequence costs no time, but the time-out leaves little margin on a loaded machine.
+     - Not changed. In that run the record bench read all 64 values of both records in order, with 0.621 mV rms at tt (0.615 mV with the previous controller) and the same 19.31 ns pulse latency.
    * - inl bench
      - Long time steps left a 0.5 mV sawtooth on VOUT at ss_cold. This is point-to-point ringing of trapezoidal integration.
      - Damped trapezoidal integration (xmu = 0.4) in that bench.
@@ -110,6 +113,60 @@ Failures and fixes
    * - live_input bench
      - Run as two simulations, still and then live, single reads stood up to 0.5 mV (input-referred) off their neighbours, with the time steps alone: the charge that PRE leaves on the floating bus moved by up to 0.75 mV between the runs, depending on where the steps fell on its edge. Device bypass gave the same scatter inside one run.
      - The still and the live channel are simulated side by side in one run, on the same read sequence, without device bypass. The figure then agrees to 0.001 mV with reltol = 1e-4 and changes smoothly from read to read.
+
+Start-up of the clock receiver and the strobe generator
+-------------------------------------------------------
+
+The clock receiver's chains are biased by a replica inverter and reach it through AC coupling,
+and the rings of the strobe generator clear themselves while RUN is low, so neither block has a
+reset. The bench ``startup`` ramps both supplies and the bias reference from zero over 100 ns
+with the clock running, arms one lap about 11 ns later, stops the clock for 100 ns, restarts it
+and arms one more lap 11 ns after the restart. It loads the blocks as the strobe bench does,
+with the sample array's taps. scripts/startup.py takes the time from the end of the ramp (the
+supply within 0.1 %) or from the restart until CKA and CKB swing between 10 % and 90 % of the
+supply every 1 ns, and counts the strobes lost, doubled or stray in each first lap. The first
+lap's count runs on until the second arm, so a strobe while the clock is stopped counts too.
+
+``signoff sim signoff/sumac_strobe.toml startup`` at each corner, 2026-12-20:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Goal
+     - tt
+     - ss_cold
+     - ff_hot
+   * - after the ramp (``ramp_start_ns``)
+     - at most 10 ns
+     - 0.46 ns
+     - 0.52 ns
+     - 0.41 ns
+   * - after the restart (``restart_start_ns``)
+     - at most 10 ns
+     - 1.97 ns
+     - 2.20 ns
+     - 1.93 ns
+   * - strobe errors, first lap after the ramp
+     - 0
+     - 0
+     - 0
+     - 0
+   * - strobe errors, first lap after the restart
+     - 0
+     - 0
+     - 0
+     - 0
+
+Both blocks started and recovered at every corner, and nothing had to be mended. The chains
+already toggle rail to rail when the supply passes 1.36 to 1.43 V, 12 to 30 ns before the ramp
+ends, so the figure after the ramp is only the wait for the next clock edge. While the clock is
+stopped, the coupling networks relax to the replica level within about 10 ns, and both CKA and
+CKB then settle high (about 40 mV below the rail, where the weak cross-coupled pair pulls
+against the chain drivers). The rings see a static clock with RUN low and stay clear. After the
+restart the first edge that reverses a phase's parked level makes a full swing, so recovery
+takes one to two edges. The 10 ns goals are five time constants of the 100 fF, 19 kohm coupling,
+and the record bench arms its controller 11.4 ns after it restarts the clock.
 
 MTBF of the single TRIG register
 --------------------------------
