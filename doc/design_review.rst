@@ -137,3 +137,59 @@ nothing simulated. Both held for the plan as it stood.
      - Benches ``trigger_phase`` (goals, every corner) and ``trigger`` (rows trigger_fires and
        trigger_quiet, 30 samples, judged at tt by ``signoff run`` and run at every corner with
        ``signoff sim``).
+
+Review of the corner, layout and TRIG plan
+------------------------------------------
+
+The plan's sections on the drawn array, the TRIG crossing, the model, the controller and CI
+time were read against the specification and the first-cut netlists. One figure was simulated
+(a StrongARM's delay against overdrive at ss_cold); the rest were worked from measured CPU times
+and the plan's own figures. The table keeps the plan's numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - CI time cannot close: record 102, trigger 91 at three corners, strobe 60, inl 54 CPU
+       minutes and the rest give about 340 before the model, the drawn array and the flow.
+     - blocker
+     - At most 360 CPU-minutes (aiming at 240) and no simulation over 20 minutes.
+     - CI_TIME_PLACEHOLDER
+   * - 11
+     - TRIG does not change at a fixed delay: at ss_cold a StrongARM takes the whole 1 ns
+       evaluation at 1 mV of overdrive, so no register edge meets TRIG with its set-up and
+       hold for every trigger.
+     - blocker
+     - TRIG is treated as asynchronous. MTBF over 100 years at ss_cold with one trigger every
+       1.6 us, from the measured regeneration constants of every stage.
+     - MTBF_PLACEHOLDER
+   * - 12
+     - Once the array is drawn, a fault patched into its schematic no longer reaches the
+       simulation, so the switch-width fault would stop being caught.
+     - serious
+     - The slip moves into the drawing script, whose build step redraws, and the probed hold
+       nodes are labelled in the top cell.
+     - The fault tests/faults/sample_switch_width.patch of signoff/sample_array.toml (build
+       ``make layout``), caught by the bandwidth row of the drawn array. A second layout
+       fault, tests/faults/input_via_missing.patch, is caught by lvs.
+   * - 13
+     - Bandwidth judged at the wrong temperature: the slow corner at 1.62 V is slowest hot
+       (600 MHz on the schematic against 786 MHz cold).
+     - serious
+     - Both locked bandwidth rows run at -40 and 85 C at every corner.
+     - Bench ``bandwidth`` on the extracted array in signoff/sample_array.toml and
+       signoff/sumac_strobe.toml, six figures a run.
+   * - 14
+     - The live input couples onto the floating read bus during a read: 3.4 fF would move a
+       read by 5.6 mV at the input for a 0.25 V step.
+     - serious
+     - The read bus runs on the far side of the capacitor row from the input bus, with the
+       VSS plate between them along the whole length.
+     - Bench ``live_input``: the 32 reads with a full-scale sine on VIN against the same reads
+       with VIN still, on the extracted array at every corner, goal 0.6 mV input-referred.

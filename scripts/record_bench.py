@@ -25,12 +25,32 @@ class BenchError(Exception):
     pass
 
 
+def inline(text, root, depth=0):
+    """The text with every `.include $ROOT/...` replaced by that file, and $ROOT by ./root."""
+    if depth > 4:
+        raise BenchError("includes nest too deep")
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("$ROOT/"):
+            path = pathlib.Path(root) / words[1][len("$ROOT/"):]
+            try:
+                lines.append(inline(path.read_text(), root, depth + 1))
+            except OSError as error:
+                raise BenchError(f"cannot include {path}: {error}") from error
+        else:
+            lines.append(line.replace("$ROOT", "./root"))
+    return "\n".join(lines)
+
+
 def deck_text(template, header, netlist, root):
-    """The bench deck with the corner's header and the netlist of the blocks after its title."""
-    lines = template.replace("$ROOT", str(root)).splitlines()
+    """The bench deck with the corner's header and the blocks' netlist after its title, and the
+    project's includes written out, because ngspice knows no $ROOT."""
+    lines = template.splitlines()
     if not lines or lines[0].startswith(("*", ".")):
         raise BenchError("a deck must begin with its title line")
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *lines[1:]]) + "\n"
+    body = inline("\n".join(lines[1:]), root)
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", body]) + "\n"
 
 
 def environment():
@@ -45,6 +65,9 @@ def main(argv):
     try:
         work, header, netlist = environment()
         (work / ".spiceinit").write_text(SPICEINIT)
+        link = work / "root"
+        if not link.is_symlink():
+            link.symlink_to(ROOT)
         runs = []
         for record in RECORDS:
             template = (ROOT / "benches" / f"record_{record}.sp").read_text()
