@@ -8,24 +8,25 @@ XMPSINK pbias IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8
 * wide and lvt for tail headroom at ss_cold
 XMPDIODE pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* first preamplifier, 200 uA
-* 10 times the diode, 50 mV over vdsat at 0.42 V
-XMTAIL1 tail1 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 ad=46.4 as=46.4 pd=320.58 ps=320.58
-* 2.1 mV sigma of pair offset
-XMIN1N first_n VIN tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-XMIN1P first_p VTH tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
-* gain 3 at tt, 0.3 V common mode
-XRLOAD1N first_n VSS VSS sky130_fd_pr__res_high_po w=1 l=12
-XRLOAD1P first_p VSS VSS sky130_fd_pr__res_high_po w=1 l=12
+* first preamplifier, 600 uA
+* The tails use the diode's 16 um finger, so that they sit in its model bin.
+* 30 fingers of the diode, 50 mV over vdsat at 0.42 V
+XMTAIL1 tail1 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=0.5 nf=30 ad=69.6 as=74.24 pd=488.7 ps=521.3
+* 1.2 mV sigma of pair offset, moderate inversion for gain
+XMIN1N first_n VIN tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9
+XMIN1P first_p VTH tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9
+* 1.5 kohm, 0.45 V common mode; 70 um2 keeps their share at 0.4 mV
+XRLOAD1N first_n VSS VSS sky130_fd_pr__res_high_po w=4 l=17.2
+XRLOAD1P first_p VSS VSS sky130_fd_pr__res_high_po w=4 l=17.2
 
-* second preamplifier, 120 uA
-XMTAIL2 tail2 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58
-* small input load on the first stage
-XMIN2N second_n first_p tail2 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMIN2P second_p first_n tail2 VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* gain 3 at tt, common mode for the stretcher
-XRLOAD2N second_n VSS VSS sky130_fd_pr__res_high_po w=1 l=30
-XRLOAD2P second_p VSS VSS sky130_fd_pr__res_high_po w=1 l=30
+* second preamplifier, 400 uA
+XMTAIL2 tail2 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=0.5 nf=20 ad=46.4 as=51.04 pd=325.8 ps=358.4
+* 4.4 mV sigma, 1.2 mV at the input; small enough not to slow the first stage
+XMIN2N second_n first_p tail2 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+XMIN2P second_p first_n tail2 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
+* 3.4 kohm, common mode for the stretcher
+XRLOAD2N second_n VSS VSS sky130_fd_pr__res_high_po w=2 l=19.6
+XRLOAD2P second_p VSS VSS sky130_fd_pr__res_high_po w=2 l=19.6
 
 * stretcher
 * The mirror-loaded stage swings rail to rail, and the follower charges the
@@ -33,10 +34,11 @@ XRLOAD2P second_p VSS VSS sky130_fd_pr__res_high_po w=1 l=30
 * excursion stays above the decision level past the next latch decision.
 * The level is a quarter-size replica of the balanced mirror with a copy of
 * the follower, which keeps the decision at zero input at every corner.
-* 120 uA, slew of the swing node
-XMTAIL3 tail3 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 ad=27.84 as=27.84 pd=192.58 ps=192.58
-XMIN3D mirror second_p tail3 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMIN3S swing second_n tail3 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 200 uA, slew of the swing node
+XMTAIL3 tail3 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=10 ad=23.2 as=27.84 pd=162.9 ps=195.5
+* gm for small overdrives, tail headroom at ss_cold
+XMIN3D mirror second_p tail3 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMIN3S swing second_n tail3 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * lvt keeps the balance point low in the swing
 XMMIRD mirror mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMMIRS swing mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -46,68 +48,85 @@ XMPEAK VDD swing held VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 
 XCHOLD held VSS sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 * 30 kohm, 1.8 ns release
 XRLEAK held VSS VSS sky130_fd_pr__res_high_po w=1 l=90
-* quarter of the balanced stretcher current
-XMREPSRC balance pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* quarter of the balanced mirror current, 25 uA
+XMREPSRC balance pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMREPD balance balance VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMREPF VDD balance level VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XCLEVEL level VSS sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 XRLEVEL level VSS VSS sky130_fd_pr__res_high_po w=1 l=90
 
 * latch on CKA, evaluates while CKA is high
-XMCKAN clock_a CKA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCKAP clock_a CKA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTOPA top_a clock_a VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* small, only sees the hold swing
-XMINFA side_fire_a level top_a VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMINQA side_quiet_a held top_a VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMPCFA fire_a quiet_a side_fire_a VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPCQA quiet_a fire_a side_quiet_a VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNCFA fire_a quiet_a VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNCQA quiet_a fire_a VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* about 10 fF on CKA
+XMCKAN clock_a CKA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCKAP clock_a CKA VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTOPA top_a clock_a VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* only sees the hold swing, sized for a short first phase
+XMINFA side_fire_a level top_a VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMINQA side_quiet_a held top_a VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* lvt cross-coupled pairs, because regular devices are nearly off at mid-rail
+* at ss_cold (tau 190 ps, now about 35 ps)
+XMPCFA fire_a quiet_a side_fire_a VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPCQA quiet_a fire_a side_quiet_a VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNCFA fire_a quiet_a VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMNCQA quiet_a fire_a VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMRSFA fire_a clock_a VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRSQA quiet_a clock_a VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRXFA side_fire_a clock_a VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRXQA side_quiet_a clock_a VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * equal load on both decision nodes
-XMOFNA fire_a_b fire_a VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMOFPA fire_a_b fire_a VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOQNA quiet_a_b quiet_a VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMOQPA quiet_a_b quiet_a VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOFNA fire_a_b fire_a VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOFPA fire_a_b fire_a VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOQNA quiet_a_b quiet_a VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOQPA quiet_a_b quiet_a VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gate load of the set gate on the quiet side
+XMDQNA VSS quiet_a_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDQPA VDD quiet_a_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * latch on CKB, evaluates while CKB is high
-XMCKBN clock_b CKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMCKBP clock_b CKB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTOPB top_b clock_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMINFB side_fire_b level top_b VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMINQB side_quiet_b held top_b VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMPCFB fire_b quiet_b side_fire_b VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPCQB quiet_b fire_b side_quiet_b VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNCFB fire_b quiet_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNCQB quiet_b fire_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* about 10 fF on CKB
+XMCKBN clock_b CKB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCKBP clock_b CKB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTOPB top_b clock_b VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* only sees the hold swing, sized for a short first phase
+XMINFB side_fire_b level top_b VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMINQB side_quiet_b held top_b VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* lvt cross-coupled pairs, because regular devices are nearly off at mid-rail
+* at ss_cold (tau 190 ps, now about 35 ps)
+XMPCFB fire_b quiet_b side_fire_b VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPCQB quiet_b fire_b side_quiet_b VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNCFB fire_b quiet_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMNCQB quiet_b fire_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMRSFB fire_b clock_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRSQB quiet_b clock_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRXFB side_fire_b clock_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRXQB side_quiet_b clock_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMOFNB fire_b_b fire_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMOFPB fire_b_b fire_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOQNB quiet_b_b quiet_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMOQPB quiet_b_b quiet_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* equal load on both decision nodes
+XMOFNB fire_b_b fire_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOFPB fire_b_b fire_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMOQNB quiet_b_b quiet_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMOQPB quiet_b_b quiet_b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gate load of the set gate on the quiet side
+XMDQNB VSS quiet_b_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDQPB VDD quiet_b_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * either decision sets
-XMSETPA set fire_a_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSETPB set fire_b_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSETNA set fire_a_b set_mid VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSETNB set_mid fire_b_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* lvt, so that a set pulse of 70 ps sets the latch at ss_cold
+XMSETPA set fire_a_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMSETPB set fire_b_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMSETNA set fire_a_b set_mid VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSETNB set_mid fire_b_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * set-reset latch, CLR dominant
-XMQBN1 state_b set VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMQBN2 state_b state VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMQBP1 qb_mid set VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMQBP2 state_b state qb_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMQN1 state CLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMQN2 state state_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMQP1 q_mid CLR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMQP2 state state_b q_mid VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt throughout for regeneration at ss_cold (tau 30 ps)
+* set pull-down wins over the series pull-up
+XMQBN1 state_b set VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQBN2 state_b state VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMQBP1 qb_mid set VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMQBP2 state_b state qb_mid VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMQN1 state CLR VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMQN2 state state_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMQP1 q_mid CLR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMQP2 state state_b q_mid VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * output buffer
 XMBUF1N trig_b state VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

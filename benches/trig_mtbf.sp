@@ -1,0 +1,244 @@
+trig_mtbf: regeneration of the trigger's StrongARM and set-reset latch, and the held-node slope
+* Run at ss_cold. Three parts, all on the trigger netlist (xdut) with the clock
+* through the real receiver:
+*   1. held_slope_mv_per_ns: how fast the held node passes the replica level for
+*      a firing pulse at VTH 0.35 V, nominal. The first latch decision after that
+*      crossing comes anywhere in the next 1 ns, so its overdrive is spread evenly
+*      from 0 up to this slope times 1 ns.
+*   2. strongarm_*: decision delay of the CKA StrongARM from the CKA edge against
+*      the overdrive at its inputs, with the held and level nodes driven from
+*      bench sources, since the front end cannot set microvolts there.
+*   3. latch_tau_ps: the set-reset latch's regeneration constant from TRIG's
+*      delay against the width of the set pulse, with the CKA StrongARM's decision
+*      output driven from a bench source.
+
+* supplies and bias references
+Vdd vdd 0 {vdd}
+Ick vdd ibias_ck 10u
+Itr vdd ibias_trig 10u
+
+* clock through the real receiver
+Ven en 0 {vdd}
+.include $ROOT/benches/include/clock_source.sp
+xck ckp ckn en clock_source
+xrx ckp ckn ibias_ck cka ckb vdd 0 clock_receiver
+* strobe generator clock pins, estimate
+Cloada cka 0 80f
+Cloadb ckb 0 80f
+
+* front end input: a firing pulse 20 mV over VTH, 50 ohm source
+Vth vth 0 0.35
+Vpulse src 0 pulse(0.1 0.37 12.05n 100p 100p 1n 100n)
+Rsrc src vin 50
+Vclr clr 0 pulse({vdd} 0 10.45n 50p 50p 100n 200n)
+
+xdut vin vth cka ckb clr ibias_trig trig vdd 0 trigger
+
+* bench drive of the latch inputs
+* Each source reaches its node through a resistor that is 1 ohm while it
+* drives and 1 Tohm (a few pA) while the node is left to the circuit.
+Vlevel_drive level_drive 0 0.15
+Rlevel_drive level_drive xdut.level 1e12
+Vheld_drive held_drive 0 0.15
+Rheld_drive held_drive xdut.held 1e12
+Vfire_drive fire_drive 0 pulse({vdd} 0 12.6n 20p 20p 100p 100n)
+Rfire_drive fire_drive xdut.fire_a_b 1e12
+
+.control
+set num_threads=1
+
+* Results and loop variables live in the constant plot, because vectors made
+* while a transient plot is current are lost with it.
+let sentinel = -1
+let supply = 0
+let half = 0
+let level_rest = 0
+let held_slope_mv_per_ns = 0
+let low = 0
+let high = 0
+let middle = 0
+let step = 0
+let index = 0
+let held_value = 0
+let width = 0
+let balance = 0
+let decided = 0
+let other = 0
+let final = 0
+compose overdrives values 1e-6 3e-6 1e-5 3e-5 1e-4 3e-4 1e-3 3e-3 1e-2 3e-2 0.1 0.3
+let delays = vector(length(overdrives))
+compose distances values 1e-14 3e-14 1e-13 3e-13 1e-12
+let latch_delays = vector(length(distances))
+let set_pulse = vector(7)
+let strongarm_tau_ps = -1
+let strongarm_t0_ps = -1
+let latch_tau_ps = -1
+
+* 1. held node against the level, front end free
+save v(vdd) v(xdut.held) v(xdut.level)
+tran 5p 15n 0 10p
+let supply = v(vdd)[0]
+let half = 0.5*supply
+meas tran level_found find v(xdut.level) at=11.9n
+let level_rest = level_found
+let excess = v(xdut.held) - v(xdut.level)
+let t_below = sentinel
+let t_above = sentinel
+meas tran t_below when excess=-0.01 rise=1 td=12n
+meas tran t_above when excess=0.01 rise=1 td=12n
+if t_below > 0 and t_above > t_below
+  let held_slope_mv_per_ns = 20/((t_above - t_below)*1e9)
+else
+  echo "held node did not rise past the level"
+end
+echo "level at rest $&level_rest V"
+destroy all
+
+* Sources are altered from vectors, never through $&, which rounds to six
+* digits and would quantize the overdrive at about 1 uV.
+
+* 2. CKA StrongARM with driven inputs. The level sits at its resting value and
+* the held node at level plus the overdrive, both set well before the CKA edge
+* near 12.3 ns. The delay runs from CKA through half the supply to fire_a_b
+* through half the supply. The balance point is found first by bisection,
+* because the latch's systematic offset is far above 1 uV; overdrives are
+* counted from it.
+save v(cka) v(xdut.fire_a_b) v(xdut.fire_a) v(xdut.quiet_a)
+alter rlevel_drive = 1
+alter rheld_drive = 1
+alter vlevel_drive dc = level_rest
+let low = -0.03
+let high = 0.03
+let step = 0
+while step < 28
+  let middle = (low + high)/2
+  let held_value = level_rest + middle
+  alter vheld_drive dc = held_value
+  tran 2p 13.4n 0 10p
+  let t_edge = sentinel
+  meas tran t_edge when v(cka)=$&half rise=1 td=11.8n
+  if t_edge < 0
+    echo "no CKA edge"
+    destroy all
+    break
+  end
+  let t_end = t_edge + 0.9n
+  meas tran fire_end find v(xdut.fire_a) at=$&t_end
+  meas tran quiet_end find v(xdut.quiet_a) at=$&t_end
+  let decided = fire_end
+  let other = quiet_end
+  if decided > other
+    let high = middle
+  else
+    let low = middle
+  end
+  destroy all
+  let step = step + 1
+end
+let balance = (low + high)/2
+let balance_uv = balance*1e6
+echo "StrongARM balance at $&balance_uv uV of held over level after $&step steps"
+
+* delay against the overdrive from the balance point, 1 uV to 300 mV
+let index = 0
+while index < length(overdrives)
+  let held_value = level_rest + balance + overdrives[index]
+  alter vheld_drive dc = held_value
+  tran 2p 13.4n 0 10p
+  let t_edge = sentinel
+  let t_fire = sentinel
+  meas tran t_edge when v(cka)=$&half rise=1 td=11.8n
+  meas tran t_fire when v(xdut.fire_a_b)=$&half fall=1 td=11.8n
+  let delays[index] = (t_fire - t_edge)*1e12
+  if t_edge < 0 or t_fire < t_edge or t_fire > t_edge + 1n
+    let delays[index] = -1
+  end
+  destroy all
+  let index = index + 1
+end
+print overdrives delays
+
+* Fit delay = t0 + tau ln(1 V/overdrive) over 1 uV to 1 mV, where the
+* StrongARM regenerates. t0 is the delay extrapolated back to 1 V, so the
+* overdrive still unresolved after a time T is 1 V exp(-(T - t0)/tau).
+let fitted = delays[0,6]
+let x = ln(1/overdrives[0,6])
+if vecmin(fitted) > 0 and step = 28
+  let xm = mean(x)
+  let ym = mean(fitted)
+  let strongarm_tau_ps = mean((x - xm)*(fitted - ym))/mean((x - xm)*(x - xm))
+  let strongarm_t0_ps = ym - strongarm_tau_ps*xm
+end
+let strongarm_delay_1mv_ps = delays[6]
+let strongarm_delay_10mv_ps = delays[8]
+let strongarm_delay_300mv_ps = delays[11]
+
+* 3. set-reset latch. Both StrongARMs now see the held node 0.3 V under the
+* level and stay quiet, and fire_a_b is pulled low from the bench for a set
+* pulse of a given width (at half the supply). The width that just sets the
+* latch is found by bisection, and TRIG's delay from the set pulse's falling
+* edge is fitted against ln(width - balance width), as in trig_register.
+save v(trig) v(xdut.fire_a_b)
+let held_value = level_rest - 0.3
+alter vheld_drive dc = held_value
+alter rfire_drive = 1
+let set_pulse[0] = supply
+let set_pulse[1] = 0
+let set_pulse[2] = 12.6n
+let set_pulse[3] = 20p
+let set_pulse[4] = 20p
+let set_pulse[6] = 100n
+let low = 0
+let high = 300p
+let step = 0
+while step < 28
+  let middle = (low + high)/2
+  let set_pulse[5] = middle
+  alter @vfire_drive[pulse] = set_pulse
+  tran 2p 15n 0 10p
+  let final = v(trig)[length(v(trig)) - 1]
+  if final > half
+    let high = middle
+  else
+    let low = middle
+  end
+  destroy all
+  let step = step + 1
+end
+let width_balance_ps = high*1e12
+echo "set pulse balance width $&width_balance_ps ps"
+
+let index = 0
+while index < length(distances)
+  let width = high + distances[index]
+  let set_pulse[5] = width
+  alter @vfire_drive[pulse] = set_pulse
+  tran 2p 15n 0 10p
+  let t_set = sentinel
+  let t_trig = sentinel
+  meas tran t_set when v(xdut.fire_a_b)=$&half fall=1 td=12n
+  meas tran t_trig when v(trig)=$&half rise=1 td=12n
+  let latch_delays[index] = (t_trig - t_set)*1e12
+  if t_set < 0 or t_trig < t_set
+    let latch_delays[index] = -1
+  end
+  destroy all
+  let index = index + 1
+end
+print distances latch_delays
+if vecmin(latch_delays) > 0
+  let x = ln(distances)
+  let xm = mean(x)
+  let ym = mean(latch_delays)
+  let latch_tau_ps = -mean((x - xm)*(latch_delays - ym))/mean((x - xm)*(x - xm))
+end
+
+echo "held_slope_mv_per_ns = $&held_slope_mv_per_ns"
+echo "strongarm_tau_ps = $&strongarm_tau_ps"
+echo "strongarm_t0_ps = $&strongarm_t0_ps"
+echo "strongarm_delay_1mv_ps = $&strongarm_delay_1mv_ps"
+echo "strongarm_delay_10mv_ps = $&strongarm_delay_10mv_ps"
+echo "strongarm_delay_300mv_ps = $&strongarm_delay_300mv_ps"
+echo "latch_tau_ps = $&latch_tau_ps"
+.endc
+.end
