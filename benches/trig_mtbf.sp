@@ -1,16 +1,5 @@
 trig_mtbf: regeneration of the trigger's StrongARM and set-reset latch, and the held-node slope
-* Run at ss_cold. Three parts, all on the trigger netlist (xdut) with the clock
-* through the real receiver:
-*   1. held_slope_mv_per_ns: how fast the held node passes the replica level for
-*      a firing pulse at VTH 0.35 V, nominal. The first latch decision after that
-*      crossing comes anywhere in the next 1 ns, so its overdrive is spread evenly
-*      from 0 up to this slope times 1 ns.
-*   2. strongarm_*: decision delay of the CKA StrongARM from the CKA edge against
-*      the overdrive at its inputs, with the held and level nodes driven from
-*      bench sources, since the front end cannot set microvolts there.
-*   3. latch_tau_ps: the set-reset latch's regeneration constant from TRIG's
-*      delay against the width of the set pulse, with the CKA StrongARM's decision
-*      output driven from a bench source.
+* Meant for ss_cold, where the latches are slowest.
 
 * supplies and bias references
 Vdd vdd 0 {vdd}
@@ -72,9 +61,14 @@ let latch_delays = vector(length(distances))
 let set_pulse = vector(7)
 let strongarm_tau_ps = -1
 let strongarm_t0_ps = -1
+let latch_set_width_ps = -1
 let latch_tau_ps = -1
 
-* 1. held node against the level, front end free
+* 1. Held node against the level, front end free: the rate at which the held
+* node passes the replica level for a firing pulse 20 mV over VTH 0.35 V,
+* taken between -10 and +10 mV of held minus level. The first latch decision
+* after the crossing comes anywhere in the next 1 ns, so its overdrive is spread
+* evenly from 0 up to this slope times 1 ns.
 save v(vdd) v(xdut.held) v(xdut.level)
 tran 5p 15n 0 10p
 let supply = v(vdd)[0]
@@ -97,7 +91,8 @@ destroy all
 * Sources are altered from vectors, never through $&, which rounds to six
 * digits and would quantize the overdrive at about 1 uV.
 
-* 2. CKA StrongARM with driven inputs. The level sits at its resting value and
+* 2. CKA StrongARM with driven inputs, because the front end cannot set
+* microvolts at the held node. The level sits at its resting value and
 * the held node at level plus the overdrive, both set well before the CKA edge
 * near 12.3 ns. The delay runs from CKA through half the supply to fire_a_b
 * through half the supply. The balance point is found first by bisection,
@@ -173,7 +168,8 @@ let strongarm_delay_1mv_ps = delays[6]
 let strongarm_delay_10mv_ps = delays[8]
 let strongarm_delay_300mv_ps = delays[11]
 
-* 3. set-reset latch. Both StrongARMs now see the held node 0.3 V under the
+* 3. Set-reset latch, whose set pulse is what a late StrongARM decision hands
+* on. Both StrongARMs now see the held node 0.3 V under the
 * level and stay quiet, and fire_a_b is pulled low from the bench for a set
 * pulse of a given width (at half the supply). The width that just sets the
 * latch is found by bisection, and TRIG's delay from the set pulse's falling
@@ -205,8 +201,7 @@ while step < 28
   destroy all
   let step = step + 1
 end
-let width_balance_ps = high*1e12
-echo "set pulse balance width $&width_balance_ps ps"
+let latch_set_width_ps = high*1e12
 
 let index = 0
 while index < length(distances)
@@ -239,6 +234,7 @@ echo "strongarm_t0_ps = $&strongarm_t0_ps"
 echo "strongarm_delay_1mv_ps = $&strongarm_delay_1mv_ps"
 echo "strongarm_delay_10mv_ps = $&strongarm_delay_10mv_ps"
 echo "strongarm_delay_300mv_ps = $&strongarm_delay_300mv_ps"
+echo "latch_set_width_ps = $&latch_set_width_ps"
 echo "latch_tau_ps = $&latch_tau_ps"
 .endc
 .end

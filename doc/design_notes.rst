@@ -55,16 +55,34 @@ Failures and fixes
      - The level is a quarter-size replica of the balanced stretcher with a copy of the follower, so the decision sits at zero input at every corner.
    * - Trigger offset in mismatch
      - In the 30-sample trigger bench, 5 of the 90 samples missed firing pulses: sample 7 missed 10 of its 18 at tt and all 18 at ff_hot, with 22 mV (tt) and -33 mV (ff_hot) left between the held node and the level. The bench now also sweeps VIN in DC through the same netlist under the same draws (``offset_mv``, ``offset_stage1_mv``). Over the 30 samples (``signoff sim signoff/sumac_strobe.toml trigger --corner tt,ss_cold,ff_hot``, 2026-12-20) the static offset had a sigma of 4.0, 3.7 and 4.5 mV at tt, ss_cold and ff_hot, a mean of +1.8 to +2.8 mV and a largest value of +16.2 mV (ff_hot sample 7); the first stage alone had a sigma of 3.2 to 3.5 mV. The plan had budgeted 2.1 mV for the first pair. A hand estimate from the kit's res_high_po mismatch coefficient gives about 1.3 mV for the first stage's load resistors, so the lvt PMOS pairs are the larger part: the first pair is short of its budget, and a diagnostic sweep of the second stage's crossing at tt (not kept in the project) put the 12/0.35 second pair's share at about 2.3 mV referred to the input. With 20 mV of overdrive, 1 ns pulses and the phases that leave the least time above the level, an offset near 10 mV is already too much.
-     - Not fixed in this first cut: the first and second pairs need more area, or the front end needs offset storage, at unchanged speed. trigger_fires stays pending with its figure until the mismatch work.
+     - The first pair is 160/1 um (1.2 mV sigma) at 300 uA a side, moderately inverted, into 1.5 kohm loads of 70 um2 each, so the first stage gains 3.2 to 4.1. The second pair is 24/0.5 um at 200 uA a side into 3.4 kohm, and the stretcher pair 16/0.35 um at 100 uA a side. Over the 30 samples (``signoff sim signoff/sumac_strobe.toml trigger --corner tt,ss_cold,ff_hot``, 2026-12-20) the offset sigma is 1.88, 1.79 and 2.09 mV at tt, ss_cold and ff_hot (first stage 1.54 to 1.60 mV), the mean +1.0 to +1.6 mV and the largest value +7.45 mV (ff_hot sample 7). No sample misses a firing pulse or fires on a quiet one. The trigger now draws 1.25 mA instead of 0.53 mA, the channel 7.26 mW at tt (``signoff sim signoff/sumac_strobe.toml power --corner tt``, 2026-12-20), and VIN sees about 0.5 pF instead of 0.13 pF (an .ac run at 100 MHz, not kept in the project).
+   * - Trigger overdrive needed to fire
+     - Nominal, the front end missed 4 of the 10 worst phases at ff_hot with 10 mV of overdrive and all of them at 5 mV, so a 20 mV pulse left less than 10 mV for offset. The two preamplifiers gained only 2.7 and 2.2 at ff_hot, so a few mV at the input steered the stretcher's 120 uA only partly, and the swing node needed most of the pulse to slew up to the balance point.
+     - More gain before the stretcher and a stronger stretcher input stage, as above, with the second stage's current doubled so that its larger pair does not slow the first stage. Nominal, every phase now fires at 6 mV of overdrive at every corner, and no quiet pulse fires 2 mV under the threshold (sweeps of the overdrive at VTH 0.35 V over the whole clock period, not kept in the project).
    * - Trigger bench phase coverage
      - The bench stepped the pulse over 1 ns, but the two latches decide on alternate phases of the 2 ns clock, so a dead or offset CKA latch could pass (second review, case 2).
-     - trigger_phase steps over the whole 2 ns period. The mismatch bench runs the three worst phases twice, 1 ns apart, once for each latch.
+     - trigger_phase steps over the whole 2 ns period. The mismatch bench runs the three worst phases twice, 1 ns apart, once for each latch. With the larger front end these are 100, 150 and 200 ps, because 200 ps is the first phase to miss at ss_cold when the overdrive is cut to 5 mV (100 and 150 ps at tt and ff_hot).
    * - inl bench at ff_hot
      - At ff_hot some laps lost whole CLK125 cycles of strobes (cells 8 to 31 of one lap, cells 24 to 31 of others, or every odd cell), and the cells left unwritten read up to 135 mV off. The bench ran with trtol=40 to save time, and the time steps grew too long for the strobe generator's flip-flops; the bench's own RUN register also glitched once. With default truncation control the same bench read 0.75 mV at ff_hot (``signoff sim`` of the bench with only that option changed, 2026-12-20), while dropping device bypass alone did not help.
      - Default truncation control, with device bypass kept. The clock also restarts 35 ns before RUN instead of 0.9 ns, so the AC-coupled receiver has settled before the rings start.
    * - POST range
      - From a pulse start to the newest sample takes up to about 17 ns (the next latch decision, the next CLK125 edge and the mid-period CKA edge that stops ring A), so at POST = 2 the 2 ns pulse falls out of the 32 ns record (second review, case 1).
      - POST is 0 or 1; 2 and 3 act as 1.
+   * - Trigger latches at ss_cold
+     - With regular-threshold cross-coupled devices, which are nearly off at mid-rail at 1.62 V and -40 C, the CKA StrongARM did not decide within its 1 ns evaluation at 1 mV of overdrive or less and took 780 ps at 10 mV and 367 ps at 300 mV, and the set-reset latch regenerated with a tau of 249 ps and needed a 121 ps set pulse. These come from trig_mtbf on the first-cut netlist in a scratch clone (2026-12-20); signoff voids that run, because the delay at 1 mV cannot be measured.
+     - lvt cross-coupled pairs in both StrongARMs, a 3/0.35 um input pair, an 8 um tail switch and a 2/4 um clock inverter, an lvt set gate and an lvt set-reset latch. ``signoff sim signoff/sumac_strobe.toml trig_mtbf --corner ss_cold`` (2026-12-20) gives a StrongARM tau of 35.8 ps with t0 303 ps, and delays of 796 ps at 1 uV, 549 ps at 1 mV, 466 ps at 10 mV and 324 ps at 300 mV. The latch tau is 29.6 ps with a 68.7 ps set pulse at balance, and the held node passes the level at 2275 mV/ns. Each latch loads CKA or CKB with about 7.5 fF (3.8 fF before; charge drawn on a clock edge at tt, not kept in the project), inside the 20 fF that the strobe bench assumes.
+   * - StrongARM balance
+     - With the set gate on fire_a_b alone, the StrongARM balanced at 2 to 9 mV of held over level, from the unequal loads on its two output inverters.
+     - quiet_a_b and quiet_b_b carry a dummy gate load of the set gate's size. The balance is 0.38 mV, which is tiny against the held node's swing.
+   * - trig_mtbf bench
+     - The StrongARM's delay stopped growing below 100 uV of overdrive. ``alter`` with ``$&`` rounds to six digits, so the held node moved in 1 uV steps and the bisection ended on a rounding step. Indexing a transient vector by time also failed under signoff, whose transient points are not evenly spaced.
+     - Sources are altered from vectors, which keep full precision, and values at a time come from ``meas ... find ... at``.
+   * - Trigger bench CPU time at ss_cold
+     - A sample took 114 s at ss_cold, and with the larger front end 167 s, 135 s of it in the DC offset sweeps (runs of the deck outside signoff with signoff's .spiceinit, 2026-12-20). At -40 C about half of all DC sweep points need dynamic gmin stepping (about 0.14 s each) with the HSPICE compatibility setting in signoff's .spiceinit (``ngbehavior=hsa``), whatever the step and also with the front end alone; the same sweep without that setting needed it at 4 of 1800 points. KLU made the sweeps slower still.
+     - The sweep finds both crossings over 30 mV either side in 5 mV steps and then places the held node's crossing in 0.5 mV steps over 5 mV; both agree with the 0.2 mV sweep to 0.001 mV. Transient steps are up to 40 ps, which moves the margins by less than 0.5 mV. A sample now takes 33, 34 and 31 s at tt, ss_cold and ff_hot (the trigger run above).
+   * - Trigger at ff, 1.62 V, 85 C
+     - In the 30-sample trigger bench at ``--corner ff_hot --at vdd=1.62``, sample 16 missed 12 firing pulses and fired on 6 quiet ones. Its CKA stays between 1.45 and 1.62 V and never falls, so the CKA StrongARM never resets and holds whatever it last decided. The same draw with the first-cut trigger netlist gives the same stuck CKA (a run of that sample's deck outside signoff, 2026-12-20), so the cause is in the clock receiver, not in the trigger.
+     - Not fixed here, because the clock receiver is another block. Every other sample and crossing passes (Trigger at the crossings of the ranges, below).
    * - Trigger headroom
      - Tails 1 and 3 were 18 and 26 mV short of Vdsat at ss_cold with regular-threshold bias devices (Vdsat 0.27 V).
      - lvt bias mirrors at L 0.5 um and four times the W/L (Vdsat 0.11 V).
@@ -98,6 +116,73 @@ Failures and fixes
    * - Trigger bench, last slot
      - With the two pulse trains the last slot was read after CLR had already risen again, so one firing pulse a threshold counted as missed at nominal.
      - The last slot ends where CLR rises, at 69.6 ns.
+
+Trigger at the crossings of the ranges
+--------------------------------------
+
+The 30-sample trigger bench and trigger_phase were run once at each crossing of the supply,
+temperature and passive ranges with ``signoff sim signoff/sumac_strobe.toml trigger
+trigger_phase`` on 2026-12-20. The last two crossings need corners that the locked limits file
+does not have, so they were added to a scratch clone's copy of it for that run only. These two
+benches use {vdd} alone, so signoff refuses ``--at vddd`` for them and only vdd was moved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Options
+     - Missed
+     - False fires
+     - Offset sigma
+     - Largest offset
+     - Time above (trigger_phase)
+     - Seconds a sample
+   * - ss, 1.62 V, 85 C
+     - ``--corner ss_cold --at temp=85``
+     - 0
+     - 0
+     - 1.97 mV
+     - 7.08 mV
+     - 2.70 ns
+     - 28
+   * - ff, 1.62 V, 85 C
+     - ``--corner ff_hot --at vdd=1.62``
+     - 12 (sample 16)
+     - 6 (sample 16)
+     - 2.22 mV
+     - 8.31 mV
+     - 1.50 ns
+     - 27
+   * - ss, 1.98 V, -40 C
+     - ``--corner ss_cold --at vdd=1.98``
+     - 0
+     - 0
+     - 1.74 mV
+     - 5.57 mV
+     - 4.53 ns
+     - 37
+   * - ff, 1.62 V, 85 C, res and cap high
+     - scratch corner
+     - 0
+     - 0
+     - 2.21 mV
+     - 10.16 mV
+     - 2.73 ns
+     - 30
+   * - ss, 1.62 V, -40 C, res and cap low
+     - scratch corner
+     - 0
+     - 0
+     - 2.07 mV
+     - 6.79 mV
+     - 2.35 ns
+     - 39
+
+The offset sigma is that of ``offset_mv`` (VTH 0.25 V), and the largest offset is the largest
+``offset_max_mv``, the magnitude over the three thresholds. Seconds are wall time of one-thread
+runs, three at a time. The misses at ff, 1.62 V, 85 C are the stuck CKA of
+sample 16 (Failures and fixes). At that crossing the least time above the level in the mismatch
+bench was 1.00 ns (sample 7, whose offset is the largest), although every pulse fired.
 
 MTBF of the single TRIG register
 --------------------------------
