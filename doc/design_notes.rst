@@ -55,7 +55,7 @@ Failures and fixes
      - The level is a quarter-size replica of the balanced stretcher with a copy of the follower, so the decision sits at zero input at every corner.
    * - Trigger offset in mismatch
      - In the 30-sample trigger bench, 5 of the 90 samples missed firing pulses: sample 7 missed 10 of its 18 at tt and all 18 at ff_hot, with 22 mV (tt) and -33 mV (ff_hot) left between the held node and the level. The bench now also sweeps VIN in DC through the same netlist under the same draws (``offset_mv``, ``offset_stage1_mv``). Over the 30 samples (``signoff sim signoff/sumac_strobe.toml trigger --corner tt,ss_cold,ff_hot``, 2026-12-20) the static offset had a sigma of 4.0, 3.7 and 4.5 mV at tt, ss_cold and ff_hot, a mean of +1.8 to +2.8 mV and a largest value of +16.2 mV (ff_hot sample 7); the first stage alone had a sigma of 3.2 to 3.5 mV. The plan had budgeted 2.1 mV for the first pair. A hand estimate from the kit's res_high_po mismatch coefficient gives about 1.3 mV for the first stage's load resistors, so the lvt PMOS pairs are the larger part: the first pair is short of its budget, and a diagnostic sweep of the second stage's crossing at tt (not kept in the project) put the 12/0.35 second pair's share at about 2.3 mV referred to the input. With 20 mV of overdrive, 1 ns pulses and the phases that leave the least time above the level, an offset near 10 mV is already too much.
-     - The first pair is 160/1 um (1.2 mV sigma) at 300 uA a side, moderately inverted, into 1.5 kohm loads of 70 um2 each, so the first stage gains 3.2 to 4.1. The second pair is 24/0.5 um at 200 uA a side into 3.4 kohm, and the stretcher pair 16/0.35 um at 100 uA a side. Over the 30 samples (``signoff sim signoff/sumac_strobe.toml trigger --corner tt,ss_cold,ff_hot``, 2026-12-20) the offset sigma is 1.88, 1.79 and 2.09 mV at tt, ss_cold and ff_hot (first stage 1.54 to 1.60 mV), the mean +1.0 to +1.6 mV and the largest value +7.45 mV (ff_hot sample 7). No sample misses a firing pulse or fires on a quiet one. The trigger now draws 1.25 mA instead of 0.53 mA, the channel 7.26 mW at tt (``signoff sim signoff/sumac_strobe.toml power --corner tt``, 2026-12-20), and VIN sees about 0.5 pF instead of 0.13 pF (an .ac run at 100 MHz, not kept in the project).
+     - The first pair is 160/1 um (1.2 mV sigma) at 340 uA a side, moderately inverted, into 1.5 kohm loads of 70 um2 each, so the first stage gains 3.2 to 4.1. The second pair is 24/0.5 um at 200 uA a side into 3.4 kohm, and the stretcher pair 16/0.35 um at 100 uA a side. Over the 30 samples (``signoff sim signoff/sumac_strobe.toml trigger --corner tt,ss_cold,ff_hot``, 2026-12-20) the offset sigma is 1.88, 1.79 and 2.09 mV at tt, ss_cold and ff_hot (first stage 1.54 to 1.60 mV), the mean +1.0 to +1.6 mV and the largest value +7.45 mV (ff_hot sample 7). No sample misses a firing pulse or fires on a quiet one. The trigger now draws 1.36 mA instead of 0.53 mA at tt, the channel 7.26 mW at tt (``signoff sim signoff/sumac_strobe.toml power --corner tt``, 2026-12-20), and VIN sees about 0.5 pF instead of 0.13 pF (an .ac run at 100 MHz, not kept in the project).
    * - Trigger overdrive needed to fire
      - Nominal, the front end missed 4 of the 10 worst phases at ff_hot with 10 mV of overdrive and all of them at 5 mV, so a 20 mV pulse left less than 10 mV for offset. The two preamplifiers gained only 2.7 and 2.2 at ff_hot, so a few mV at the input steered the stretcher's 120 uA only partly, and the swing node needed most of the pulse to slew up to the balance point.
      - More gain before the stretcher and a stronger stretcher input stage, as above, with the second stage's current doubled so that its larger pair does not slow the first stage. Nominal, every phase now fires at 6 mV of overdrive at every corner, and no quiet pulse fires 2 mV under the threshold (sweeps of the overdrive at VTH 0.35 V over the whole clock period, not kept in the project).

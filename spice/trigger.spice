@@ -8,20 +8,20 @@ XMPSINK pbias IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8
 * wide and lvt for tail headroom at ss_cold
 XMPDIODE pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* first preamplifier, 600 uA
+* first preamplifier, 680 uA at tt
 * The tails use the diode's 16 um finger, so that they sit in its model bin.
-* 30 fingers of the diode, 50 mV over vdsat at 0.42 V
+* 30 fingers of the diode, 170 mV over vdsat at 0.42 V and ss_cold
 XMTAIL1 tail1 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=0.5 nf=30 ad=69.6 as=74.24 pd=488.7 ps=521.3
 * 1.2 mV sigma of pair offset, moderate inversion for gain
 XMIN1N first_n VIN tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9
 XMIN1P first_p VTH tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9
-* 1.5 kohm, 0.45 V common mode; 70 um2 keeps their share at 0.4 mV
+* 1.5 kohm for 0.45 V common mode, 70 um2 for 0.4 mV of offset
 XRLOAD1N first_n VSS VSS sky130_fd_pr__res_high_po w=4 l=17.2
 XRLOAD1P first_p VSS VSS sky130_fd_pr__res_high_po w=4 l=17.2
 
 * second preamplifier, 400 uA
 XMTAIL2 tail2 pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=320 l=0.5 nf=20 ad=46.4 as=51.04 pd=325.8 ps=358.4
-* 4.4 mV sigma, 1.2 mV at the input; small enough not to slow the first stage
+* 4.4 mV sigma, 1.2 mV at the input, small enough not to slow the first stage
 XMIN2N second_n first_p tail2 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 XMIN2P second_p first_n tail2 VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 * 3.4 kohm, common mode for the stretcher
@@ -48,7 +48,8 @@ XMPEAK VDD swing held VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 
 XCHOLD held VSS sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 * 30 kohm, 1.8 ns release
 XRLEAK held VSS VSS sky130_fd_pr__res_high_po w=1 l=90
-* quarter of the balanced mirror current, 25 uA
+* a quarter of the balanced mirror current by ratio, 33 uA at tt with its
+* higher Vds, which puts the decision 0.4 to 0.8 mV over VTH
 XMREPSRC balance pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMREPD balance balance VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMREPF VDD balance level VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -56,7 +57,7 @@ XCLEVEL level VSS sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
 XRLEVEL level VSS VSS sky130_fd_pr__res_high_po w=1 l=90
 
 * latch on CKA, evaluates while CKA is high
-* about 10 fF on CKA
+* about 8 fF on CKA
 XMCKAN clock_a CKA VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCKAP clock_a CKA VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTOPA top_a clock_a VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -83,7 +84,7 @@ XMDQNA VSS quiet_a_b VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0
 XMDQPA VDD quiet_a_b VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * latch on CKB, evaluates while CKB is high
-* about 10 fF on CKB
+* about 8 fF on CKB
 XMCKBN clock_b CKB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCKBP clock_b CKB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTOPB top_b clock_b VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
