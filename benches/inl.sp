@@ -21,18 +21,19 @@ Vsrc src 0 pwl(
 + 9809.1n 0.4 )
 Rsrc src vin 50
 
-* Clock runs only while a level is acquired. It restarts 35 ns before RUN
-* rises, so that the AC-coupled clock receiver has settled and every register
-* of the strobe generator has been clocked with RUN low before the rings
-* start.
+* Clock runs only while a level is acquired. It restarts 13 ns before RUN
+* rises, so that the AC-coupled clock receiver has settled (about 2 ns in the
+* startup bench) and every register of the strobe generator has been clocked
+* with RUN low before the rings start, and it is parked 10 ns after the last
+* strobe of the lap.
 * EN moves 0.5 ns after a CKP rising edge, while CKP is high.
 .include $ROOT/benches/include/clock_source.sp
 Ven en 0 pwl(
-+ 0 1 94.5n 1 94.6n 0 1638.5n 0 1638.6n 1 1726.5n 1
-+ 1726.6n 0 3270.5n 0 3270.6n 1 3358.5n 1 3358.6n 0 4902.5n 0
-+ 4902.6n 1 4990.5n 1 4990.6n 0 6534.5n 0 6534.6n 1 6622.5n 1
-+ 6622.6n 0 8166.5n 0 8166.6n 1 8254.5n 1 8254.6n 0 9798.5n 0
-+ 9798.6n 1 9886.5n 1 9886.6n 0 )
++ 0 1 94.5n 1 94.6n 0 1660.5n 0 1660.6n 1 1723.5n 1
++ 1723.6n 0 3292.5n 0 3292.6n 1 3355.5n 1 3355.6n 0 4924.5n 0
++ 4924.6n 1 4987.5n 1 4987.6n 0 6556.5n 0 6556.6n 1 6619.5n 1
++ 6619.6n 0 8188.5n 0 8188.6n 1 8251.5n 1 8251.6n 0 9820.5n 0
++ 9820.6n 1 9883.5n 1 9883.6n 0 )
 xck ckp ckn en clock_source
 
 * RUN for 32 ns, so one lap of all 32 cells. D moves 1.5 ns after a CKP
@@ -122,28 +123,28 @@ save v(src) v(vout) v(vadc) v(sample) v(raddr0) v(raddr1) v(raddr2) v(raddr3) v(
 stop when time > 94.8n
 tran 4n 11444n
 delete all
-alter @v.xck.vphase[pulse] = [ 0 1 1638n 100p 100p 0.9n 2n ]
-stop when time > 1726.8n
+alter @v.xck.vphase[pulse] = [ 0 1 1660n 100p 100p 0.9n 2n ]
+stop when time > 1723.8n
 resume
 delete all
-alter @v.xck.vphase[pulse] = [ 0 1 3270n 100p 100p 0.9n 2n ]
-stop when time > 3358.8n
+alter @v.xck.vphase[pulse] = [ 0 1 3292n 100p 100p 0.9n 2n ]
+stop when time > 3355.8n
 resume
 delete all
-alter @v.xck.vphase[pulse] = [ 0 1 4902n 100p 100p 0.9n 2n ]
-stop when time > 4990.8n
+alter @v.xck.vphase[pulse] = [ 0 1 4924n 100p 100p 0.9n 2n ]
+stop when time > 4987.8n
 resume
 delete all
-alter @v.xck.vphase[pulse] = [ 0 1 6534n 100p 100p 0.9n 2n ]
-stop when time > 6622.8n
+alter @v.xck.vphase[pulse] = [ 0 1 6556n 100p 100p 0.9n 2n ]
+stop when time > 6619.8n
 resume
 delete all
-alter @v.xck.vphase[pulse] = [ 0 1 8166n 100p 100p 0.9n 2n ]
-stop when time > 8254.8n
+alter @v.xck.vphase[pulse] = [ 0 1 8188n 100p 100p 0.9n 2n ]
+stop when time > 8251.8n
 resume
 delete all
-alter @v.xck.vphase[pulse] = [ 0 1 9798n 100p 100p 0.9n 2n ]
-stop when time > 9886.8n
+alter @v.xck.vphase[pulse] = [ 0 1 9820n 100p 100p 0.9n 2n ]
+stop when time > 9883.8n
 resume
 delete all
 alter @v.xck.vphase[pulse] = [ 0 1 22848n 100p 100p 0.9n 2n ]

@@ -74,18 +74,29 @@ while post < 2
   meas tran t_latch when v(xdut.trig_latch)=$&half_analog rise=1 from=$&t_pulse to=$&t_end
   meas tran t_sync when v(trig)=$&half rise=1 from=$&t_pulse to=$&t_end
   meas tran t_capture when v(clk125)=$&half rise=last from=$&t_latch to=$&t_sync
+* Cells that the stop leaves idle have no strobe in the window, so the cell
+* that was high last is found from the waveforms first and only its falling
+* edge is measured.
   let newest = 0
+  let last_high = 0
+  set newest_cell = none
   foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-    meas tran t_cell when v(xdut.strobe$cell)=$&half fall=last from=$&t_pulse to=$&t_end
-    if t_cell > newest
-      let newest = t_cell
+    let high_in_window = (v(xdut.strobe$cell) gt half) * (time ge t_pulse) * (time le t_end)
+    let cell_high = vecmax(high_in_window * time)
+    if cell_high > last_high
+      let last_high = cell_high
+      set newest_cell = $cell
     end
+  end
+  if last_high > 0
+    meas tran t_newest when v(xdut.strobe$newest_cell)=$&half fall=last from=$&t_pulse to=$&t_end
+    let newest = t_newest
   end
   let to_latch = (t_latch - t_pulse) * 1e9
   let capture_wait = (t_capture - t_latch) * 1e9
   let to_newest = (newest - t_capture) * 1e9
   let latency = (newest - t_pulse) * 1e9
-  echo "record $&post: pulse to latch $&to_latch ns, latch to register edge $&capture_wait ns, register edge to newest sample $&to_newest ns"
+  echo "record $&post: pulse to latch $&to_latch ns, latch to register edge $&capture_wait ns, register edge to newest sample (cell $newest_cell) $&to_newest ns"
 
 * Over every pulse phase the latch can be up to one decision (1 ns) later or
 * earlier, and the register edge can come up to one CLK125 period plus the
@@ -93,7 +104,7 @@ while post < 2
 * right after it.
   let latest = to_latch + 1 + 8.3 + to_newest
   let earliest = to_latch - 1 + to_newest
-  if newest > t_end - 10n or t_latch < t_pulse or t_sync < t_latch or t_capture < t_latch
+  if newest eq 0 or newest > t_end - 10n or t_latch < t_pulse or t_sync < t_latch or t_capture < t_latch
     let latency = 1e3
     let latest = 1e3
     let earliest = -1e3

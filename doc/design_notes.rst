@@ -253,60 +253,70 @@ runs, three at a time. The misses at ff, 1.62 V, 85 C are the stuck CKA of
 sample 16 (Failures and fixes). At that crossing the least time above the level in the mismatch
 bench was 1.00 ns (sample 7, whose offset is the largest), although every pulse fired.
 
-MTBF of the single TRIG register
---------------------------------
+MTBF of the TRIG chain
+----------------------
 
-The controller registers TRIG once on CLK125 (finding 5 of the design review), so a TRIG edge
-close to a CLK125 edge can leave that register metastable. RUN is combinational from it, and the
-strobe generator samples RUN 4 ns after the CLK125 edge, so the register has about 3.3 ns to
-resolve once the AND gate, the output buffers and the RUN_A set-up time are taken off. If it
-resolves later, the rings and the controller can disagree on the stop by one CLK125 period, and
-the record is read out in the wrong order (8 cells off).
+TRIG is asynchronous to CLK125 (finding 11 of the second review): a StrongARM decides on CKA or
+CKB, its set pulse sets the set-reset latch (TRIG_LATCH), and a register samples TRIG_LATCH on
+CLK125. RUN is combinational from TRIG in the controller, and the strobe generator must see RUN
+by 3.8 ns after the CLK125 edge (the RUN sweep's deadline). With 1.0 ns set aside for the
+controller's gate and the wires, the register has 2.8 ns to resolve. If it resolves later, the
+rings and the controller can disagree on the stop by one CLK125 period, and the record is read out
+in the wrong order (8 cells off).
 
-The bench ``trig_register`` finds the data time that balances a sky130_fd_sc_hd__dfrtp_1 by
-bisection and then measures its clock-to-Q delay for data 10 fs to 1 ps before that point.
-``signoff sim signoff/sumac_strobe.toml trig_register`` gave these delays:
+First cut: the kit register
+    The controller registered TRIG in a sky130_fd_sc_hd__dfrtp_1. A bench of that flip-flop
+    alone (``trig_register``, since removed) found its balance point by bisection and fitted its
+    clock-to-Q delay against ln(distance) for data 10 fs to 1 ps before it: tau was 38 ps at tt,
+    16 ps at ff_hot and 620 ps at ss_cold (``signoff sim signoff/sumac_strobe.toml trig_register``,
+    2026-12-20), where its master latch regenerates through high-threshold PMOS devices that are
+    nearly off at mid-rail. With 3.3 ns to resolve and one trigger every 1.6 us the MTBF at
+    ss_cold was about 0.1 s.
 
-.. list-table::
+Attempt: retiming on the falling CLK125 edge
+    A register of regular and lvt devices on the mid-period edge would keep TRIG 4 ns away from
+    the controller's edges. In the record bench (``signoff sim`` of a scratch copy at tt,
+    2026-12-20) it moved the newest sample at POST = 1 from 19.3 to 27.3 ns after the pulse start,
+    because TRIG then waits up to half a period more and the controller's own register still
+    follows. With the 2 ns pulse that leaves too little of the 31 ns record, so it was dropped.
+
+Fix: one fast register in the channel
+    spice/trig_sync.spice is a master-slave register clocked on the rising CLK125 edge, in place
+    of the controller's kit register. Its master loop has lvt inverters, the feedback stack twice
+    the forward inverter's width, so the loop's gain-bandwidth sets a short tau at ss_cold. The
+    controller takes TRIG from it directly.
+
+The bench ``trig_mtbf`` measures every stage at ss_cold and prints the MTBF in the log domain:
+the held node's slope through the replica level (the spread of the StrongARM's overdrive), the
+StrongARM's delay against overdrive from its balance point, the set pulse width that balances
+the set-reset latch and its delay against the width beyond it, and the register's balance time
+and delay from CLK125 for data 10 fs to 1 ps before it. Each delay is fitted as
+t0 - tau ln(distance).
+
+.. list-table:: ``signoff sim signoff/sumac_strobe.toml trig_mtbf --corner ss_cold``, 2026-12-20
    :header-rows: 1
 
-   * - Data before balance
-     - tt
-     - ss_cold
-     - ff_hot
-   * - 10 fs
-     - 0.438 ns
-     - 3.945 ns
-     - 0.247 ns
-   * - 100 fs
-     - 0.361 ns
-     - 2.918 ns
-     - 0.212 ns
-   * - 1 ps
-     - 0.267 ns
-     - 1.183 ns
-     - 0.174 ns
-   * - fitted tau
-     - 38 ps
-     - 620 ps
-     - 16 ps
+   * - Stage
+     - tau
+     - Other figures
+   * - StrongARM (CKA)
+     - 35.8 ps
+     - t0 303 ps; 549 ps at 1 mV, 324 ps at 300 mV; held node 2275 mV/ns through the level
+   * - Set-reset latch
+     - 29.6 ps
+     - 68.7 ps set pulse at balance
+   * - TRIG register
+     - 35.2 ps
+     - balance 256 ps before the CLK125 edge; 632 ps delay at 10 fs, 470 ps at 1 ps
 
-The failure rate is 2 x W x f_CLK125 x f_TRIG, where W is the data time before (or after) the
-balance point that still takes longer than 3.3 ns. At tt, W is far below 1e-40 s and the MTBF is
-beyond any lifetime. At ss_cold the master latch of the kit flip-flop regenerates through
-high-threshold PMOS devices that are nearly off at mid-rail, tau is about 0.6 ns, and W is about
-55 fs. With one record every 1.6 us (the highest trigger rate, 620 kHz) the MTBF is then about
-0.1 s, and with 1,000 triggers a second it is about 70 s. This is not acceptable for a product.
-
-A second kit register would add 8 ns of latency, which the 32 ns record cannot spare at POST = 1, and would
-still give only e^13 more at ss_cold. The fix we intend is to retime TRIG inside the channel with
-a flip-flop of regular and lvt devices (the strobe generator's kind), clocked on the mid-period
-CKA edge that already retimes RUN. TRIG then changes 4 ns away from every CLK125 edge, the
-controller's register never sees a late edge, and the metastable window moves to that flip-flop,
-whose tau at ss_cold has not been measured yet and must be, with the same bench, before the fix
-is taken. This change touches the trigger, the strobe generator and the
-controller, so it is left for the work that closes the corners and completes the controller, and
-it is listed in signoff/pending.
+The register fails when TRIG_LATCH comes within W = exp(-(2.8 ns - t0)/tau) of its balance
+point, so its rate is 2 W f_CLK125 f_trig: 10^-26.6 a second. A StrongARM that has not decided
+when its clock falls is reset, and the other phase decides 1 ns later with 2.3 V/ns more
+overdrive, which costs latency and not a failure. A late decision gives the set-reset latch a
+short set pulse; the density of set widths at the latch's balance follows from the StrongARM fit
+and the even spread of its overdrive, and a latch that hovers longer than the register's 2.8 ns
+at the slower of the two regeneration constants is counted as a failure: 10^-31.6 a second.
+The chain's MTBF is 10^19.1 years against the goal of 100 years (the row trig_mtbf).
 
 The drawn sample array
 ----------------------

@@ -36,10 +36,11 @@ pending. Bench figures are judged by ``signoff run signoff/sumac_strobe.toml``.
      - Bench ``trigger_phase`` (phase stepped 50 ps over the whole 2 ns clock period at each
        threshold, every corner, goals of zero misses and zero false fires) and bench
        ``trigger`` (the three worst phases of each latch in 30 mismatch samples, rows
-       trigger_fires and trigger_quiet). ``signoff run`` takes those samples at tt only; the
-       30 samples at ss_cold and ff_hot come from ``signoff sim`` with ``--corner`` and the
-       gap is on the pending list. trigger_fires is still unmet in mismatch and is
-       pending (design notes, trigger offset in mismatch).
+       trigger_fires and trigger_quiet, 30 samples at each of tt, ss_cold and ff_hot, judged
+       by ``signoff run``), with the static offset sigma of the front end in row
+       trigger_offset and the least time above the decision level in row
+       trigger_time_above, each held by a goal. ``make crossings`` runs both benches at the
+       crossings of the ranges.
    * - 3
      - RUN stops the two rings in a race: when it reaches ring B first, the newest sample is
        even and the last cell read is 32 ns old.
@@ -55,18 +56,19 @@ pending. Bench figures are judged by ``signoff run signoff/sumac_strobe.toml``.
      - The host ADC input is modelled as a transmission gate (nfet_01v8 4/0.15,
        pfet_01v8_lvt 8/0.35) onto 1 pF.
      - Bench ``inl`` prints ``adc_settle_mv``, the difference between the ADC capacitor and
-       VOUT at the sampling edge, held below 0.2 mV by a goal at every corner. The goal is met
-       at ff_hot only and is pending: VOUT is still rising when SAMPLE falls 16 ns after RDEN
-       (design notes). VOUT's range at every corner goes into the datasheet, which is still
-       pending.
+       VOUT at the sampling edge, held below 0.2 mV by a goal at every corner, met since
+       RDEN rises on the falling CLK125 edge (design notes). VOUT's range at every corner goes
+       into the datasheet, which is still pending.
    * - 5
      - With POST 3 the start of the pulse is lost in more than half of the arrival phases.
      - serious
      - TRIG is registered once and RUN drops on the edge that ends the count. The second
        review below narrows POST to 0 and 1.
-     - In rtl/acq_controller.sv. The record bench prints ``pulse_latency_ns`` for its one
-       pulse. The controller bench with the pulse arrival stepped over two CLK125 periods at
-       each POST is pending with the rest of the controller.
+     - In rtl/acq_controller.sv, with TRIG registered in the channel (spice/trig_sync.spice).
+       Bench ``latency``: pulse start to the newest sample at POST 0 and 1 at every corner,
+       rows latency_post0 and latency_post1 with goals. The controller bench with the pulse
+       arrival stepped over two CLK125 periods at each POST is pending with the rest of the
+       controller.
    * - 6
      - A trigger from the first lap, or from a pulse during readout, is held by the latch and
        stops the next record late.
@@ -168,7 +170,11 @@ and the plan's own figures. The table keeps the plan's numbering.
      - blocker
      - TRIG is treated as asynchronous. MTBF over 100 years at ss_cold with one trigger every
        1.6 us, from the measured regeneration constants of every stage.
-     - MTBF_PLACEHOLDER
+     - Bench ``trig_mtbf`` at ss_cold: the regeneration constants of the StrongARM, the
+       set-reset latch and the TRIG register (spice/trig_sync.spice, which replaced the kit
+       flip-flop of the controller), and the chain's MTBF, row trig_mtbf with a goal of at least
+       2 (log10 years). Bench ``latency``: pulse start to the newest sample at POST 0 and 1 at
+       every corner, rows latency_post0 and latency_post1 with goals.
    * - 12
      - Once the array is drawn, a fault patched into its schematic no longer reaches the
        simulation, so the switch-width fault would stop being caught.

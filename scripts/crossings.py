@@ -16,11 +16,15 @@ CROSSINGS = [
     ("ss_cold_high", "ss", 1.98, -40, "high"),
 ]
 
-# the shortest bench of each block, nominal
-NOMINAL = ["bandwidth", "noise", "headroom", "trigger_phase", "run_sweep", "trig_mtbf", "latency"]
+# the shortest bench of each block, nominal: the drawn array (bandwidth), the
+# readout (noise, headroom), the trigger (trigger_phase), the strobe generator
+# (run_sweep), the clock receiver and the rings from a supply ramp (startup),
+# and the latches and TRIG register (trig_mtbf)
+NOMINAL = ["bandwidth", "noise", "headroom", "trigger_phase", "run_sweep", "startup", "trig_mtbf"]
 
-# benches whose rows take mismatch samples
-SAMPLED = ["strobe", "trigger"]
+# benches whose rows take mismatch samples, each with its own sample count:
+# the trigger's 30 as in CI, the strobe bench's fewer, at about 3 CPU minutes a sample
+SAMPLED = [("strobe", "strobe_samples"), ("trigger", "trigger_samples")]
 
 CONFIG = "signoff/sumac_strobe.toml"
 LIMITS = "signoff/sumac_strobe.limits.toml"
@@ -70,7 +74,8 @@ def run(command, cwd):
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=8)
-    parser.add_argument("--samples", type=int, default=30)
+    parser.add_argument("--strobe-samples", type=int, default=10)
+    parser.add_argument("--trigger-samples", type=int, default=30)
     parser.add_argument("--out", default="doc/crossings.md")
     args = parser.parse_args(argv)
 
@@ -87,17 +92,18 @@ def main(argv):
     subprocess.run(["git", "clone", "-q", str(root), str(project)], check=True)
     with open(project / LIMITS, "a") as handle:
         handle.write(corner_table(CROSSINGS))
-    subprocess.run(["make", "-s", "cosim"], cwd=project, check=True)
+    subprocess.run(["make", "-s", "cosim", "layout"], cwd=project, check=True)
 
     corners = ",".join(name for name, *_ in CROSSINGS)
-    groups = [("nominal", NOMINAL, ["--samples", "0"]),
-              ("sampled", SAMPLED, ["--samples", str(args.samples)])]
+    groups = [("nominal", NOMINAL, 0)]
+    groups += [(bench, [bench], getattr(args, option)) for bench, option in SAMPLED]
     sections = []
     status = 0
-    for label, benches, extra in groups:
+    for label, benches, samples in groups:
         out = scratch / label
         code = run(["signoff", "sim", CONFIG, *benches, "--corner", corners,
-                    "-j", str(args.jobs), "--out", str(out), *extra], cwd=project)
+                    "-j", str(args.jobs), "--out", str(out), "--samples", str(samples)],
+                   cwd=project)
         table = out / "spec" / "table.md"
         try:
             header, rows = result_rows(table.read_text())
@@ -107,7 +113,7 @@ def main(argv):
             status = 1
         if code != 0:
             status = 1
-        sections.append((label, benches, header, rows, code))
+        sections.append((label, benches, samples, header, rows, code))
 
     today = datetime.date.today().isoformat()
     lines = [
@@ -123,9 +129,9 @@ def main(argv):
     ]
     lines += [f"| {name} | {process} | {vdd} | {temp} | {passives} |"
               for name, process, vdd, temp, passives in CROSSINGS]
-    for label, benches, header, rows, code in sections:
-        samples = "nominal" if label == "nominal" else f"{args.samples} mismatch samples"
-        lines += ["", f"{', '.join(benches)} ({samples}; signoff sim exit {code}):", "",
+    for label, benches, samples, header, rows, code in sections:
+        kind = "nominal" if samples == 0 else f"{samples} mismatch samples"
+        lines += ["", f"{', '.join(benches)} ({kind}; signoff sim exit {code}):", "",
                   header, "|" + "---|" * (header.count("|") - 1)] + rows
     (root / args.out).write_text("\n".join(lines) + "\n")
     print(f"crossings: wrote {args.out}")

@@ -20,14 +20,16 @@ XMINP left CKP tail VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=8.7 as=1
 XMINN right CKN tail VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * diode loads
-* 0.75 V at 150 uA and tt
-XMLOADL left left VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLOADR right right VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Wide for a low gate voltage: at ff, 1.62 V and 85 C a 4 um load sat at
+* 0.78 V, 0.09 V under the tail, which left the pair in deep triode and
+* 0.24 V of swing at the outputs; 8 um gives it 0.18 V and 0.38 V of swing.
+XMLOADL left left VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMLOADR right right VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * mirrors to the PMOS diodes
 * 1:1 with the loads
-XMTOPL pdiodel left VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMTOPR pdioder right VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMTOPL pdiodel left VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMTOPR pdioder right VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * short channel for a fast pole
 XMPDL pdiodel pdiodel VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMPDR pdioder pdioder VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -35,9 +37,9 @@ XMPDR pdioder pdioder VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74
 * push-pull outputs
 * 1:1, so each output swings about +-0.4 V in its load
 XMUPA outa pdioder VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMDNA outa left VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDNA outa left VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMUPB outb pdiodel VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMDNB outb right VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDNB outb right VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * The outputs stay linear in 2.6 kohm loads and reach the chains through
 * coupling capacitors. The load and mirror mismatch then shifts only their DC
