@@ -40,7 +40,7 @@ layout-image: layout
 	$(PYTHON) layout/plot.py build/layout/sample_array.gds doc/sample_array.png
 
 # main job: the whole-channel record at typical, with its plot
-record: cosim python
+record: cosim python layout
 	$(SIGNOFF) sim $(MAIN) record --corner tt
 	cd scripts && $(PYTHON) plot_record.py ../$(RECORD_RUN)/record_sine.txt ../$(RECORD_RUN)/record_pulse.txt \
 	    "signoff sim record, tt" ../build/record_typical.png

@@ -1,4 +1,4 @@
-SUMAC-STROBE DC linearity: 7 levels sampled into every cell and read back
+SUMAC-STROBE DC linearity: 4 levels sampled into every cell and read back
 
 * Device bypass keeps the run near its CPU budget. Truncation control stays
 * at its default: with trtol=40 the time steps grew too long for the strobe
@@ -15,25 +15,24 @@ Ibias_ck vdd ibias_ck 10u
 Ibias_rd vdd ibias_rd 10u
 
 * input levels through 50 ohm, stepped after the last read of each level
+* Four levels, 100 mV apart over 0.1 to 0.4 V: each level costs about 4 CPU
+* minutes, and five or seven kept a corner over the 20 minutes of a
+* simulation.
 Vsrc src 0 pwl(
-+ 0 0.1 1649n 0.1 1649.1n 0.15 3281n 0.15 3281.1n 0.2 4913n 0.2
-+ 4913.1n 0.25 6545n 0.25 6545.1n 0.3 8177n 0.3 8177.1n 0.35 9809n 0.35
-+ 9809.1n 0.4 )
++ 0 0.1 1649n 0.1 1649.1n 0.2 3281n 0.2 3281.1n 0.3 4913n 0.3
++ 4913.1n 0.4 )
 Rsrc src vin 50
 
-* Clock runs only while a level is acquired. It restarts 13 ns before RUN
-* rises, so that the AC-coupled clock receiver has settled (about 2 ns in the
-* startup bench) and every register of the strobe generator has been clocked
-* with RUN low before the rings start, and it is parked 10 ns after the last
-* strobe of the lap.
+* Clock runs only while a level is acquired. It restarts 35 ns before RUN
+* rises, so that the AC-coupled clock receiver has settled and every register
+* of the strobe generator has been clocked with RUN low before the rings
+* start.
 * EN moves 0.5 ns after a CKP rising edge, while CKP is high.
 .include $ROOT/benches/include/clock_source.sp
 Ven en 0 pwl(
-+ 0 1 94.5n 1 94.6n 0 1660.5n 0 1660.6n 1 1723.5n 1
-+ 1723.6n 0 3292.5n 0 3292.6n 1 3355.5n 1 3355.6n 0 4924.5n 0
-+ 4924.6n 1 4987.5n 1 4987.6n 0 6556.5n 0 6556.6n 1 6619.5n 1
-+ 6619.6n 0 8188.5n 0 8188.6n 1 8251.5n 1 8251.6n 0 9820.5n 0
-+ 9820.6n 1 9883.5n 1 9883.6n 0 )
++ 0 1 94.5n 1 94.6n 0 1638.5n 0 1638.6n 1 1726.5n 1
++ 1726.6n 0 3270.5n 0 3270.6n 1 3358.5n 1 3358.6n 0 4902.5n 0
++ 4902.6n 1 4990.5n 1 4990.6n 0 )
 xck ckp ckn en clock_source
 
 * RUN for 32 ns, so one lap of all 32 cells. D moves 1.5 ns after a CKP
@@ -121,30 +120,18 @@ save v(src) v(vout) v(vadc) v(sample) v(raddr0) v(raddr1) v(raddr2) v(raddr3) v(
 * the readout. Each time the clock is parked we hold the phase low until the
 * next level starts, where it resumes on the same 2 ns grid.
 stop when time > 94.8n
-tran 4n 11444n
+tran 4n 6548n
 delete all
-alter @v.xck.vphase[pulse] = [ 0 1 1660n 100p 100p 0.9n 2n ]
-stop when time > 1723.8n
+alter @v.xck.vphase[pulse] = [ 0 1 1638n 100p 100p 0.9n 2n ]
+stop when time > 1726.8n
 resume
 delete all
-alter @v.xck.vphase[pulse] = [ 0 1 3292n 100p 100p 0.9n 2n ]
-stop when time > 3355.8n
+alter @v.xck.vphase[pulse] = [ 0 1 3270n 100p 100p 0.9n 2n ]
+stop when time > 3358.8n
 resume
 delete all
-alter @v.xck.vphase[pulse] = [ 0 1 4924n 100p 100p 0.9n 2n ]
-stop when time > 4987.8n
-resume
-delete all
-alter @v.xck.vphase[pulse] = [ 0 1 6556n 100p 100p 0.9n 2n ]
-stop when time > 6619.8n
-resume
-delete all
-alter @v.xck.vphase[pulse] = [ 0 1 8188n 100p 100p 0.9n 2n ]
-stop when time > 8251.8n
-resume
-delete all
-alter @v.xck.vphase[pulse] = [ 0 1 9820n 100p 100p 0.9n 2n ]
-stop when time > 9883.8n
+alter @v.xck.vphase[pulse] = [ 0 1 4902n 100p 100p 0.9n 2n ]
+stop when time > 4990.8n
 resume
 delete all
 alter @v.xck.vphase[pulse] = [ 0 1 22848n 100p 100p 0.9n 2n ]

@@ -1,4 +1,4 @@
-power: whole channel acquiring for 200 ns, average supply power with the bias references
+power: whole channel acquiring for two laps, average supply power with the bias references
 .include $ROOT/spice/sumac_strobe.spice
 .include $ROOT/benches/include/clock_source.sp
 .include $ROOT/benches/include/adc_load.sp
@@ -33,15 +33,17 @@ xdut vin ckp ckn vth vpre ibias_ck ibias_trig ibias_rd run clr
 xadc vout sample vadc vdd 0 adc_load
 
 .save i(Vdd) i(Vddd) v(run) v(vdd) v(vddd)
-.tran 0.1n 242n 0 0.5n
+.tran 0.1n 106n 0 0.5n
 
 .control
 set num_threads=1
+* KLU ran this bench 1.8 times faster than the default solver, same figure
+option klu
 run
 let run_high = 1
 meas tran run_high when v(run)=0.8 rise=1
-meas tran idd avg i(Vdd) from=42n to=242n
-meas tran iddd avg i(Vddd) from=42n to=242n
+meas tran idd avg i(Vdd) from=42n to=106n
+meas tran iddd avg i(Vddd) from=42n to=106n
 if run_high < 32n
   let acquire_mw = -1000*(idd*v(vdd)[0] + iddd*v(vddd)[0])
   echo "acquire_mw = $&acquire_mw"

@@ -193,7 +193,7 @@ let strongarm_delay_300mv_ps = delays[11]
 * level and stay quiet, and fire_a_b is pulled low from the bench for a set
 * pulse of a given width (at half the supply). The width that just sets the
 * latch is found by bisection, and TRIG's delay from the set pulse's falling
-* edge is fitted against ln(width - balance width), as in trig_register.
+* edge is fitted against ln(width - balance width), as for the register below.
 save v(trig) v(xdut.fire_a_b)
 let held_value = level_rest - 0.3
 alter vheld_drive dc = held_value

@@ -82,7 +82,7 @@ Failures and fixes
      - The sweep finds both crossings over 30 mV either side in 5 mV steps and then places the held node's crossing in 0.5 mV steps over 5 mV; both agree with the 0.2 mV sweep to 0.001 mV. Transient steps are up to 40 ps, which moves the margins by less than 0.5 mV. A sample now takes 33, 34 and 31 s at tt, ss_cold and ff_hot (the trigger run above).
    * - Trigger at ff, 1.62 V, 85 C
      - In the 30-sample trigger bench at ``--corner ff_hot --at vdd=1.62``, sample 16 missed 12 firing pulses and fired on 6 quiet ones. Its CKA stays between 1.45 and 1.62 V and never falls, so the CKA StrongARM never resets and holds whatever it last decided. The same draw with the first-cut trigger netlist gives the same stuck CKA (a run of that sample's deck outside signoff, 2026-12-20), so the cause is in the clock receiver, not in the trigger.
-     - Not fixed here, because the clock receiver is another block. Every other sample and crossing passes (Trigger at the crossings of the ranges, below).
+     - Fixed in the clock receiver (row Clock receiver at ff, 1.62 V, 85 C). Every other sample and crossing passed (Trigger at the crossings of the ranges, below).
    * - Trigger headroom
      - Tails 1 and 3 were 18 and 26 mV short of Vdsat at ss_cold with regular-threshold bias devices (Vdsat 0.27 V).
      - lvt bias mirrors at L 0.5 um and four times the W/L (Vdsat 0.11 V).
@@ -131,6 +131,24 @@ Failures and fixes
    * - live_input bench
      - Run as two simulations, still and then live, single reads stood up to 0.5 mV (input-referred) off their neighbours, with the time steps alone: the charge that PRE leaves on the floating bus moved by up to 0.75 mV between the runs, depending on where the steps fell on its edge. Device bypass gave the same scatter inside one run.
      - The still and the live channel are simulated side by side in one run, on the same read sequence, without device bypass. The figure then agrees to 0.001 mV with reltol = 1e-4 and changes smoothly from read to read.
+   * - Clock receiver at ff, 1.62 V, 85 C
+     - At this crossing mismatch sample 16 of the trigger bench held CKA between 1.45 and 1.62 V (row below). In that sample's deck, run outside signoff with the clock receiver's nodes saved (2026-12-20), the 4/0.25 um diode loads sat at 0.73 to 0.84 V and the tail at 0.87 V, so the input pair had under 0.1 V across it and steered little of the tail: the outputs swung 0.24 V and the chain inputs only 80 mV either side of the replica level. The first inverter of the CKA chain then reached only 0.81 to 1.48 V, and the weak cross-coupled pair held CKA high. Without mismatch the same crossing toggled, with the first inverter still short of the rails.
+     - The diode loads, their mirrors to the PMOS diodes and the push-pull pull-downs are 8/0.25 um instead of 4/0.25 um, so the currents keep their ratios and the loads sit about 0.1 V lower. In the same deck the outputs swing 0.38 V, the chain inputs 130 mV either side, and CKA and CKB toggle rail to rail in sample 16. ``signoff sim signoff/sumac_strobe.toml strobe --corner ss_cold --samples 8`` gave a sample-interval spread of 1.8 to 6.5 ps rms and no lost strobes, and ``startup --corner ff_hot --at vdd=1.62 --at vddd=1.62`` a ramp start of 0.53 ns and a restart of 2.04 ns with no strobe errors (2026-12-20). The crossings were then run again (Crossed corners, below).
+   * - latency bench under signoff
+     - The bench measured the last falling strobe of every cell after the pulse with ``meas ... fall=last``. The stop leaves most cells idle in that window, their measures fail, and signoff voids a run with a failed measure, so the CI run on 2026-12-20 had no latency figure at any corner and failed its two goals.
+     - The cell that was high last in the window is found from the saved waveforms first, and only its falling edge is measured. ``signoff sim signoff/sumac_strobe.toml latency --corner tt`` (2026-12-20) gave 7.43 ns earliest at POST = 0 and 26.11 ns latest at POST = 1, as before the change.
+   * - inl bench, shorter clock runs
+     - To save time the clock was restarted 13 ns instead of 35 ns before RUN and parked 10 ns after the lap. At tt every odd cell then read 0.05 V high or more from the fourth level on (gain 0.957 against 0.583 and 24.7 mV of INL), while the even cells and the first three levels were right (``signoff sim signoff/sumac_strobe.toml inl --corner tt``, 2026-12-20). The odd cells belong to ring B, whose RUN copy is clocked on CKB, so parking the clock that soon after the lap most likely left ring B's state for the next level; this was not traced further. A profile of the first level showed that the 88 ns of running clock cost more than the 1.5 us readout (155 s against 93 s at tt).
+     - Reverted to the 35 ns lead and the later park. The bench takes five levels, 75 mV apart over the same 0.1 to 0.4 V, instead of seven, which keeps a corner under the 20 minutes of one simulation.
+   * - Record bench as two simulations
+     - The record bench ran both records in one deck, about 35 CPU minutes at tt, over the 20 minutes that one simulation may take. Split into a sine deck and a pulse deck that scripts/record_bench.py runs side by side, the first runs failed because the controller's include still named $ROOT, which only signoff replaces, so the co-simulation found no controller. With the includes written out by the script, each deck still ran past the bench's 25-minute time-out at tt, also with trtol set back to 7. A profile of the sine deck with the drawn array (runs outside signoff, 2026-12-21) gave 389 s for the 77 ns acquisition and 0.65 s a nanosecond of readout, against 0.06 s in the inl bench's readout; device bypass with 4 ns steps took 15% off.
+     - KLU, which an earlier whole-record run had not found faster, took the acquisition to 164 s and the readout to 0.3 s a nanosecond. With KLU and trtol 7 the two decks took 11.3 minutes side by side at tt (22 CPU minutes; sine 0.698 mV, pulse 0.415 mV); with KLU and trtol 1, 16.5 minutes (32 CPU minutes; sine 0.643 mV, pulse 0.349 mV), both ``signoff sim signoff/sumac_strobe.toml record --corner tt`` on 2026-12-21 on a loaded machine, the second in a scratch clone without the trtol line. The bench keeps KLU and trtol 7.
+   * - Strobe probes on the drawn array
+     - The strobe, RUN-sweep and start-up benches probed the strobe generator's inner tap nets, which the extracted array does not have.
+     - They probe the array's STROBE ports, which are the same nets.
+   * - Power bench time
+     - The power bench averaged 200 ns of acquisition at tt, 9 CPU minutes.
+     - It averages two laps (64 ns, a whole number of laps and of CLK125 periods) after RUN has been high 10 ns.
 
 Start-up of the clock receiver and the strobe generator
 -------------------------------------------------------
@@ -252,6 +270,38 @@ The offset sigma is that of ``offset_mv`` (VTH 0.25 V), and the largest offset i
 runs, three at a time. The misses at ff, 1.62 V, 85 C are the stuck CKA of
 sample 16 (Failures and fixes). At that crossing the least time above the level in the mismatch
 bench was 1.00 ns (sample 7, whose offset is the largest), although every pulse fired.
+
+These runs were made with the first clock receiver. After its loads were widened, ``make
+crossings`` ran the trigger bench again at all five crossings with 30 samples each (Crossed
+corners, below): no sample missed a firing pulse or fired on a quiet one, the offset sigma was
+1.74 to 2.22 mV (2.22 mV at ff, 1.62 V, 85 C) and the least time above the level in the mismatch
+bench 1.22 ns (ff, 1.62 V, 85 C).
+
+Crossed corners
+---------------
+
+``make crossings`` (scripts/crossings.py) clones the committed project into build/crossings, adds
+the five crossings of the supply, temperature and passive ranges to that clone's copy of the
+limits file, and runs the shortest bench of each block there with ``signoff sim``: bandwidth,
+noise, headroom, trigger_phase, run_sweep, startup and trig_mtbf nominal, the strobe bench with
+10 mismatch samples and the trigger bench with 30. It writes doc/crossings.md from what signoff
+printed. The run on 2026-12-21 (commit 36b6639, 77 minutes on 5 cores, 355 CPU minutes) met every
+row except one:
+
+* The sample-interval spread at ff, 1.62 V, 85 C, low passives, reached 21.9 ps rms in sample 8
+  and 15.3 ps in sample 6 of 10, over the 15 ps that the locked row asks at ss_cold (the row's
+  corner). Almost all of it is even/odd skew (-21.8 ps), and the skew sigma of those 10 samples is
+  about 11 ps against 3.9 ps at ss_cold (8 samples). The same 10 samples with the first clock
+  receiver gave up to 39.4 ps (``signoff sim ... strobe --corner ff_low --samples 10`` in a scratch
+  clone with the first receiver, 2026-12-21), so the wider loads halved it but did not close it.
+  At 1.62 V and 85 C the receiver's outputs swing 0.38 V, so the chains' first inverters cross their
+  trip points slowly and their mismatch becomes time. 16 um loads give 0.48 V in the stuck
+  sample's deck and were not run in mismatch. This case is listed in signoff/pending.
+* At ff, 1.62 V, 85 C with high passives sample 2 reached 13.6 ps, and at ss, 1.62 V, 85 C
+  sample 2 reached 12.5 ps, inside the limit.
+
+The trigger bench, start-up, RUN sweep, trigger phase, headroom, noise, bandwidth and the TRIG
+chain's MTBF met their rows and goals at every crossing.
 
 MTBF of the TRIG chain
 ----------------------

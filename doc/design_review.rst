@@ -199,3 +199,17 @@ and the plan's own figures. The table keeps the plan's numbering.
        VSS plate between them along the whole length.
      - Bench ``live_input``: the 32 reads with a full-scale sine on VIN against the same reads
        with VIN still, on the extracted array at every corner, goal 0.6 mV input-referred.
+   * - crossed
+     - The locked corners tie slow to cold and fast to hot at the matching supply and passives.
+       A block can fail where the ranges cross: slow at 85 C, fast at 1.62 V, passives against
+       the transistors, slow and cold at 1.98 V.
+     - serious
+     - Each block's shortest bench runs once at the five crossings, outside CI; a case that
+       fails is mended and kept as a row, or listed with its figure.
+     - ``make crossings`` (scripts/crossings.py, tests/test_crossings.py) writes
+       doc/crossings.md: bandwidth, noise, headroom, trigger_phase, run_sweep, startup and
+       trig_mtbf nominal, strobe with 10 and trigger with 30 mismatch samples at each crossing.
+       The trigger's crossing runs of 2026-12-20 found the clock receiver stuck in one sample at
+       ff, 1.62 V, 85 C (mended: wider loads; the run of 2026-12-21 passed every trigger sample),
+       and the run of 2026-12-21 found the sample-interval spread over 15 ps in 2 of 10 samples
+       there (listed in signoff/pending; design notes, Crossed corners).
