@@ -154,6 +154,9 @@ xadc_live vout_live sample vadc_live vdd 0 adc_load
 
 .control
 set num_threads=1
+* KLU: 102 s at tt against 205 s without it (the latter in a loaded CI run,
+* 2026-12-21), with the same figure to 0.0001 mV
+option klu
 save v(sample) v(vadc_still) v(vadc_live)
 tran 0.5n 1546n
 

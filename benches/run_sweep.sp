@@ -55,6 +55,9 @@ xarray VIN BUS
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + VDDD 0 sample_array
 
+* Device bypass skips the devices whose terminals have not moved. At tt it
+* moved the shortest strobe by 1 ps (1.904 against 1.903 ns).
+.options bypass=1
 .control
 set num_threads=1
 option klu

@@ -41,6 +41,9 @@ xarray VIN BUS
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + VDDD 0 sample_array
 
+* Device bypass skips the devices whose terminals have not moved. In two
+* samples at ss_cold it moved the sample-interval spread by under 0.02 ps.
+.options bypass=1
 .control
 set num_threads=1
 option klu

@@ -139,7 +139,7 @@ Failures and fixes
      - The cell that was high last in the window is found from the saved waveforms first, and only its falling edge is measured. ``signoff sim signoff/sumac_strobe.toml latency --corner tt`` (2026-12-20) gave 7.43 ns earliest at POST = 0 and 26.11 ns latest at POST = 1, as before the change.
    * - inl bench, shorter clock runs
      - To save time the clock was restarted 13 ns instead of 35 ns before RUN and parked 10 ns after the lap. At tt every odd cell then read 0.05 V high or more from the fourth level on (gain 0.957 against 0.583 and 24.7 mV of INL), while the even cells and the first three levels were right (``signoff sim signoff/sumac_strobe.toml inl --corner tt``, 2026-12-20). The odd cells belong to ring B, whose RUN copy is clocked on CKB, so parking the clock that soon after the lap most likely left ring B's state for the next level; this was not traced further. A profile of the first level showed that the 88 ns of running clock cost more than the 1.5 us readout (155 s against 93 s at tt).
-     - Reverted to the 35 ns lead and the later park. The bench takes five levels, 75 mV apart over the same 0.1 to 0.4 V, instead of seven, which keeps a corner under the 20 minutes of one simulation.
+     - Reverted to the 35 ns lead and the later park. With five levels, 75 mV apart, a corner still took 22 CPU minutes at tt on a loaded machine (inl 0.46 mV), over the 20 minutes of one simulation. The bench takes four levels, 100 mV apart over the same 0.1 to 0.4 V: 17.8 CPU minutes at tt, inl 0.49 mV and adc_settle 0.051 mV (``signoff sim signoff/sumac_strobe.toml inl --corner tt``, 2026-12-21).
    * - Record bench as two simulations
      - The record bench ran both records in one deck, about 35 CPU minutes at tt, over the 20 minutes that one simulation may take. Split into a sine deck and a pulse deck that scripts/record_bench.py runs side by side, the first runs failed because the controller's include still named $ROOT, which only signoff replaces, so the co-simulation found no controller. With the includes written out by the script, each deck still ran past the bench's 25-minute time-out at tt, also with trtol set back to 7. A profile of the sine deck with the drawn array (runs outside signoff, 2026-12-21) gave 389 s for the 77 ns acquisition and 0.65 s a nanosecond of readout, against 0.06 s in the inl bench's readout; device bypass with 4 ns steps took 15% off.
      - KLU, which an earlier whole-record run had not found faster, took the acquisition to 164 s and the readout to 0.3 s a nanosecond. With KLU and trtol 7 the two decks took 11.3 minutes side by side at tt (22 CPU minutes; sine 0.698 mV, pulse 0.415 mV); with KLU and trtol 1, 16.5 minutes (32 CPU minutes; sine 0.643 mV, pulse 0.349 mV), both ``signoff sim signoff/sumac_strobe.toml record --corner tt`` on 2026-12-21 on a loaded machine, the second in a scratch clone without the trtol line. The bench keeps KLU and trtol 7.
@@ -148,7 +148,7 @@ Failures and fixes
      - They probe the array's STROBE ports, which are the same nets.
    * - Power bench time
      - The power bench averaged 200 ns of acquisition at tt, 9 CPU minutes.
-     - It averages two laps (64 ns, a whole number of laps and of CLK125 periods) after RUN has been high 10 ns.
+     - It averages two laps (64 ns, a whole number of laps and of CLK125 periods) after RUN has been high 10 ns, and uses KLU. Over two laps it gave 7.13 mW at tt, in 9.1 CPU minutes before KLU on a loaded machine (``signoff sim signoff/sumac_strobe.toml power --corner tt``, 2026-12-21).
 
 Start-up of the clock receiver and the strobe generator
 -------------------------------------------------------

@@ -10,22 +10,29 @@ one cell every six 125 MHz cycles (20.8 MS/s).
 
 ```
  CKP/CKN ─► clock_receiver ─ CKA/CKB ─┬─► strobe_generator ─ STROBE[31:0] ─► sample_array ◄─ VIN (50 ohm)
-                                      │        │  ▲ RUN                         │ BUS
-                                      │   CLK125  │                             ▼
-                                      │        ▼  │          RADDR,RDEN,PRE ─► readout ─► VOUT ─► ADC
-                                      └─► trigger ─ TRIG ─► acq_controller ───┘
-                                   VIN, VTH ─┘       ▲ CLR
+                                      │      CLK125 │ ▲ RUN                        │ BUS
+                                      │             ▼ │                            ▼
+                                      │       acq_controller ── RADDR,RDEN,PRE ─► readout ─► VOUT ─► ADC
+                                      │          ▲ TRIG   │ CLR
+                                      │      trig_sync    │      (trig_sync is clocked by CLK125)
+                                      │          ▲        ▼
+                                      └────────► trigger ◄─ VIN, VTH
 ```
 
 The five analog blocks are hand-written SPICE on the SKY130 1.8 V devices (spice/), and the
 acquisition controller core is synthesisable SystemVerilog (rtl/acq_controller.sv). The channel
-top level, spice/sumac_strobe.spice, wires the blocks and is included by the whole-channel
-benches. doc/ holds the design review table and the design notes.
+top level, spice/sumac_strobe.spice, wires the blocks and the TRIG register (spice/trig_sync.spice)
+and is included by the whole-channel benches. doc/ holds the design review table, the design
+notes and the crossed-corner results.
 
-This is the first cut of the whole channel at typical: every block is transistors and every transistor row
-of the specification has its bench, but corners and mismatch are not closed yet, the sample array
-is not drawn, and the model, the rest of the controller and the datasheet are still to come. What
-is open is listed, with its figure, in signoff/pending.
+The channel holds at every corner and in mismatch: the trigger fires and stays quiet in 30
+untrimmed samples at tt, ss_cold and ff_hot, TRIG is retimed in the channel by its own register
+with an MTBF far beyond any lifetime, and the blocks' shortest benches were run at the crossings
+of the supply, temperature and passive ranges (doc/crossings.md). The sample array is drawn
+(layout/sample_array.py, `make layout`) and every bench that holds it simulates its extracted
+layout; the other four blocks are schematics with wire estimates. The model, the rest of the
+controller and the datasheet are still to come. What is open is listed, with its figure, in
+signoff/pending.
 
 ![The whole-channel record at typical: a 100 MHz sine and a self-triggered pulse, read back](doc/record_typical.png)
 
@@ -99,7 +106,7 @@ sample. The bench trig_register, which gives the MTBF figures of the design note
 
 The main job records a 100 MHz sine and a self-triggered pulse with the whole channel at typical,
 reads both back through the controller, and leaves a plot of the two records in
-build/record_typical.png (about half an hour of one core):
+build/record_typical.png (two simulations side by side, about 12 minutes on two cores):
 
     make record
 
@@ -111,6 +118,12 @@ The tests (the measurement scripts' own tests, then `signoff run` on every confi
 signoff/) are run by:
 
     make test
+
+Both commands make the Python environment in build/venv from requirements.txt first (and install
+python3-venv with apt if the system Python lacks it), and `make test` draws the array. Two longer
+runs are make targets outside CI: `make crossings` runs each block's shortest bench at the five
+crossed corners (about 80 minutes on five cores) and rewrites doc/crossings.md, and `make
+layout-image` redraws doc/sample_array.png.
 
 CI runs `.ci/run`, which installs what the tests need, runs `make test` and prints signoff/pending.
 
@@ -130,7 +143,8 @@ measured figure and its reason.
 | spice/ | the five blocks, one subcircuit a file, and the channel top level |
 | benches/ | ngspice testbenches, their shared includes (clock source, ADC input model, controller co-simulation) |
 | rtl/ | the acquisition controller core |
-| scripts/ | measurement scripts run after the benches, and the record plot |
-| tests/ | pytest tests of the measurement scripts, and the planted fault |
+| scripts/ | measurement scripts run after the benches, the record bench's runner, the record plot and the crossed-corner run |
+| tests/ | pytest tests of the measurement scripts, the planted faults (tests/faults/) and test inputs (tests/cases/) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design notes |
+| layout/ | the drawing script of the sample array and its picture script |
+| doc/ | design review table, design notes, crossed corners, plots |
