@@ -133,7 +133,7 @@ Failures and fixes
      - The still and the live channel are simulated side by side in one run, on the same read sequence, without device bypass. The figure then agrees to 0.001 mV with reltol = 1e-4 and changes smoothly from read to read.
    * - Clock receiver at ff, 1.62 V, 85 C
      - At this crossing mismatch sample 16 of the trigger bench held CKA between 1.45 and 1.62 V (row below). In that sample's deck, run outside signoff with the clock receiver's nodes saved (2026-12-20), the 4/0.25 um diode loads sat at 0.73 to 0.84 V and the tail at 0.87 V, so the input pair had under 0.1 V across it and steered little of the tail: the outputs swung 0.24 V and the chain inputs only 80 mV either side of the replica level. The first inverter of the CKA chain then reached only 0.81 to 1.48 V, and the weak cross-coupled pair held CKA high. Without mismatch the same crossing toggled, with the first inverter still short of the rails.
-     - The diode loads, their mirrors to the PMOS diodes and the push-pull pull-downs are 8/0.25 um instead of 4/0.25 um, so the currents keep their ratios and the loads sit about 0.1 V lower. In the same deck the outputs swing 0.38 V, the chain inputs 130 mV either side, and CKA and CKB toggle rail to rail in sample 16. ``signoff sim signoff/sumac_strobe.toml strobe --corner ss_cold --samples 8`` gave a sample-interval spread of 1.8 to 6.5 ps rms and no lost strobes, and ``startup --corner ff_hot --at vdd=1.62 --at vddd=1.62`` a ramp start of 0.53 ns and a restart of 2.04 ns with no strobe errors (2026-12-20). The crossings were then run again (Crossed corners, below).
+     - The diode loads, their mirrors to the PMOS diodes and the push-pull pull-downs are 8/0.25 um instead of 4/0.25 um, so the currents keep their ratios and the loads sit about 0.1 V lower. In the same deck the outputs swing 0.38 V, the chain inputs 130 mV either side, and CKA and CKB toggle rail to rail in sample 16. ``signoff sim signoff/sumac_strobe.toml strobe --corner ss_cold --samples 8`` gave a sample-interval spread of 1.8 to 6.5 ps rms and no lost strobes, and ``startup --corner ff_hot --at vdd=1.62 --at vddd=1.62`` a ramp start of 0.53 ns and a restart of 2.04 ns with no strobe errors (2026-12-20). The crossings were then run again (Crossed corners, below). In the CI run of e1a15ef the worst of the 30 samples at ss_cold was 9.67 ps, against 7.10 ps in the CI run of 8bbe3e1 with the first receiver and the array as a schematic; the two changes were not separated.
    * - latency bench under signoff
      - The bench measured the last falling strobe of every cell after the pulse with ``meas ... fall=last``. The stop leaves most cells idle in that window, their measures fail, and signoff voids a run with a failed measure, so the CI run on 2026-12-20 had no latency figure at any corner and failed its two goals.
      - The cell that was high last in the window is found from the saved waveforms first, and only its falling edge is measured. ``signoff sim signoff/sumac_strobe.toml latency --corner tt`` (2026-12-20) gave 7.43 ns earliest at POST = 0 and 26.11 ns latest at POST = 1, as before the change.
@@ -367,6 +367,35 @@ short set pulse; the density of set widths at the latch's balance follows from t
 and the even spread of its overdrive, and a latch that hovers longer than the register's 2.8 ns
 at the slower of the two regeneration constants is counted as a failure: 10^-31.6 a second.
 The chain's MTBF is 10^19.1 years against the goal of 100 years (the row trig_mtbf).
+
+CI time
+-------
+
+The rule is 360 CPU minutes for ``signoff run`` of every configuration (aiming at 240) and 20
+minutes for any one simulation. With the drawn array extracted, the trigger at three corners and
+the new benches (latency, live input, start-up, the TRIG chain), the first estimate was about 420
+CPU minutes, with the record simulations and the inl bench over 20 minutes each. What was done:
+
+* The record bench became two simulations, run side by side, and KLU with trtol 7 took each to
+  about 11 CPU minutes (row Record bench as two simulations).
+* The inl bench takes four levels instead of seven (row inl bench, shorter clock runs).
+* The power bench averages two laps instead of 200 ns and uses KLU.
+* ``.ci/run`` on a clean clone of commit 38cb426 (2026-12-21) took 50 minutes, 366.6 CPU minutes
+  (the user time of the whole job, which includes the Python environment, the tests and the
+  array's own configuration), so ``signoff run signoff/sumac_strobe.toml`` took about 364: still
+  over. Its spec stage ran 2908 s on eight cores, the record bench's two simulations at once
+  leaving more runs than cores at times.
+* KLU in the trigger-phase and live-input benches (281 s against 433 s and 102 s against 205 s,
+  same figures) and device bypass in the strobe and RUN-sweep benches (figures moved by under
+  0.02 ps and 1 ps). KLU made the trig_mtbf bench no faster and moved its resting level by
+  0.4 mV, so it stays without.
+
+``.ci/run`` on a clean clone of commit e1a15ef (2026-12-21) then took 47 minutes and 339.5 CPU
+minutes in all, so ``signoff run signoff/sumac_strobe.toml`` stayed within 360; its spec stage ran
+2730 s. The longest simulation was inl at tt, 1011 s. The 240 minutes aimed at are not reached:
+the strobe bench's 30 samples (75 minutes), the three record runs (about 98 minutes of wall time
+for their six simulations) and the trigger's 90 samples (54 minutes) are most of it. The README
+lists each bench.
 
 The drawn sample array
 ----------------------

@@ -36,71 +36,87 @@ signoff/pending.
 
 ![The whole-channel record at typical: a 100 MHz sine and a self-triggered pulse, read back](doc/record_typical.png)
 
-The plot is from `signoff sim signoff/sumac_strobe.toml record --corner tt` on 2026-12-20
-(scripts/plot_record.py).
+The plot is from the record bench at tt in the CI run of commit e1a15ef described below, drawn by
+scripts/plot_record.py from that run's record_sine.txt and record_pulse.txt.
 
 ## Results
 
-Every figure below is from the CI run of 2026-12-20 on commit 8bbe3e1 (`.ci/run` on a clean clone with an empty HOME), whose
-`signoff run signoff/sumac_strobe.toml` ended SIGNOFF OPEN. Every transistor figure is simulated
-from the SPICE netlists (schematic): nothing is drawn or extracted yet. "Worst" is the worst value
-over the corners and mismatch samples that the row takes; signoff takes mismatch samples at tt
-only unless the row names its corners.
+Every figure below is from one run of `.ci/run` on a clean clone of commit e1a15ef with an empty
+HOME, on 2026-12-21 on this machine (eight cores), whose `signoff run
+signoff/sumac_strobe.toml` ended SIGNOFF OPEN, with only the parts of the next issue open, and
+`signoff run signoff/sample_array.toml` SIGNOFF PASS. Benches that hold the sample array simulate
+its extracted layout ("extracted array"); the clock receiver, strobe generator, trigger, TRIG
+register and readout are schematics with wire estimates. Rows with mismatch give the worst of
+their 30 samples.
 
-| Row | Limit | Worst | Where | Netlist | Run | Status |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
-| bandwidth | at least 500 MHz | 785.8 MHz | ss_cold | schematic | CI | met |
-| inl | at most 3 mV | 0.749 mV | ff_hot | schematic | CI | met |
-| strobe_spread | at most 15 ps rms | 7.10 ps | ss_cold, sample 21 of 30 | schematic | CI | met |
-| strobe_count | 0 | 0 | ss_cold, 30 samples | schematic | CI | met |
-| trigger_fires | 0 missed | 10 | tt, sample 7 of 30 | schematic | CI | pending |
-| trigger_fires, ss_cold and ff_hot | 0 missed | 18 | ff_hot, sample 7 (5 of 90 samples miss) | schematic | own: `signoff sim ... trigger --corner tt,ss_cold,ff_hot`, 2026-12-20 | pending |
-| trigger_quiet | 0 false fires | 0 | tt, 30 samples | schematic | CI | met |
-| trigger_quiet, ss_cold and ff_hot | 0 false fires | 0 | every corner, 30 samples each | schematic | own: as above | met (not judged by signoff) |
-| noise | at most 0.6 mV rms | 0.451 mV (estimate: .noise plus kT/C) | ff_hot, 85 C | schematic | CI | met |
-| power | at most 8 mW | 5.66 mW | tt | schematic | CI | met |
-| model_agreement | at most 3 mV rms | not built | | model | | pending |
-| enob (stretch) | at least 6 bits | not built | | model | | pending |
-| record_typical | at most 5 mV rms | 0.615 mV | tt | schematic | CI | met |
-| record_corners | at most 10 mV rms | 1.072 mV | ss_cold | schematic | CI | met |
-| controller_bench, controller_reset | 0 | not built | | logic | | pending |
-| controller_route, controller_setup, controller_hold | 0 / 0 ns / 0 ns | not built | | logic | | pending |
+| bandwidth (-40 C / 85 C) | at least 500 MHz | 1298 / 950 MHz | 743 / 565 MHz | 1916 / 1418 MHz | extracted array alone | met |
+| inl | at most 3 mV | 0.486 mV | 0.495 mV | 0.746 mV | extracted array | met |
+| strobe_spread | at most 15 ps rms | | 9.67 ps (30 samples, sigma 1.92 ps) | | extracted array | met |
+| strobe_count | 0 | | 0 (30 samples) | | extracted array | met |
+| trigger_fires | 0 missed | 0 (30 samples) | 0 (30 samples) | 0 (30 samples) | schematic | met |
+| trigger_quiet | 0 false fires | 0 (30 samples) | 0 (30 samples) | 0 (30 samples) | schematic | met |
+| noise (85 C, estimate: .noise plus kT/C) | at most 0.6 mV rms | 0.366 mV | 0.326 mV | 0.421 mV | extracted array | met |
+| power | at most 8 mW | 7.13 mW | | | extracted array | met |
+| record_typical | at most 5 mV rms | 0.698 mV | | | extracted array | met |
+| record_corners | at most 10 mV rms | 0.698 mV | 1.061 mV | 0.584 mV | extracted array | met |
+| model_agreement, enob | 3 mV rms / 6 bits | not built | | | model | pending |
+| controller_bench, controller_reset | 0 | not built | | | logic | pending |
+| controller_route, controller_setup, controller_hold | 0 / 0 ns / 0 ns | not built | | | logic | pending |
 
-The project's own checks from the design review are stretch rows, each held by a goal:
+The project's own checks are stretch rows, each held by a goal:
 
-| Check | Goal | Worst | Where | Run | Status |
+| Check | Goal | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|---|
-| headroom (finding 1) | at least 50 mV | 109.0 mV | ss_cold (173.2 mV tt, 233.1 mV at the ff_hot 1.62 V crossing) | CI | met |
-| adc_settle (finding 4) | at most 0.2 mV | 0.482 mV | ss_cold (0.236 mV tt, 0.031 mV ff_hot) | CI | pending |
-| run_stop (finding 3) | 0 wrong stops | 0 | every corner | CI | met |
-| run_strobe_width (finding 3) | at least 1.8 ns | 1.827 ns | ss_cold | CI | met |
-| trigger_phase_fires (finding 2) | 0 missed | 0 | every corner, nominal | CI | met |
-| trigger_phase_quiet (finding 2) | 0 false fires | 0 | every corner, nominal | CI | met |
+| headroom (review finding 1; the bench sets 1.62 V) | at least 50 mV | 181.7 mV | 130.6 mV | 233.1 mV | schematic |
+| adc_settle (finding 4) | at most 0.2 mV | 0.051 mV | 0.089 mV | 0.028 mV | extracted array |
+| run_stop (finding 3) | 0 wrong stops | 0 | 0 | 0 | extracted array |
+| run_strobe_width (finding 3) | at least 1.8 ns | 1.904 ns | 1.841 ns | 1.932 ns | extracted array |
+| trigger_phase_fires, trigger_phase_quiet (finding 2) | 0 | 0, 0 | 0, 0 | 0, 0 | schematic |
+| trigger_time_above | at least 1.2 ns | 2.88 ns | 4.01 ns | 1.92 ns | schematic |
+| trigger_offset (sigma of 30 samples) | at most 2.5 mV | 1.879 mV | 1.789 mV | 2.086 mV | schematic |
+| trig_mtbf (second review, finding 11) | at least 2 (100 years) | | 19.08 (log10 years) | | schematic |
+| latency_post0, earliest (finding 11) | at least 2.6 ns | 7.43 ns | 7.55 ns | 7.36 ns | extracted array |
+| latency_post1, latest (finding 11) | at most 31 ns | 26.11 ns | 26.25 ns | 26.06 ns | extracted array |
+| live_input (finding 14) | at most 0.6 mV | 0.333 mV | 0.292 mV | 0.383 mV | extracted array |
+| startup_ramp | at most 10 ns | 0.431 ns | 0.473 ns | 0.388 ns | extracted array |
+| startup_restart | at most 10 ns | 1.949 ns | 2.195 ns | 1.881 ns | extracted array |
+| startup_ramp_strobes, startup_restart_strobes | 0 | 0, 0 | 0, 0 | 0, 0 | extracted array |
 
-The record bench also prints the time from the pulse start to the newest sample at POST = 1:
-19.31 ns at tt, 19.36 ns at ss_cold and 19.32 ns at ff_hot, for its one pulse phase.
+At the five crossed corners every row above that `make crossings` runs was met
+except the sample-interval spread at ff, 1.62 V, 85 C (21.9 ps in one of 10 samples), which is
+listed in signoff/pending (doc/crossings.md, from commit 36b6639).
 
-CPU time of each bench at each corner in that run (one ngspice thread a run, eight runs at a
-time on this machine, so these are wall times of one-thread runs):
+CPU time of each bench in that run: one ngspice thread a run, eight runs at a time, and the
+record bench runs its two simulations side by side, so these are wall times of one-thread runs
+on a machine that was at times busier than its eight cores.
 
-| Bench | Corners | Runs | Seconds a run | CPU minutes in all |
+| Bench | Corners | Runs | Seconds a run (tt / ss_cold / ff_hot) | Minutes in all |
 |---|---|---|---|---|
-| bandwidth | tt, ss_cold, ff_hot | 1 each | 1 | 0.1 |
-| headroom | tt, ss_cold, ff_hot | 1 each | 1 | 0.1 |
-| noise (85 C) | tt, ss_cold, ff_hot | 1 each | 2 | 0.1 |
-| inl | tt / ss_cold / ff_hot | 1 each | 1064 / 1045 / 1081 | 53 |
-| power | tt | 1 | 539 | 9 |
-| record | tt / ss_cold / ff_hot | 1 each | 2065 / 1969 / 2056 | 102 |
-| run_sweep | tt / ss_cold / ff_hot | 1 each | 310 / 283 / 275 | 14 |
-| strobe | ss_cold | 30 samples | 120 | 60 |
-| trigger | tt | 30 samples | 37 | 19 |
-| trigger_phase | tt / ss_cold / ff_hot | 1 each | 167 / 145 / 148 | 8 |
+| bandwidth (-40 and 85 C) | tt, ss_cold, ff_hot | 2 each | 1 | 0.1 |
+| headroom | tt, ss_cold, ff_hot | 1 each | 2 / 4 / 2 | 0.1 |
+| noise (85 C) | tt, ss_cold, ff_hot | 1 each | 4 | 0.2 |
+| inl | tt, ss_cold, ff_hot | 1 each | 1011 / 940 / 1002 | 49.2 |
+| strobe | ss_cold | 30 samples | 151 (largest 163) | 75.4 |
+| run_sweep | tt, ss_cold, ff_hot | 1 each | 550 / 582 / 561 | 28.3 |
+| trigger | tt, ss_cold, ff_hot | 30 samples each | 34 / 42 / 31 | 53.7 |
+| trigger_phase | tt, ss_cold, ff_hot | 1 each | 328 / 366 / 365 | 17.7 |
+| power | tt | 1 | 332 | 5.5 |
+| record (two simulations side by side, sum) | tt, ss_cold, ff_hot | 1 each | 1956 / 1957 / 1940 | 97.5 |
+| latency | tt, ss_cold, ff_hot | 1 each | 600 / 588 / 563 | 29.2 |
+| live_input | tt, ss_cold, ff_hot | 1 each | 148 / 154 / 145 | 7.5 |
+| startup | tt, ss_cold, ff_hot | 1 each | 408 / 347 / 360 | 18.6 |
+| trig_mtbf | ss_cold | 1 | 399 | 6.7 |
 
-The whole `signoff run` took 3013 s of wall time (spec) on 8 cores, and `.ci/run` about 52 minutes.
-The trigger bench at ss_cold and ff_hot, run outside CI with `signoff sim`, took 114 s and 30 s a
-sample. The bench trig_register, which gives the MTBF figures of the design notes, is run with
-`signoff sim` only, because no row uses it.
-
+These wall times add up to 390 minutes, more than the CPU that was used, because the record
+bench's two simulations at once left more runs than cores at times. The CPU time that the whole
+`.ci/run` used (the user time of all its processes, with the Python environment, the tests and
+the sample array's own configuration) was 339.5 minutes, in 47 minutes of wall time, so `signoff
+run signoff/sumac_strobe.toml` stayed within the 360 CPU minutes, though above the 240 aimed at.
+The longest single simulation was the inl bench at tt (1011 s); each record simulation took about
+16 minutes of wall time. The sample array's configuration (DRC, LVS, extraction, its bandwidth
+row and its two faults) took under a minute.
 
 ## Running it
 
