@@ -22,9 +22,10 @@ CROSSINGS = [
 # and the latches and TRIG register (trig_mtbf)
 NOMINAL = ["bandwidth", "noise", "headroom", "trigger_phase", "run_sweep", "startup", "trig_mtbf"]
 
-# benches whose rows take mismatch samples, each with its own sample count:
-# the trigger's 30 as in CI, the strobe bench's fewer, at about 3 CPU minutes a sample
-SAMPLED = [("strobe", "strobe_samples"), ("trigger", "trigger_samples")]
+# benches whose rows take mismatch samples, each with its own sample count
+# (options --strobe-samples and --trigger-samples): the trigger's 30 as in CI,
+# the strobe bench's fewer, at about 3 CPU minutes a sample
+SAMPLED = ["strobe", "trigger"]
 
 CONFIG = "signoff/sumac_strobe.toml"
 LIMITS = "signoff/sumac_strobe.limits.toml"
@@ -96,7 +97,8 @@ def main(argv):
 
     corners = ",".join(name for name, *_ in CROSSINGS)
     groups = [("nominal", NOMINAL, 0)]
-    groups += [(bench, [bench], getattr(args, option)) for bench, option in SAMPLED]
+    counts = {"strobe": args.strobe_samples, "trigger": args.trigger_samples}
+    groups += [(bench, [bench], counts[bench]) for bench in SAMPLED]
     sections = []
     status = 0
     for label, benches, samples in groups:
