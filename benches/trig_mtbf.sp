@@ -118,7 +118,7 @@ destroy all
 * through half the supply. The balance point is found first by bisection,
 * because the latch's systematic offset is far above 1 uV; overdrives are
 * counted from it.
-save v(cka) v(xdut.fire_a_b) v(xdut.fire_a) v(xdut.quiet_a)
+save v(cka) v(xdut.fire_a_b) v(xdut.xlatch_a.fire) v(xdut.xlatch_a.quiet)
 alter rlevel_drive = 1
 alter rheld_drive = 1
 alter vlevel_drive dc = level_rest
@@ -138,8 +138,8 @@ while step < 28
     break
   end
   let t_end = t_edge + 0.9n
-  meas tran fire_end find v(xdut.fire_a) at=$&t_end
-  meas tran quiet_end find v(xdut.quiet_a) at=$&t_end
+  meas tran fire_end find v(xdut.xlatch_a.fire) at=$&t_end
+  meas tran quiet_end find v(xdut.xlatch_a.quiet) at=$&t_end
   let decided = fire_end
   let other = quiet_end
   if decided > other
