@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Render the cell 0 end of the drawn sample array to the small PNG of the design notes."""
 
+import argparse
 import sys
 
 import klayout.db as db
@@ -23,11 +24,18 @@ STYLE = [
 
 
 def main(argv):
-    gds = argv[1] if len(argv) > 1 else "build/layout/sample_array.gds"
-    output = argv[2] if len(argv) > 2 else "doc/sample_array.png"
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("gds", nargs="?", default="build/layout/sample_array.gds", metavar="GDS")
+    parser.add_argument("output", nargs="?", default="doc/sample_array.png", metavar="OUTPUT_PNG")
+    options = parser.parse_args(argv[1:])
+    gds, output = options.gds, options.output
 
     view = lay.LayoutView()
-    view.load_layout(gds)
+    try:
+        view.load_layout(gds)
+    except RuntimeError as error:
+        print(f"plot: cannot read {gds}: {error}", file=sys.stderr)
+        return 1
     layout = view.cellview(0).layout()
     top = layout.top_cell()
     if top is None or top.name != "sample_array":
@@ -54,7 +62,11 @@ def main(argv):
 
     # the start dummy and cells 0 to 3
     view.zoom_box(db.DBox(-10.5, -2.5, 40.5, 17.5))
-    view.save_image(output, 1020, 400)
+    try:
+        view.save_image(output, 1020, 400)
+    except RuntimeError as error:
+        print(f"plot: cannot write {output}: {error}", file=sys.stderr)
+        return 1
     print(f"wrote {output}")
     return 0
 

@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Acquisition controller through the stock OpenROAD flow: route violations and worst slacks."""
+"""Acquisition controller through the stock OpenROAD flow: route violations and worst slacks.
+Run by signoff as the controller_flow bench, or with --reports on a finished run."""
+import argparse
 import json
 import os
 import re
@@ -149,18 +151,18 @@ def run_flow(work):
 
 
 def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--reports", metavar="WORK_HOME",
+                        help="read the reports of a finished run again without running the flow")
+    options = parser.parse_args(argv[1:])
     try:
-        if len(argv) == 3 and argv[1] == "--reports":
-            # a finished run's WORK_HOME, read again without running the flow
-            work_home = Path(argv[2])
+        if options.reports:
+            work_home = Path(options.reports)
             folders = work_home / "reports" / RUN, work_home / "logs" / RUN
-        elif len(argv) == 1:
-            if not os.environ.get("SIGNOFF_DIR"):
-                raise FlowError("SIGNOFF_DIR is not set")
+        elif os.environ.get("SIGNOFF_DIR"):
             folders = run_flow(Path(os.environ["SIGNOFF_DIR"]).resolve())
         else:
-            print("usage: controller_flow.py [--reports WORK_HOME]", file=sys.stderr)
-            return 2
+            parser.error("give --reports WORK_HOME, or run the bench through signoff, which sets SIGNOFF_DIR")
         figures = measure(*folders)
     except FlowError as error:
         print(f"controller_flow: {error}", file=sys.stderr)

@@ -79,7 +79,14 @@ def main(argv):
     parser.add_argument("--trigger-samples", type=int, default=30)
     parser.add_argument("--out", default="doc/crossings.md")
     args = parser.parse_args(argv)
+    try:
+        return cross(args)
+    except (OSError, subprocess.CalledProcessError) as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
 
+
+def cross(args):
     root = pathlib.Path(__file__).resolve().parent.parent
     scratch = root / "build" / "crossings"
     project = scratch / "project"

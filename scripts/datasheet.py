@@ -20,6 +20,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
+import channel_bench  # noqa: E402
 import inl_fit  # noqa: E402
 import strobe_timing  # noqa: E402
 
@@ -362,7 +363,7 @@ def inl_corner(folder, printed_mv):
         data = inl_fit.load(folder / "inl.dat")
         cell, level, value, _ = inl_fit.reads(data)
         worst, gain = inl_fit.fit(cell, level, value)
-    except (OSError, inl_fit.FitError) as error:
+    except (OSError, inl_fit.FitError, channel_bench.BenchError) as error:
         raise DatasheetError(f"inl data of {folder}: {error}")
     if abs(1e3 * worst.max() - printed_mv) > 1e-4 + 1e-4 * printed_mv:
         raise DatasheetError(f"{folder}/inl.dat gives {1e3 * worst.max():.4f} mV of INL, "
@@ -481,7 +482,7 @@ def interval_errors(path):
     """Errors of every sample interval in ps, over the record of one strobe run."""
     try:
         instants, _, errors = strobe_timing.record_instants(strobe_timing.read_table(path))
-    except strobe_timing.BenchError as error:
+    except channel_bench.BenchError as error:
         raise DatasheetError(f"{path}: {error}")
     if errors:
         raise DatasheetError(f"{path}: {errors} strobes lost, doubled or stray")

@@ -6,15 +6,10 @@ import sys
 
 import numpy as np
 
-CELLS = 32
+from channel_bench import CELLS, BenchError, adc_points, crossings, run_folder
+
 COLUMNS = ["v(src)", "v(vout)", "v(vadc)", "v(sample)",
            "v(raddr0)", "v(raddr1)", "v(raddr2)", "v(raddr3)", "v(raddr4)"]
-
-# The ADC value is taken at the last time point at least 0.25 ns before SAMPLE
-# falls through half its swing, where the edge has not yet kicked VOUT through
-# the input switch. No interpolation, because the step across the edge can be
-# long.
-GUARD = 0.25e-9
 
 
 class FitError(Exception):
@@ -22,14 +17,14 @@ class FitError(Exception):
 
 
 def load(path):
-    with open(path) as handle:
-        header = handle.readline().split()
-        if header[1:] != COLUMNS:
-            raise FitError(f"{path}: unexpected columns {header}")
-        try:
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            if header[1:] != COLUMNS:
+                raise FitError(f"{path}: unexpected columns {header}")
             data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise FitError(f"{path}: {error}") from error
+    except ValueError as error:
+        raise FitError(f"{path}: {error}") from error
     if data.shape[0] < 2 or data.shape[1] != len(COLUMNS) + 1:
         raise FitError(f"{path}: no waveform")
     if not np.all(np.isfinite(data)):
@@ -38,19 +33,16 @@ def load(path):
 
 
 def sampling_points(time, sample):
-    """Index of the last point GUARD before each falling edge of SAMPLE."""
+    """Index of the ADC value before each falling edge of SAMPLE through half its swing."""
     low, high = sample.min(), sample.max()
     if high - low < 0.5:
         raise FitError("SAMPLE never switches")
     middle = (low + high) / 2
-    above = sample >= middle
-    crossing = np.nonzero(above[:-1] & ~above[1:])[0]
-    if len(crossing) == 0:
+    edges = crossings(time, sample, middle, False)
+    if len(edges) == 0:
         raise FitError("no sampling edge")
-    fraction = (sample[crossing] - middle) / (sample[crossing] - sample[crossing + 1])
-    edge = time[crossing] + fraction * (time[crossing + 1] - time[crossing])
-    index = np.searchsorted(time, edge - GUARD, side="right") - 1
-    if np.any(index < 0) or np.any(sample[index] < low + 0.9 * (high - low)):
+    index = adc_points(time, edges)
+    if np.any(sample[index] < low + 0.9 * (high - low)):
         raise FitError("SAMPLE is not high just before a sampling edge")
     return index, middle
 
@@ -91,12 +83,12 @@ def fit(cell, level, value):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    folder = run_folder(argv, __doc__, "inl.dat")
     try:
         data = load(os.path.join(folder, "inl.dat"))
         cell, level, value, settle = reads(data)
         worst, gain = fit(cell, level, value)
-    except (OSError, FitError) as error:
+    except (OSError, FitError, BenchError) as error:
         print(f"inl_fit: {error}", file=sys.stderr)
         return 1
     for k in range(CELLS):

@@ -1,20 +1,19 @@
 #!/usr/bin/env python3
 """Model against transistors: the 100 MHz sine record of the whole channel on transistors and
-through the model, with the model's parameters from block runs made here at the same corner."""
+through the model, with the model's parameters from block runs made here at the same corner.
+Run by signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and the corner."""
 
+import argparse
 import os
-import pathlib
-import subprocess
 import sys
 
 import numpy as np
 
+import channel_bench
 import model_params
-import record_bench
 import strobe_timing
+from channel_bench import CELLS, ROOT
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-CELLS = 32
 MODEL_SOURCES = ["model/sumac_strobe_model.sv", "rtl/acq_controller.sv", "benches/model/record_tb.sv"]
 CKP_PERIOD_NS = 2.0
 # input grid of benches/model/record_tb.sv, which the model interpolates
@@ -28,7 +27,7 @@ class AgreementError(Exception):
 
 def transistor_deck(work, header, netlist):
     """benches/record_sine.sp, which also writes CLK125 for the model's divider phase."""
-    text = record_bench.deck_text((ROOT / "benches/record_sine.sp").read_text(), header, netlist, ROOT)
+    text = channel_bench.deck_text((ROOT / "benches/record_sine.sp").read_text(), header, netlist)
     saves = ".save v(sample) v(vadc)"
     written = "wrdata record_sine.txt v(sample) v(vadc)"
     if text.count(saves) != 1 or text.count(written) != 1:
@@ -44,16 +43,16 @@ def transistor_reads(path, supply):
         table = strobe_timing.read_table(path)
         time, sample, vadc, clock = (strobe_timing.column(table, name)
                                      for name in ["time", "sample", "vadc", "clk125"])
-    except strobe_timing.BenchError as error:
+    except channel_bench.BenchError as error:
         raise AgreementError(str(error)) from error
-    falls = strobe_timing.crossings(time, sample, supply / 2, False)
+    falls = channel_bench.crossings(time, sample, supply / 2, False)
     if falls.size != CELLS:
         raise AgreementError(f"the transistor record has {falls.size} sampling edges, not {CELLS}")
-    edges = strobe_timing.crossings(time, clock, supply / 2, True)
+    edges = channel_bench.crossings(time, clock, supply / 2, True)
     edges = edges[edges > 10e-9]
     if edges.size == 0:
         raise AgreementError("the transistor record has no CLK125 edge")
-    return model_params.adc_values(time, vadc, falls), float(edges[0]) * 1e9
+    return channel_bench.adc_values(time, vadc, falls), float(edges[0]) * 1e9
 
 
 def divider_phase(first_edge_ns, clk125_delay_ns):
@@ -98,26 +97,21 @@ def compare(transistor, model, gain):
 
 
 def main(argv):
+    argparse.ArgumentParser(description=__doc__).parse_args(argv[1:])
     try:
-        work, header, netlist = record_bench.environment()
+        work, header, netlist = channel_bench.environment()
         corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-        supply = model_params.supply_level()
-        (work / ".spiceinit").write_text(record_bench.SPICEINIT)
-        link = work / "root"
-        if not link.is_symlink():
-            link.symlink_to(ROOT)
+        supply = channel_bench.supply_level()
+        channel_bench.prepare(work)
         transistor_deck(work, header, netlist)
 
         # the transistor record runs beside the block runs
-        log = open(work / "record_sine.log", "w")
-        record = subprocess.Popen(["ngspice", "-b", "record_sine.sp"], cwd=work, stdout=log,
-                                  stderr=subprocess.STDOUT)
+        record = channel_bench.start(work, "record_sine.sp")
         try:
             parameters = model_params.extract(work / "blocks", header, netlist, corner)
         finally:
-            status = record.wait()
-            log.close()
-        if status != 0:
+            failed = channel_bench.finish([record])
+        if failed:
             raise AgreementError("ngspice failed in the transistor record; see record_sine.log")
 
         transistor, first_edge = transistor_reads(work / "record_sine.txt", supply)
@@ -125,7 +119,7 @@ def main(argv):
         model, addresses = run_model(work, work / "blocks/model.params", phase, work / "model_reads.txt")
         gain = parameters["gain"][addresses]
         rms, largest = compare(transistor, model, gain)
-    except (OSError, model_params.ParameterError, record_bench.BenchError, AgreementError) as error:
+    except (OSError, model_params.ParameterError, channel_bench.BenchError, AgreementError) as error:
         print(f"model_agreement: {error}", file=sys.stderr)
         return 1
 

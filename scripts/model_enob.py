@@ -1,19 +1,19 @@
 #!/usr/bin/env python3
 """ENOB of the model for a 50 MHz sine at 90% of full scale, with per-cell pedestal and gain
-corrected and no timing correction, and the ENOB that each impairment alone would leave."""
+corrected and no timing correction, and the ENOB that each impairment alone would leave.
+Run by signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and the corner."""
 
+import argparse
 import math
 import os
-import pathlib
 import sys
 
 import numpy as np
 
+import channel_bench
 import model_params
-import record_bench
+from channel_bench import CELLS
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-CELLS = 32
 RECORDS = 64
 # the variants without noise are deterministic, so fewer records serve them
 VARIANT_RECORDS = 16
@@ -92,8 +92,9 @@ def read_records(path, records=RECORDS):
 
 
 def main(argv):
+    argparse.ArgumentParser(description=__doc__).parse_args(argv[1:])
     try:
-        work, header, netlist = record_bench.environment()
+        work, header, netlist = channel_bench.environment()
         corner = os.environ.get("SIGNOFF_CORNER", "unknown")
         # Pedestal and gain are corrected per cell before the ENOB is taken, so the read run,
         # which only sets them, is left out here.
@@ -118,7 +119,7 @@ def main(argv):
         # a + b v + c v^2 puts a second harmonic of c A^2 / (2 sqrt 2) rms on a sine of amplitude A.
         curvature = parameters["curvature_per_v"] / float(np.mean(parameters["gain"]))
         harmonic = abs(curvature) * SINE_AMPLITUDE_V ** 2 / (2 * math.sqrt(2))
-    except (OSError, model_params.ParameterError, record_bench.BenchError, EnobError) as error:
+    except (OSError, model_params.ParameterError, channel_bench.BenchError, EnobError) as error:
         print(f"model_enob: {error}", file=sys.stderr)
         return 1
 

@@ -1,19 +1,16 @@
-#!/usr/bin/env python3
 """Parameters of the real-number model from four block runs at the corner that signoff gives."""
 
 import math
-import os
 import pathlib
 import re
 import subprocess
 
 import numpy as np
 
-import record_bench
+import channel_bench
 import strobe_timing
+from channel_bench import CELLS, ROOT
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-CELLS = 32
 DECKS = ["write", "read", "ac", "noise"]
 
 # Write run: RUN bursts of one lap, the first on a ramp of the source, then one at each DC level.
@@ -31,7 +28,6 @@ RAMP_TRAN = "tran 40p 63n 12n"
 READ_LEVELS_V = [0.1, 0.4]
 FIRST_READ_EDGE_S = 50.5e-9
 READ_SLOT_S = 48e-9
-ADC_GUARD_S = 0.25e-9
 
 # frequency at which the ac run takes each cell's phase
 PHASE_FREQ_HZ = 100e6
@@ -69,7 +65,7 @@ def write_decks(work, header, netlist, decks):
     for name, level in zip(["low", "high"], READ_LEVELS_V):
         levels += [f".ic v({hold_node(netlist_text, f'xarray_{name}', cell)})={level}"
                    for cell in range(CELLS)]
-    holds = {f"@HOLD{cell}@": f"v({hold_node(netlist_text, 'xarr', cell)})" for cell in range(CELLS)}
+    holds = " ".join(hold_node(netlist_text, "xarr", cell) for cell in range(CELLS))
 
     templates = {
         "write": ROOT / "benches/model/write.sp",
@@ -79,15 +75,14 @@ def write_decks(work, header, netlist, decks):
     }
     for name in decks:
         path = templates[name]
-        text = record_bench.deck_text(path.read_text(), header, netlist, ROOT)
+        text = channel_bench.deck_text(path.read_text(), header, netlist)
         if name == "write" and "read" not in decks:
             # the ramp burst alone
             if text.count(FULL_TRAN) != 1:
                 raise ParameterError("benches/model/write.sp no longer has its transient line")
             text = text.replace(FULL_TRAN, RAMP_TRAN)
         text = text.replace("@HOLD_SAVES@", saves).replace("@HOLD_LEVELS@", "\n".join(levels))
-        for token, node in holds.items():
-            text = text.replace(token, node)
+        text = text.replace("@HOLD_NODES@", holds)
         text = re.sub(r"\b(\w+)\.xcell(\d+)\.cs\b",
                       lambda match: hold_node(netlist_text, match.group(1), int(match.group(2))), text)
         if "@HOLD" in text:
@@ -97,31 +92,9 @@ def write_decks(work, header, netlist, decks):
 
 def simulate(work, header, netlist, decks):
     """Run the decks side by side, each on one thread."""
-    work.mkdir(parents=True, exist_ok=True)
-    (work / ".spiceinit").write_text(record_bench.SPICEINIT)
-    link = work / "root"
-    if not link.is_symlink():
-        link.symlink_to(ROOT)
+    channel_bench.prepare(work)
     write_decks(work, header, netlist, decks)
-    runs = []
-    for name in decks:
-        log = open(work / f"model_{name}.log", "w")
-        runs.append((name, log, subprocess.Popen(["ngspice", "-b", f"model_{name}.sp"], cwd=work,
-                                                 stdout=log, stderr=subprocess.STDOUT)))
-    failed = []
-    for name, log, process in runs:
-        if process.wait() != 0:
-            failed.append(name)
-        log.close()
-    if failed:
-        raise ParameterError(f"ngspice failed in model_{', model_'.join(failed)}; see the logs")
-
-
-def supply_level():
-    value = os.environ.get("SIGNOFF_VDDD") or os.environ.get("SIGNOFF_VDD")
-    if not value:
-        raise ParameterError("SIGNOFF_VDDD is not set")
-    return float(value)
+    channel_bench.simulate(work, [f"model_{name}.sp" for name in decks])
 
 
 def value_at(time, wave, when):
@@ -143,10 +116,10 @@ def write_figures(table, netlist_text, bursts):
     """
     time = strobe_timing.column(table, "time")
     level = strobe_timing.threshold(table)
-    clock_edges = strobe_timing.crossings(time, strobe_timing.column(table, "clk125"), level, True)
+    clock_edges = channel_bench.crossings(time, strobe_timing.column(table, "clk125"), level, True)
     run = strobe_timing.column(table, "run")
-    run_up = strobe_timing.crossings(time, run, level, True)
-    run_down = strobe_timing.crossings(time, run, level, False)
+    run_up = channel_bench.crossings(time, run, level, True)
+    run_down = channel_bench.crossings(time, run, level, False)
     # a run that stops early may end just after the next burst has started
     if run_up.size == bursts + 1 and run_down.size == bursts:
         run_up = run_up[:bursts]
@@ -223,17 +196,6 @@ def hold_transfer(write, tau_s):
             "curvature_per_v": float(curvature)}
 
 
-def adc_values(time, vadc, edges):
-    """The ADC value at each sampling edge: VADC at the last time point ADC_GUARD_S before it."""
-    values = []
-    for edge in edges:
-        before = np.nonzero(time <= edge - ADC_GUARD_S)[0]
-        if before.size == 0:
-            raise ParameterError("a sampling edge comes before the waveform starts")
-        values.append(vadc[before[-1]])
-    return np.array(values)
-
-
 def run_icarus(work, binary, sources, arguments, log_name):
     """Compile the sources into work/binary once, then run it with the plusargs given."""
     binary = pathlib.Path(work) / binary
@@ -256,9 +218,9 @@ def read_figures(path):
         table = strobe_timing.read_table(path)
         time = strobe_timing.column(table, "time")
         sample = strobe_timing.column(table, "sample")
-    except strobe_timing.BenchError as error:
+    except channel_bench.BenchError as error:
         raise ParameterError(str(error)) from error
-    falls = strobe_timing.crossings(time, sample, supply_level() / 2, False)
+    falls = channel_bench.crossings(time, sample, channel_bench.supply_level() / 2, False)
     expected = FIRST_READ_EDGE_S + READ_SLOT_S * np.arange(CELLS)
     if falls.size != CELLS or np.max(np.abs(falls - expected)) > 2e-9:
         raise ParameterError(f"expected {CELLS} sampling edges at the slot times, found {falls.size}")
@@ -266,9 +228,9 @@ def read_figures(path):
     for row, name in enumerate(["low", "high"]):
         try:
             vadc = strobe_timing.column(table, f"vadc_{name}")
-        except strobe_timing.BenchError as error:
+        except channel_bench.BenchError as error:
             raise ParameterError(str(error)) from error
-        reads[row] = adc_values(time, vadc, falls)
+        reads[row] = channel_bench.adc_values(time, vadc, falls)
     if np.any(reads < 0.3) or np.any(reads > 1.8):
         raise ParameterError("an ADC value lies outside the follower's range")
     return reads
@@ -351,7 +313,7 @@ def extract(work, header, netlist, corner, read=True):
     try:
         write = write_figures(strobe_timing.read_table(work / "model_write.txt"), netlist_text,
                               1 + len(WRITE_LEVELS_V) if read else 1)
-    except strobe_timing.BenchError as error:
+    except channel_bench.BenchError as error:
         raise ParameterError(str(error)) from error
     hold = hold_transfer(write, tau_s)
     if read:

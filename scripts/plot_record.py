@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Plot the two read-back records of the record bench against their fitted stimulus."""
 
+import argparse
 import sys
 
 import matplotlib
@@ -10,32 +11,33 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 import record_score as rs  # noqa: E402
+from channel_bench import CELLS, BenchError  # noqa: E402
 
 
 def main(argv):
-    if len(argv) != 5:
-        print("usage: plot_record.py SINE_WAVE_TXT PULSE_WAVE_TXT RUN_NAME OUTPUT_PNG", file=sys.stderr)
-        return 2
-    parts = []
-    for path in argv[1:3]:
-        time, sample, vadc = rs.read_wave(path)
-        parts.append(rs.adc_values(time, sample, vadc, 0.5 * float(np.max(sample))))
-    reads = np.concatenate(parts)
-    if reads.size != 2 * rs.CELLS:
-        print(f"plot_record: expected {2 * rs.CELLS} reads, found {reads.size}", file=sys.stderr)
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("sine", metavar="SINE_WAVE_TXT")
+    parser.add_argument("pulse", metavar="PULSE_WAVE_TXT")
+    parser.add_argument("run", metavar="RUN_NAME", help="the run named in the plot's title")
+    parser.add_argument("output", metavar="OUTPUT_PNG")
+    options = parser.parse_args(argv[1:])
+    try:
+        reads = rs.record_reads([options.sine, options.pulse])
+        sine, pulse = reads[:CELLS], reads[CELLS:]
+        sine_error, _ = rs.score_sine(sine)
+        pulse_error, _, start = rs.score_pulse(pulse)
+    except (rs.ScoreError, BenchError) as error:
+        print(f"plot_record: {error}", file=sys.stderr)
         return 1
-    sine, pulse = reads[:rs.CELLS], reads[rs.CELLS:]
-    fine = np.linspace(0, rs.CELLS - 1, 1000)
+    fine = np.linspace(0, CELLS - 1, 1000)
 
     omega = 2 * np.pi * rs.SINE_FREQ_GHZ
     basis = np.column_stack([np.sin(omega * rs.SAMPLE_TIMES_NS), np.cos(omega * rs.SAMPLE_TIMES_NS),
-                             np.ones(rs.CELLS)])
+                             np.ones(CELLS)])
     sine_fit, *_ = np.linalg.lstsq(basis, sine, rcond=None)
-    sine_error, _ = rs.score_sine(sine)
 
-    pulse_error, _, start = rs.score_pulse(pulse)
     shape = rs.pulse_shape(rs.SAMPLE_TIMES_NS - start)
-    pulse_fit, *_ = np.linalg.lstsq(np.column_stack([shape, np.ones(rs.CELLS)]), pulse, rcond=None)
+    pulse_fit, *_ = np.linalg.lstsq(np.column_stack([shape, np.ones(CELLS)]), pulse, rcond=None)
 
     figure, axes = plt.subplots(1, 2, figsize=(8, 3), dpi=80)
     axes[0].plot(fine, sine_fit[0] * np.sin(omega * fine) + sine_fit[1] * np.cos(omega * fine)
@@ -51,9 +53,13 @@ def main(argv):
         axis.set_ylabel("ADC input (V)")
         axis.grid(True, linewidth=0.3)
     axes[1].legend(fontsize=7)
-    figure.suptitle(f"Whole-channel record at tt, transistors, {argv[3]}", fontsize=9)
+    figure.suptitle(f"Whole-channel record at tt, transistors, {options.run}", fontsize=9)
     figure.tight_layout()
-    figure.savefig(argv[4])
+    try:
+        figure.savefig(options.output)
+    except (OSError, ValueError) as error:
+        print(f"plot_record: cannot write {options.output}: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
 """Score the whole-channel record bench: fit each read-back record to its stimulus."""
 
+import argparse
 import os
 import sys
 
 import numpy as np
 
-CELLS = 32
+from channel_bench import CELLS, BenchError, adc_values, crossings
+
 SAMPLE_PERIOD_NS = 1.0
 
 # Stimulus of the record benches (benches/record_sine.sp and benches/record_pulse.sp)
@@ -15,9 +17,6 @@ SINE_AMPLITUDE_V = 0.135
 PULSE_AMPLITUDE_V = 0.25
 PULSE_EDGE_NS = 0.5
 PULSE_HALF_WIDTH_NS = 2.1
-
-# ADC value taken this long before the SAMPLE falling edge
-ADC_GUARD_S = 0.25e-9
 
 # Reads of a record are oldest first, so read r was sampled r ns after the oldest.
 SAMPLE_TIMES_NS = np.arange(CELLS) * SAMPLE_PERIOD_NS
@@ -95,47 +94,35 @@ def read_wave(path):
         raise ScoreError(f"missing waveform file {path}")
     try:
         data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
+    except (OSError, ValueError) as error:
         raise ScoreError(f"cannot parse {path}: {error}") from error
     if data.shape[1] != 4 or data.shape[0] < 100:
         raise ScoreError(f"{path} should hold 4 columns of a transient, has shape {data.shape}")
     return data[:, 0], data[:, 1], data[:, 3]
 
 
-def adc_values(time, sample, vadc, threshold, guard=ADC_GUARD_S):
-    """The ADC value is v(VADC) at the last time point a guard time before SAMPLE falls.
-
-    The guard time keeps the ADC switch's own feedthrough out of the value, as in the
-    inl bench. No interpolation, because the step across the edge can be long.
-    """
-    above = sample > threshold
-    falls = np.nonzero(above[:-1] & ~above[1:])[0]
-    values = []
-    for index in falls:
-        crossing = time[index] + (sample[index] - threshold) / (sample[index] - sample[index + 1]) \
-            * (time[index + 1] - time[index])
-        before = np.nonzero(time <= crossing - guard)[0]
-        if before.size == 0:
-            raise ScoreError("SAMPLE falls before the waveform starts")
-        values.append(vadc[before[-1]])
-    return np.array(values)
+def record_reads(paths):
+    """The ADC values of the sine record and then the pulse record, one at each fall of SAMPLE."""
+    parts = []
+    for path in paths:
+        time, sample, vadc = read_wave(path)
+        parts.append(adc_values(time, vadc, crossings(time, sample, 0.5 * float(np.max(sample)), False)))
+    reads = np.concatenate(parts)
+    if reads.size != 2 * CELLS:
+        raise ScoreError(f"expected {2 * CELLS} ADC samples, found {reads.size}")
+    return reads
 
 
 def main(argv):
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    paths = argv[1:] or [os.path.join(folder, "record_wave.txt")]
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("waves", nargs="+", metavar="WAVE_TXT",
+                        help="wrdata files of the sine and then the pulse record, or one file of both")
+    options = parser.parse_args(argv[1:])
     try:
-        parts = []
-        for path in paths:
-            time, sample, vadc = read_wave(path)
-            threshold = 0.5 * float(np.max(sample))
-            parts.append(adc_values(time, sample, vadc, threshold))
-        reads = np.concatenate(parts)
-        if reads.size != 2 * CELLS:
-            raise ScoreError(f"expected {2 * CELLS} ADC samples, found {reads.size}")
+        reads = record_reads(options.waves)
         sine_error, sine_gain = score_sine(reads[:CELLS])
         pulse_error, pulse_gain, pulse_start = score_pulse(reads[CELLS:])
-    except ScoreError as error:
+    except (ScoreError, BenchError) as error:
         print(f"record_score: {error}", file=sys.stderr)
         return 1
 

@@ -5,7 +5,8 @@ import sys
 
 import numpy as np
 
-from strobe_timing import CELLS, FIRST_SAMPLE, FRAME, PERIOD, BenchError, column, crossings, frame_edge, read_table, threshold
+from channel_bench import CELLS, BenchError, crossings, run_folder
+from strobe_timing import FIRST_SAMPLE, FRAME, PERIOD, column, frame_edge, read_table, threshold
 
 def analyse(table):
     time = column(table, "time")
@@ -61,7 +62,7 @@ def analyse(table):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    folder = run_folder(argv, __doc__, "sweep.txt")
     try:
         figures = analyse(read_table(os.path.join(folder, "sweep.txt")))
     except BenchError as error:

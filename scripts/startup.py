@@ -5,7 +5,8 @@ import sys
 
 import numpy as np
 
-from strobe_timing import BenchError, column, crossings, frame_edge, lap_instants, read_table, run_laps
+from channel_bench import BenchError, crossings, run_folder
+from strobe_timing import column, lap_instants, read_table, run_laps
 
 HALF_PERIOD = 1e-9      # CKA and CKB change every 1 ns
 SWING = 0.1             # full swing: from below 10 % of the supply to above 90 % and back
@@ -91,7 +92,7 @@ def analyse(table):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    folder = run_folder(argv, __doc__, "startup.txt")
     try:
         figures = analyse(read_table(os.path.join(folder, "startup.txt")))
     except BenchError as error:

@@ -5,14 +5,11 @@ import sys
 
 import numpy as np
 
-CELLS = 32
+from channel_bench import CELLS, BenchError, crossings, run_folder, supply_level
+
 PERIOD = 1e-9          # sample interval
 FRAME = 8e-9           # CLK125 period
 FIRST_SAMPLE = 8e-9    # cell 0 samples 8 ns after the CLK125 edge that saw RUN rise
-
-
-class BenchError(Exception):
-    pass
 
 
 def read_table(path):
@@ -37,22 +34,11 @@ def column(table, name):
     raise BenchError(f"the table has no column {name}")
 
 
-def crossings(time, wave, level, rising):
-    """Times where the wave crosses level upwards (rising) or downwards, by linear interpolation."""
-    above = wave > level
-    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
-    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def threshold(table):
     supply = table.get("v(vddd)")
     if supply is not None:
         return float(np.median(supply)) / 2
-    value = os.environ.get("SIGNOFF_VDDD") or os.environ.get("SIGNOFF_VDD")
-    if not value:
-        raise BenchError("no supply column and no SIGNOFF_VDDD to set the vdd/2 threshold")
-    return float(value) / 2
+    return supply_level() / 2
 
 
 def frame_edge(clock_edges, when):
@@ -148,7 +134,7 @@ def analyse(table):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    folder = run_folder(argv, __doc__, "strobe.txt")
     try:
         figures = analyse(read_table(os.path.join(folder, "strobe.txt")))
     except BenchError as error:

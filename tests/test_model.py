@@ -11,10 +11,10 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts
 import model_agreement  # noqa: E402
 import model_enob  # noqa: E402
 import model_params  # noqa: E402
+from channel_bench import CELLS  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "model"
-CELLS = 32
 
 
 def read_parameters(path):

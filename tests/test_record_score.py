@@ -97,25 +97,6 @@ def test_short_or_garbled_record_is_rejected():
         rs.score_sine(values)
 
 
-# ADC sampling instants
-
-def test_adc_value_is_taken_just_before_the_falling_edge_only():
-    time = np.linspace(0, 10e-9, 10001)
-    sample = np.where((time % 2e-9) < 1e-9, 1.8, 0.0)
-    vadc = time * 1e9
-    values = rs.adc_values(time, sample, vadc, 0.9)
-    # falls at 1, 3, 5, 7, 9 ns less the 0.25 ns guard time; rises would give 2, 4, 6, 8
-    assert np.allclose(values, [0.75, 2.75, 4.75, 6.75, 8.75], atol=2e-3)
-
-
-def test_adc_value_ignores_the_step_across_the_edge():
-    # one long step from 0.5 ns before the edge to after it, where VADC has jumped
-    time = np.array([0.0, 0.5e-9, 1.2e-9, 2e-9])
-    sample = np.array([1.8, 1.8, 0.0, 0.0])
-    vadc = np.array([1.0, 1.0, 5.0, 5.0])
-    assert rs.adc_values(time, sample, vadc, 0.9)[0] == 1.0
-
-
 # whole script
 
 def write_wave(path, reads):
