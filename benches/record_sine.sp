@@ -61,12 +61,12 @@ xadc vout sample vadc vdd 0 adc_load
 set num_threads=1
 
 * KLU ran this deck about twice as fast as the default solver, in the
-* acquisition and in the readout (Design notes, Record bench time).
+* acquisition and in the readout (Design notes, Record bench as two simulations).
 option klu
 * ngspice lowers trtol from 7 to 1 for the whole circuit once there is an
 * XSPICE device (the controller). We set it back to 7, which takes a third
 * off the run time. Against trtol 1 it moved the record errors at tt by under
-* 0.07 mV (Design notes, Record bench time).
+* 0.07 mV (Design notes, Record bench as two simulations).
 set xtrtol=7
 
 * The phase generator of the parked clock source would still force time

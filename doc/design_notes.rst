@@ -73,7 +73,7 @@ Failures and fixes
      - lvt cross-coupled pairs in both StrongARMs, a 3/0.35 um input pair, an 8 um tail switch and a 2/4 um clock inverter, an lvt set gate and an lvt set-reset latch. ``signoff sim signoff/sumac_strobe.toml trig_mtbf --corner ss_cold`` (2026-12-20) gives a StrongARM tau of 35.8 ps with t0 303 ps, and delays of 796 ps at 1 uV, 549 ps at 1 mV, 466 ps at 10 mV and 324 ps at 300 mV. The latch tau is 29.6 ps with a 68.7 ps set pulse at balance, and the held node passes the level at 2275 mV/ns. Each latch loads CKA or CKB with about 7.5 fF (3.8 fF before; charge drawn on a clock edge at tt, not kept in the project), inside the 20 fF that the strobe bench assumes.
    * - StrongARM balance
      - With the set gate on fire_a_b alone, the StrongARM balanced at 2 to 9 mV of held over level, from the unequal loads on its two output inverters.
-     - quiet_a_b and quiet_b_b carry a dummy gate load of the set gate's size. The balance is 0.38 mV, which is tiny against the held node's swing.
+     - The quiet side of each latch (quiet_b in the trigger_latch subcircuit) carries a dummy gate load of the set gate's size. The balance is 0.38 mV, which is tiny against the held node's swing.
    * - trig_mtbf bench
      - The StrongARM's delay stopped growing below 100 uV of overdrive. ``alter`` with ``$&`` rounds to six digits, so the held node moved in 1 uV steps and the bisection ended on a rounding step. Indexing a transient vector by time also failed under signoff, whose transient points are not evenly spaced.
      - Sources are altered from vectors, which keep full precision, and values at a time come from ``meas ... find ... at``.
@@ -342,7 +342,7 @@ chain's MTBF met their rows and goals at every crossing.
 MTBF of the TRIG chain
 ----------------------
 
-TRIG is asynchronous to CLK125 (finding 11 of the second review): a StrongARM decides on CKA or
+TRIG is asynchronous to CLK125 (design review, finding 11): a StrongARM decides on CKA or
 CKB, its set pulse sets the set-reset latch (TRIG_LATCH), and a register samples TRIG_LATCH on
 CLK125. RUN is combinational from TRIG in the controller, and the strobe generator must see RUN
 by 3.8 ns after the CLK125 edge (the RUN sweep's deadline). With 1.0 ns set aside for the
@@ -796,7 +796,7 @@ the bandwidth at ss_cold and 85 C, mostly through the 12 fF of wiring on the hol
 The whole read chain still works on the extracted array. ``signoff sim signoff/sumac_strobe.toml
 inl --corner tt`` (2026-12-20, run twice with the same figures) gave an INL of 0.438 mV, gains of
 0.579 to 0.581 and an ADC settling error of 0.249 mV, over the goal of 0.2 mV at the time. RDEN
-on the falling CLK125 edge later brought it to 0.051 mV at tt (README, Results). Each run took 1712 and 1635 CPU seconds on a machine shared with other
+on the falling CLK125 edge later brought it to 0.051 mV at tt (datasheet, Design checks). Each run took 1712 and 1635 CPU seconds on a machine shared with other
 runs, while the schematic netlist took 1504 s beside the second one, so extraction costs the bench
 about 9%. The inl bench is then close to the 30 minute limit of a run. The schematic now carries
 no wire loads and reads with a gain of 0.78, so it serves LVS only.

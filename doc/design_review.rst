@@ -92,7 +92,7 @@ pending. Bench figures are judged by ``signoff run signoff/sumac_strobe.toml``.
      - serious
      - Benches without the controller stop the clock during readout, the record bench sets
        its own minutes, and the planted fault sits on a short bench.
-     - The CPU time of each bench at each corner is kept in the README's results, from the
+     - The CPU time of each bench at each corner is kept in the README (CI time), from the
        CI run named there.
    * - 9
      - A sharp record pulse makes the record error depend on its phase rather than on the
@@ -147,7 +147,7 @@ Review of the corner, layout and TRIG plan
 The plan's sections on the drawn array, the TRIG crossing, the model, the controller and CI
 time were read against the specification and the first-cut netlists. One figure was simulated
 (a StrongARM's delay against overdrive at ss_cold); the rest were worked from measured CPU times
-and the plan's own figures. The table keeps the plan's numbering.
+and the plan's own figures. Its findings are numbered on from the first table.
 
 .. list-table::
    :header-rows: 1

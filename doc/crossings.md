@@ -28,8 +28,8 @@ bandwidth, noise, headroom, trigger_phase, run_sweep, startup, trig_mtbf (nomina
 | time from the restart of a clock stopped for 100 ns until CKA and CKB toggle every 1 ns between 10% and 90% of the supply; clock receiver and strobe generator with the array's tap load, transistors | at most 10 | 2.202 | ns | ss_hot | 1.927 | 2.202 | met on the schematic (stretch) |
 | strobes lost, doubled or stray in the first lap after the arm that follows the supply ramp, and until the next arm; transistors | at most 0 | 0 |  | ss_hot | 0 | 0 | met on the schematic (stretch) |
 | strobes lost, doubled or stray in the first lap after the arm that follows the clock restart; transistors | at most 0 | 0 |  | ss_hot | 0 | 0 | met on the schematic (stretch) |
-| second review, finding 11: MTBF of the chain from the held node to TRIG (StrongARM, set-reset latch and the TRIG register on CLK125) with one trigger every 1.6 us, from their measured regeneration constants; at least 100 years; transistors | at least 2 | 19.08 | log10 years | ss_cold_rc_low | 19.08 | 38.979 | met on the schematic (stretch) |
-| architecture, Budgets (trigger) and design review, finding 2: the least time above the decision level at the latch input for pulses from the 0.1 V baseline 20 mV over VTH 0.35 V, phase stepped 50 ps over the 2 ns clock period, nominal; transistors | at least 1.2 | 1.5489 | ns | ff_low | 1.5489 | 4.5268 | met on the schematic (stretch) |
+| design review, finding 11: MTBF of the chain from the held node to TRIG (StrongARM, set-reset latch and the TRIG register on CLK125) with one trigger every 1.6 us, from their measured regeneration constants; at least 100 years; transistors | at least 2 | 19.08 | log10 years | ss_cold_rc_low | 19.08 | 38.979 | met on the schematic (stretch) |
+| design review, finding 2, whose preamplifiers are budgeted for 1.2 ns or more: the least time above the decision level at the latch input for pulses from the 0.1 V baseline 20 mV over VTH 0.35 V, phase stepped 50 ps over the 2 ns clock period, nominal; transistors | at least 1.2 | 1.5489 | ns | ff_low | 1.5489 | 4.5268 | met on the schematic (stretch) |
 
 strobe (10 mismatch samples; signoff sim exit 1):
 
@@ -44,4 +44,4 @@ trigger (30 mismatch samples; signoff sim exit 0):
 |---|---|---|---|---|---|---|---|
 | 1 ns pulses 20 mV above thresholds of 0.15, 0.25 and 0.35 V that did not fire the trigger; untrimmed offset, transistors | at most 0 | 0 |  | ss_hot sample 1 | 0 | 0 | met on the schematic |
 | 1 ns pulses 20 mV below thresholds of 0.15, 0.25 and 0.35 V that fired the trigger; untrimmed offset, transistors | at most 0 | 0 |  | ss_hot sample 1 | 0 | 0 | met on the schematic |
-| architecture, Budgets (trigger): static input-referred offset of the whole front end at VTH 0.25 V from a DC sweep of VIN with the clocks at rest, sigma over 30 mismatch samples, untrimmed; transistors | at most 2.5 | 2.2159 | mV | ff_low, sigma of 30 samples | 1.7391 | 2.2159 | met on the schematic (stretch) |
+| trigger budget of 2.5 mV sigma, 5.5 mV at the worst of 30 samples, against the 20 mV overdrive: static input-referred offset of the whole front end at VTH 0.25 V from a DC sweep of VIN with the clocks at rest, sigma over 30 mismatch samples, untrimmed; transistors | at most 2.5 | 2.2159 | mV | ff_low, sigma of 30 samples | 1.7391 | 2.2159 | met on the schematic (stretch) |
