@@ -18,6 +18,21 @@ CONTROLLER_RUN := build/signoff/sumac_strobe.sim.controller_flow
 
 all: cosim
 
+.PHONY: help
+help:
+	@echo "make record            main job: the whole-channel record at typical, plot in build/record_typical.png"
+	@echo "make test              the tests: make pytest, then make signoff"
+	@echo "make pytest            tests of the scripts (tests/)"
+	@echo "make signoff           signoff run of every configuration in signoff/"
+	@echo "make cosim             the controller compiled for the co-simulation in the whole-channel benches"
+	@echo "make python            the Python environment of the scripts in build/venv"
+	@echo "make layout            draw the sample array (build/layout/sample_array.gds)"
+	@echo "make layout-image      redraw doc/sample_array.png"
+	@echo "make controller-image  run the controller flow and redraw doc/controller_routed.png"
+	@echo "make datasheet         datasheet tables and plots in doc/ from SIGNOFF_OUT (build/signoff)"
+	@echo "make crossings         crossed corners outside CI, about an hour on eight cores, into doc/crossings.md"
+	@echo "make clean             remove build/"
+
 cosim: build/cosim/acq_controller.vvp
 
 build/cosim/acq_controller.vvp: rtl/acq_controller.sv benches/cosim/acq_controller_cosim.sv

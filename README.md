@@ -8,6 +8,50 @@ is a clock edge and no DLL or delay line sets the timing. After a stop the cells
 one, oldest first, through a precharged bus and a PMOS source follower into the host chip's ADC,
 one cell every six 125 MHz cycles (20.8 MS/s).
 
+## Running it
+
+The main job records a 100 MHz sine and a self-triggered pulse with the whole channel at typical,
+reads both back through the controller, and leaves a plot of the two records in
+build/record_typical.png (two simulations side by side, about 12 minutes on two cores):
+
+    make record
+
+The tests (the measurement scripts' own tests, then `signoff run` on every configuration in
+signoff/) are run by:
+
+    make test
+
+`make help` lists every target. Both commands make the Python environment in build/venv from
+requirements.txt first (and install python3-venv with apt if the system Python lacks it), and
+both draw the sample array. They need these tools on the PATH (the versions are those of the
+machine that ran the results below):
+
+| Tool | Used for | `make record` | `make test` |
+|---|---|---|---|
+| signoff | running the benches and judging every check | yes | yes |
+| ngspice (ngspice-45) | every analog bench | yes | yes |
+| Icarus Verilog (13.0) | the controller in the whole-channel benches, the model, the controller's testbench and reset test | yes | yes |
+| KLayout (0.30) | drawing the sample array (klayout.db) and the layout pictures | yes | yes |
+| Magic (8.3) | extraction and DRC of the drawn array, through signoff | yes | yes |
+| Netgen (1.5) | LVS of the drawn array, through signoff | | yes |
+| Yosys (0.69) | the reset test's netlist of kit cells and the controller's synthesis | | yes |
+| OpenROAD (the stock flow in $FLOW_HOME) | the controller's place and route and its timing | | yes |
+
+The record bench runs the 500 MHz clock only while the channel acquires. During each readout the
+rings and the trigger are idle, so the clock is parked and a bench 125 MHz clock takes over the
+controller; a running clock costs several CPU seconds a nanosecond of simulation.
+
+Longer runs are make targets outside CI: `make crossings` runs each block's shortest bench at the
+five crossed corners (about 80 minutes on five cores) and rewrites doc/crossings.md, and `make
+layout-image` redraws doc/sample_array.png. `make controller-image` takes the controller through
+the OpenROAD flow (the bench controller_flow, about 4 CPU minutes on two cores) and redraws
+doc/controller_routed.png from its final GDS. `make datasheet SIGNOFF_OUT=build/signoff` writes
+the datasheet's tables (doc/datasheet_results.rst) and plots from what `signoff run` left there.
+
+CI runs `.ci/run`, which installs what the tests need, runs `make test` and prints signoff/pending.
+
+## Blocks
+
 ```
  CKP/CKN ─► clock_receiver ─ CKA/CKB ─┬─► strobe_generator ─ STROBE[31:0] ─► sample_array ◄─ VIN (50 ohm)
                                       │      CLK125 │ ▲ RUN                        │ BUS
@@ -72,41 +116,28 @@ with mismatch give the worst of their 30 samples.
 | controller_route | 0 violations | 0 | | | sky130_fd_sc_hd, routed | met |
 | controller_setup, controller_hold (slow and fast, 5% derate) | at least 0 ns | 0.041 ns, 0.120 ns | | | sky130_fd_sc_hd, routed | met |
 
-The project's own checks are stretch rows, each held by a goal, apart from model_timing, which
-gates at tt and holds the crossed-tap fault:
-
-| Check | Goal | tt | ss_cold | ff_hot | Netlist |
-|---|---|---|---|---|---|
-| headroom (review finding 1; the bench sets 1.62 V) | at least 50 mV | 181.7 mV | 130.6 mV | 233.1 mV | schematic |
-| adc_settle (finding 4) | at most 0.2 mV | 0.051 mV | 0.062 mV | 0.028 mV | extracted array |
-| run_stop (finding 3) | 0 wrong stops | 0 | 0 | 0 | extracted array |
-| run_strobe_width (finding 3) | at least 1.8 ns | 1.904 ns | 1.841 ns | 1.932 ns | extracted array |
-| trigger_phase_fires, trigger_phase_quiet (finding 2) | 0 | 0, 0 | 0, 0 | 0, 0 | schematic |
-| trigger_time_above | at least 1.2 ns | 2.88 ns | 4.01 ns | 1.92 ns | schematic |
-| trigger_offset (sigma of 30 samples) | at most 2.5 mV | 1.879 mV | 1.789 mV | 2.086 mV | schematic |
-| trig_mtbf (second review, finding 11) | at least 2 (100 years) | | 19.08 (log10 years) | | schematic |
-| latency_post0, earliest (finding 11) | at least 2.6 ns | 7.42 ns | 7.56 ns | 7.37 ns | extracted array |
-| latency_post1, latest (finding 11) | at most 31 ns | 26.12 ns | 26.26 ns | 26.06 ns | extracted array |
-| live_input (finding 14) | at most 0.6 mV | 0.333 mV | 0.292 mV | 0.383 mV | extracted array |
-| startup_ramp | at most 10 ns | 0.431 ns | 0.473 ns | 0.388 ns | extracted array |
-| startup_restart | at most 10 ns | 1.949 ns | 2.195 ns | 1.881 ns | extracted array |
-| startup_ramp_strobes, startup_restart_strobes | 0 | 0, 0 | 0, 0 | 0, 0 | extracted array |
-| model_timing (ENOB with the sampling-instant offsets alone) | at least 8 bits | 10.70 bits | | | model |
+The project's own checks from the design review (headroom, ADC settling, the RUN sweep, the
+trigger's phase, offset and time above the level, the TRIG chain's MTBF, latency, the live input,
+start-up and the model's timing), each held by a goal, are in the datasheet (doc/datasheet.rst,
+Design checks) with the same run's figures, and so are every row's minimum, typical and maximum,
+the plots and the pins.
 
 The planted faults are all caught in that run: the track switch drawn too narrow (bandwidth row)
 and the missing via (LVS) in the sample array's configuration, and the crossed ring taps of the
 strobe generator (model_timing row) and the controller's stop position one period late
 (controller_bench row) in the channel's.
 
-At the five crossed corners every row above that `make crossings` runs was met
-except the sample-interval spread at ff, 1.62 V, 85 C (21.9 ps in one of 10 samples), which is
+At the five crossed corners every row that `make crossings` runs was met except the
+sample-interval spread at ff, 1.62 V, 85 C (21.9 ps in one of 10 samples), which is
 listed in signoff/pending (doc/crossings.md, from commit 36b6639).
 
-Time of each bench in that run: one ngspice thread a simulation, eight runs at a time, so these
-are wall times of one-thread runs on a machine that was at times busier than its eight cores. The
-record bench runs its two simulations side by side, model_agreement its four block runs beside
-the transistor record, and model_enob its three block runs side by side before the model, so
-their times are those of the whole run.
+## CI time
+
+Time of each bench in the CI run of commit fcf5db8: one ngspice thread a simulation, eight runs
+at a time, so these are wall times of one-thread runs on a machine that was at times busier than
+its eight cores. The record bench runs its two simulations side by side, model_agreement its four
+block runs beside the transistor record, and model_enob its three block runs side by side before
+the model, so their times are those of the whole run.
 
 | Bench | Corners | Runs | Seconds a run (tt / ss_cold / ff_hot) | Minutes in all |
 |---|---|---|---|---|
@@ -138,34 +169,6 @@ longest single simulation was the pulse record at tt (917 s); the inl bench at t
 The sample array's configuration (DRC, LVS, extraction, its bandwidth row and its two faults)
 took under a minute.
 
-## Running it
-
-The main job records a 100 MHz sine and a self-triggered pulse with the whole channel at typical,
-reads both back through the controller, and leaves a plot of the two records in
-build/record_typical.png (two simulations side by side, about 12 minutes on two cores):
-
-    make record
-
-The record bench runs the 500 MHz clock only while the channel acquires. During each readout the
-rings and the trigger are idle, so the clock is parked and a bench 125 MHz clock takes over the
-controller; a running clock costs several CPU seconds a nanosecond of simulation.
-
-The tests (the measurement scripts' own tests, then `signoff run` on every configuration in
-signoff/) are run by:
-
-    make test
-
-Both commands make the Python environment in build/venv from requirements.txt first (and install
-python3-venv with apt if the system Python lacks it), and `make test` draws the array. Longer
-runs are make targets outside CI: `make crossings` runs each block's shortest bench at the five
-crossed corners (about 80 minutes on five cores) and rewrites doc/crossings.md, and `make
-layout-image` redraws doc/sample_array.png. `make controller-image` takes the controller through the
-OpenROAD flow (the bench controller_flow, about 4 CPU minutes on two cores) and redraws
-doc/controller_routed.png from its final GDS. `make datasheet SIGNOFF_OUT=build/signoff` writes
-the datasheet's tables (doc/datasheet_results.rst) and plots from what `signoff run` left there.
-
-CI runs `.ci/run`, which installs what the tests need, runs `make test` and prints signoff/pending.
-
 ## Sign-off
 
 The project needs the `signoff` command, which judges what the project builds: it simulates every
@@ -179,13 +182,13 @@ measured figure and its reason.
 
 | folder | contents |
 |---|---|
-| spice/ | the five blocks, one subcircuit a file, and the channel top level |
+| spice/ | the five blocks, one block a file, and the channel top level |
 | benches/ | ngspice testbenches, their shared includes (clock source, ADC input model, controller co-simulation), the model's block decks and testbenches (benches/model/) and the controller's testbench and reset test (benches/controller/) |
 | rtl/ | the acquisition controller core |
 | model/ | the real-number model of the channel |
 | flow/ | the controller's OpenROAD flow: its config.mk, SDC and corner report |
-| scripts/ | measurement scripts run after the benches, the record bench's runner, the model benches and their parameter extraction, the controller's flow script, the datasheet's tables and plots, the record and routed-controller plots and the crossed-corner run |
-| tests/ | pytest tests of the measurement scripts, the planted faults (tests/faults/) and test inputs (tests/cases/) |
+| scripts/ | measurement scripts run after the benches and the module that they share (channel_bench.py: the cell count, the ngspice runner and the ADC value), the record bench's runner, the model benches and their parameter extraction, the controller's flow script, the datasheet's tables and plots, the record and routed-controller plots and the crossed-corner run |
+| tests/ | pytest tests of the measurement scripts and of every script's usage and input errors, the planted faults (tests/faults/) and test inputs (tests/cases/) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | layout/ | the drawing script of the sample array and its picture script |
 | doc/ | datasheet, design review table, design notes, crossed corners, plots |
