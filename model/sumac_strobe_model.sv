@@ -5,6 +5,8 @@
 // pedestal_i + gain_i x v_hold,i plus Gaussian noise of sigma gain_i x noise. The trigger sets
 // its latch at a decision (every CKP edge) once VIN has stayed above VTH + offset for
 // trigger_above_ns, and the TRIG register passes the latch on at the next rising CLK125 edge.
+// The odd cells, which ring B samples on CKB, move by the even/odd skew
+// skew_ps + trim_step_ps x (TRIM - 32) on top of their offsets from the strobe run.
 // The parameters are read from the file named by +model_parameters=FILE (scripts/model_params.py
 // writes it from the block runs); +model_seed=N seeds the noise.
 
@@ -19,6 +21,7 @@ module sumac_strobe_model (
     input  logic [4:0] raddr,
     input  logic       rden,
     input  logic       pre,
+    input  logic [5:0] trim,
     output logic       clk125,
     output logic       trig,
     output real        vout
@@ -27,6 +30,7 @@ module sumac_strobe_model (
     localparam int CELLS = 32;
     localparam real TRACK_NS = 2.0;
     localparam real RUN_SAMPLE_NS = 1.0;
+    localparam int TRIM_CENTRE = 32;
 
     // parameters of the channel
     real clk125_delay_ns;
@@ -41,6 +45,11 @@ module sumac_strobe_model (
     real gain [CELLS];
     real dt_ns [CELLS];
     real tau_ns [CELLS];
+
+    // Even/odd skew at the centre code (a host clock whose high time is off by d gives about
+    // 0.8 d) and the trim's step. Only the controller's testbench moves them from zero.
+    real skew_ps = 0.0;
+    real trim_step_ps = 0.0;
 
     int seed;
     int divider_phase;
@@ -173,6 +182,10 @@ module sumac_strobe_model (
         t_vin_last = $realtime;
     end
 
+    function automatic real trim_skew_ps();
+        return skew_ps + trim_step_ps * (int'(trim) - TRIM_CENTRE);
+    endfunction
+
     // CLK125, divide-by-4 of CKP
     logic [1:0] divider = 2'd0;
 
@@ -195,7 +208,8 @@ module sumac_strobe_model (
         #(RUN_SAMPLE_NS);
         if (run === 1'b1) begin
             for (int j = 0; j < 8; j++) begin
-                hold_at[pointer] = edge_time + first_sample_ns + j + dt_ns[pointer];
+                hold_at[pointer] = edge_time + first_sample_ns + j + dt_ns[pointer]
+                                   + (pointer % 2 == 1 ? 1.0e-3 * trim_skew_ps() : 0.0);
                 start[pointer] = ~start[pointer];
                 pointer = (pointer + 1) % CELLS;
             end

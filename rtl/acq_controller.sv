@@ -6,7 +6,8 @@
 // follows from the cycles counted since the arm. POST is 0 or 1 (2 and 3 act as 1): from the
 // start of a pulse to the registered TRIG and the stop of both rings takes up to about 17 ns,
 // so POST = 2 would push a 2 ns pulse out of the 32 ns record. The 32 cells are then read
-// oldest first, 6 cycles a cell.
+// oldest first, 6 cycles a cell. The controller also holds the clock receiver's duty trim: a
+// calibration request while idle loads the code on trim_in, and reset restores the centre code.
 
 `timescale 1ns / 100ps
 
@@ -17,6 +18,8 @@ module acq_controller (
     input  logic       force_trigger,
     input  logic [1:0] post,
     input  logic       trig,
+    input  logic       cal,
+    input  logic [5:0] trim_in,
     output logic       run,
     output logic       clr,
     output logic       pre,
@@ -24,6 +27,7 @@ module acq_controller (
     output logic       adc_sample,
     output logic [4:0] raddr,
     output logic [4:0] oldest,
+    output logic [5:0] trim,
     output logic       busy
 );
 
@@ -31,6 +35,7 @@ module acq_controller (
 
     localparam int unsigned LAP_CYCLES = 4;
     localparam int unsigned READ_CYCLES = 6;
+    localparam logic [5:0] TRIM_CENTRE = 6'd32;
 
     state_t     state;
     logic       run_q;
@@ -46,6 +51,11 @@ module acq_controller (
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) force_q <= 1'b0;
         else        force_q <= force_trigger;
+
+    // duty trim, moved only between records so that no record sees two codes
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)                    trim <= TRIM_CENTRE;
+        else if (state == IDLE && cal) trim <= trim_in;
 
     // stop decision
     logic hit;

@@ -22,22 +22,25 @@ module controller_tb;
     logic       arm = 1'b0;
     logic       force_trigger = 1'b0;
     logic [1:0] post = 2'd0;
+    logic       cal = 1'b0;
+    logic [5:0] trim_in = 6'd32;
     real        vin = BASELINE_V;
     real        vth = 0.2;
 
     logic       clk125, trig, run, clr, pre, rden, adc_sample, busy;
     logic [4:0] raddr, oldest;
+    logic [5:0] trim;
     real        vout;
 
     sumac_strobe_model channel (
         .ckp(ckp), .vin(vin), .vth(vth), .run(run), .clr(clr), .raddr(raddr), .rden(rden),
-        .pre(pre), .clk125(clk125), .trig(trig), .vout(vout)
+        .pre(pre), .trim(trim), .clk125(clk125), .trig(trig), .vout(vout)
     );
 
     acq_controller controller (
         .clk(clk125), .rst_n(rst_n), .arm(arm), .force_trigger(force_trigger), .post(post),
-        .trig(trig), .run(run), .clr(clr), .pre(pre), .rden(rden), .adc_sample(adc_sample),
-        .raddr(raddr), .oldest(oldest), .busy(busy)
+        .trig(trig), .cal(cal), .trim_in(trim_in), .run(run), .clr(clr), .pre(pre), .rden(rden),
+        .adc_sample(adc_sample), .raddr(raddr), .oldest(oldest), .trim(trim), .busy(busy)
     );
 
     // 500 MHz clock, crossing 50 ps into each period as in the transistor benches
@@ -396,6 +399,17 @@ module controller_tb;
               && adc_sample === 1'b0, name,
               $sformatf("%s: RUN %b, CLR %b, BUSY %b, PRE %b, RDEN %b, SAMPLE %b", when, run, clr,
                         busy, pre, rden, adc_sample));
+        check(trim === 6'd32, name, $sformatf("%s: TRIM %0d, not the centre code", when, trim));
+    endtask
+
+    // Duty trim: a code on trim_in is loaded by one cycle of CAL while idle.
+    task automatic load_trim(input string name, input logic [5:0] code);
+        @(negedge clk125);
+        trim_in = code;
+        cal = 1'b1;
+        @(negedge clk125);
+        cal = 1'b0;
+        trim_in = ~code;
     endtask
 
     task automatic reset_and_check(input string name);
@@ -548,6 +562,44 @@ module controller_tb;
         #25.1 check(busy === 1'b1 && rden === 1'b1, name, "not reading before the reset");
         reset_and_check(name);
         run_record({name, ", the next record"}, 0, 44.75, -1.0);
+
+        // Trim loads while idle, in both directions from the centre, and a record with the
+        // odd cells moved by the model's skew and the loaded code. A skew of 9 ps with a
+        // 1.125 ps step is cancelled by code 24, so the record's timing checks hold.
+        name = "trim load while idle";
+        wait_idle(name);
+        load_trim(name, 6'd51);
+        check(trim === 6'd51 && busy === 1'b0, name, $sformatf("TRIM %0d after loading 51", trim));
+        load_trim(name, 6'd3);
+        check(trim === 6'd3, name, $sformatf("TRIM %0d after loading 3", trim));
+        channel.skew_ps = 9.0;
+        channel.trim_step_ps = 1.125;
+        load_trim(name, 6'd24);
+        check(trim === 6'd24 && channel.trim_skew_ps() == 0.0, name,
+              $sformatf("TRIM %0d leaves %.3f ps of skew", trim, channel.trim_skew_ps()));
+        run_record("record with a trimmed skew", 1, 44.75, -1.0);
+
+        // A request while busy is ignored, so no record sees two codes.
+        name = "trim request during a record";
+        wait_idle(name);
+        @(negedge clk125);
+        clear_record();
+        post = 2'd0;
+        force_trigger = 1'b1;
+        arm = 1'b1;
+        #(PERIOD_NS / 2.0 + 1.0) arm = 1'b0;
+        repeat (2) @(posedge clk125);
+        load_trim(name, 6'd60);
+        check(busy === 1'b1 && trim === 6'd24, name,
+              $sformatf("TRIM %0d after a request while busy", trim));
+        wait_idle(name);
+        force_trigger = 1'b0;
+        check(trim === 6'd24, name, $sformatf("TRIM %0d after the record", trim));
+
+        // reset restores the centre code, and the model's skew is cleared for what follows
+        reset_and_check("reset after a trim load");
+        channel.skew_ps = 0.0;
+        channel.trim_step_ps = 0.0;
 
         $display("records = %0d", records);
         $display("latency_post0_least_ns = %.3f", latency_least[0]);

@@ -12,14 +12,18 @@ module reset_tb;
     logic       force_trigger = 1'b0;
     logic [1:0] post = 2'd0;
     logic       trig = 1'b0;
+    logic       cal = 1'b0;
+    logic [5:0] trim_in = 6'd0;
 
     wire        run, clr, pre, rden, adc_sample, busy;
     wire  [4:0] raddr, oldest;
+    wire  [5:0] trim;
 
     acq_controller controller (
         .clk(clk), .rst_n(rst_n), .arm(arm), .force_trigger(force_trigger), .post(post),
-        .trig(trig), .run(run), .clr(clr), .pre(pre), .rden(rden), .adc_sample(adc_sample),
-        .raddr(raddr), .oldest(oldest), .busy(busy)
+        .trig(trig), .cal(cal), .trim_in(trim_in), .run(run), .clr(clr), .pre(pre),
+        .rden(rden), .adc_sample(adc_sample), .raddr(raddr), .oldest(oldest), .trim(trim),
+        .busy(busy)
     );
 
     always #(PERIOD_NS / 2.0) clk = ~clk;
@@ -29,11 +33,12 @@ module reset_tb;
     always @(negedge adc_sample) if (rst_n === 1'b1) reads++;
 
     // every output bit, and whether it was ever found unknown
-    localparam int BITS = 16;
-    wire [BITS-1:0] outputs = {run, clr, pre, rden, adc_sample, raddr, oldest, busy};
+    localparam int BITS = 22;
+    wire [BITS-1:0] outputs = {run, clr, pre, rden, adc_sample, raddr, oldest, trim, busy};
     string names [BITS] = '{"run", "clr", "pre", "rden", "adc_sample", "raddr[4]", "raddr[3]",
                             "raddr[2]", "raddr[1]", "raddr[0]", "oldest[4]", "oldest[3]",
-                            "oldest[2]", "oldest[1]", "oldest[0]", "busy"};
+                            "oldest[2]", "oldest[1]", "oldest[0]", "trim[5]", "trim[4]",
+                            "trim[3]", "trim[2]", "trim[1]", "trim[0]", "busy"};
     logic [BITS-1:0] found = '0;
     int checks = 0;
     string view;
@@ -68,6 +73,13 @@ module reset_tb;
         check_for(4 * PERIOD_NS, "during reset");
         rst_n = 1'b1;
         check_for(20 * PERIOD_NS, "idle after reset");
+
+        // a trim code loaded while idle
+        trim_in = 6'd45;
+        cal = 1'b1;
+        check_for(PERIOD_NS, "trim load after reset");
+        cal = 1'b0;
+        check_for(2 * PERIOD_NS, "idle after the trim load");
 
         // one forced record into its first reads, all inputs still known
         arm = 1'b1;

@@ -24,17 +24,19 @@ module record_tb;
 
     logic       clk125, trig, run, clr, pre, rden, adc_sample, busy;
     logic [4:0] raddr, oldest;
+    logic [5:0] trim;
     real        vout;
 
     sumac_strobe_model channel (
         .ckp(ckp), .vin(vin), .vth(vth), .run(run), .clr(clr), .raddr(raddr), .rden(rden),
-        .pre(pre), .clk125(clk125), .trig(trig), .vout(vout)
+        .pre(pre), .trim(trim), .clk125(clk125), .trig(trig), .vout(vout)
     );
 
     acq_controller controller (
         .clk(clock_select ? bench_clk : clk125), .rst_n(rst_n), .arm(arm),
-        .force_trigger(force_trigger), .post(2'd1), .trig(trig), .run(run), .clr(clr), .pre(pre),
-        .rden(rden), .adc_sample(adc_sample), .raddr(raddr), .oldest(oldest), .busy(busy)
+        .force_trigger(force_trigger), .post(2'd1), .trig(trig), .cal(1'b0), .trim_in(6'd32),
+        .run(run), .clr(clr), .pre(pre), .rden(rden), .adc_sample(adc_sample), .raddr(raddr),
+        .oldest(oldest), .trim(trim), .busy(busy)
     );
 
     // 500 MHz clock, CKP crossing its midpoint 50 ps into each period, parked high at the stop
