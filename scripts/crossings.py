@@ -7,13 +7,19 @@ import shutil
 import subprocess
 import sys
 
-# name, process, supply, temperature, resistors and capacitors
+# name, process, supply, temperature, resistors and capacitors. The skewed process corners
+# take the high passives, which give the array and the receiver's coupling their slowest
+# time constants.
 CROSSINGS = [
     ("ss_hot", "ss", 1.62, 85, "high"),
     ("ff_low", "ff", 1.62, 85, "low"),
     ("ff_low_rc_high", "ff", 1.62, 85, "high"),
     ("ss_cold_rc_low", "ss", 1.62, -40, "low"),
     ("ss_cold_high", "ss", 1.98, -40, "high"),
+    ("sf_cold", "sf", 1.62, -40, "high"),
+    ("sf_hot", "sf", 1.62, 85, "high"),
+    ("fs_cold", "fs", 1.62, -40, "high"),
+    ("fs_hot", "fs", 1.62, 85, "high"),
 ]
 
 # the shortest bench of each block, nominal: the drawn array (bandwidth), the

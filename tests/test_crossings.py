@@ -24,6 +24,9 @@ def test_corner_table_reads_back_as_the_crossings():
     assert by_name["ff_low_rc_high"]["res"] == "high"
     assert by_name["ff_low"]["res"] == "low"
     assert by_name["ss_cold_rc_low"]["cap"] == "low"
+    assert by_name["sf_cold"]["process"] == "sf" and by_name["sf_cold"]["temp"] == -40
+    assert by_name["fs_hot"]["process"] == "fs" and by_name["fs_hot"]["temp"] == 85
+    assert {corner["vdd"] for name, corner in by_name.items() if name[:2] in ("sf", "fs")} == {1.62}
 
 
 def test_rows_of_a_table_in_order():
