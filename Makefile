@@ -35,9 +35,10 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-# the drawn sample array (build/layout/sample_array.gds), redrawn every time
+# the drawn sample array and strobe generator (build/layout/*.gds), redrawn every time
 layout: python
 	$(PYTHON) layout/sample_array.py
+	$(PYTHON) layout/strobe_generator.py
 
 # the layout picture of the design notes (doc/sample_array.png)
 layout-image: layout

@@ -29,6 +29,8 @@ VIA2 = array.VIA2
 MET3 = array.MET3
 VIA3 = array.VIA3
 MET4 = array.MET4
+VIA4 = (71, 44)
+MET5 = (72, 20)
 TEXT = array.TEXT
 
 STRIP = array.STRIP
@@ -178,22 +180,28 @@ P_EDGE = 4.77                   # and p devices start here
 
 # floorplan of the row, in um below the top edge, where the sample array abuts
 CELLS = 32
-TAP_ZONE = 3.5                  # straight taps between the stages and the supply line
 VDD_LINE = (-0.5, 0.0)          # met2, shared with the array's bottom rail
-STAGE_Y = -14.3                 # the stage's own origin
-VSS_LINE = (-19.3, -18.5)       # met2
-TRACKS = dict(runa=-19.8, runb=-20.3, link_a=-20.8, link_b=-21.3, wrap=-21.8)
-PIN_BOTTOM = -22.0
+STAGE_Y = -23.8                 # the stage's own origin, 13 um below the tap zone's top
+VSS_LINE = (STAGE_Y - 5.0, STAGE_Y - 4.2)   # met2
+TRACKS = {name: STAGE_Y - 5.5 - 0.5 * index
+          for index, name in enumerate(("runa", "runb", "link_a", "link_b", "wrap"))}
+PIN_BOTTOM = STAGE_Y - 7.7
 UPPER = dict(ck=-1.40, ckn=-0.95)  # met2, gated clocks from the logic slots to the RUN registers
-CLOCK_IN = dict(a=-1.45, b=-0.90)  # met2, the clock inputs from the block's left edge
 LEFT_LANE = 0.80
 END_LEFT = -15 * PITCH          # left edge of the block
-# Clock spines on met4, driven from the cell 0 end. The two sampling phases run
-# outermost, each beside an in-phase spine of the other ring, and the two CKN
-# spines, in antiphase, are parted by a VSS shield.
-SPINE_WIDTH = 3.0
-SPINES = [("cka_p", -25.6, -22.6), ("ckb_n", -29.2, -26.2), ("shield", -30.8, -29.8),
-          ("cka_n", -34.4, -31.4), ("ckb_p", -38.0, -35.0)]
+# Clock spines on met5, driven from the buffers beside the start dummy: the two
+# CKN spines over the tap zone, the two CK spines below the tracks, each pair 6 um
+# apart because it is in antiphase. Each column crosses only the other ring's
+# spine of its phase. Under the end block, left of the buffers, the spines narrow
+# to met5's least width.
+SPINES = [("ckb_n", -3.5, -0.5), ("cka_n", -12.5, -9.5),
+          ("cka_p", PIN_BOTTOM - 5.5, PIN_BOTTOM - 2.5), ("ckb_p", PIN_BOTTOM - 14.5, PIN_BOTTOM - 11.5)]
+BRANCH_WIDTH = 1.6
+# Ring A's spines carry the divider's and the enable register's wiring, which the
+# dummy flip-flops on ring B do not; ring B's spines run on past the end dummy to
+# balance the extracted capacitance.
+TRIM = dict(ckb_p=22.0, ckb_n=16.0)
+BOTTOM = min(y0 for name, y0, y1 in SPINES)
 
 
 def rail(cell, device, kind):
@@ -471,11 +479,7 @@ def draw_stage(layout, flop, pins):
         vertical(cell, MET1, x, y, PIN_BOTTOM - STAGE_Y)
     via2(cell, Q_COLUMN, pins["q_track"])
     vertical(cell, MET3, Q_COLUMN, pins["q_track"], PIN_BOTTOM - STAGE_Y, 0.37)
-    spine_bottom = SPINES[-1][1] - STAGE_Y
-    vertical(cell, MET3, CK_COLUMN, pins["bottom"], spine_bottom, 0.37)
-    vertical(cell, MET4, CKN_COLUMN, pins["bottom"], bottom, 0.33)
-    via3(cell, CKN_COLUMN, bottom)
-    vertical(cell, MET3, CKN_COLUMN, bottom, spine_bottom, 0.37)
+    clock_columns(cell, pins)
 
     supplies(cell, VSS_LINE[0] - STAGE_Y, top)
     close_gaps(cell, NPC, 0.27)
@@ -560,16 +564,39 @@ def slot_supplies(cell):
     via1(cell, sum(VDD_COLUMN) / 2, local(sum(VDD_LINE) / 2), False)
 
 
+def column_end(phase):
+    """Where CK ("p") columns end below the stage, or CKN ("n") columns above it: past
+    both rings' spines of that phase, so that both rings' columns are alike."""
+    if phase == "p":
+        return min(y0 for name, y0, y1 in SPINES if name.endswith(phase))
+    return max(y1 for name, y0, y1 in SPINES if name.endswith(phase))
+
+
+def spine_via(cell, x, y, from_met3):
+    """From a column up to a met5 spine, through a met4 landing wide enough for via4."""
+    if from_met3:
+        via3(cell, x, y)
+    box(cell, MET4, x - 0.59, y - 0.59, x + 0.59, y + 0.59)
+    square(cell, VIA4, x, y, 0.8)
+
+
+def clock_columns(cell, pins, inverted=False):
+    """The flip-flop's CK column (met3) down to the CK spines and its CKN column (met4)
+    up to the CKN spines; inverted, the other way round, for a flip-flop clocked on
+    the opposite phases."""
+    ck_end, ckn_end = local(column_end("p")), local(column_end("n"))
+    if inverted:
+        ck_end, ckn_end = ckn_end, ck_end
+    vertical(cell, MET3, CK_COLUMN, pins["bottom"] if not inverted else pins["top_clock"], ck_end, 0.37)
+    vertical(cell, MET4, CKN_COLUMN, pins["top_clock"] if not inverted else pins["bottom"], ckn_end, 0.33)
+
+
 def spine_clocks(cell, pins, ck, ckn):
-    """A flip-flop's CK and CKN columns down to the named spines."""
+    """A flip-flop's CK and CKN columns to the named spines."""
     spine = {name: local((y0 + y1) / 2) for name, y0, y1 in SPINES}
-    bottom = local(SPINES[-1][1])
-    vertical(cell, MET3, CK_COLUMN, pins["bottom"], bottom, 0.37)
-    vertical(cell, MET4, CKN_COLUMN, pins["bottom"], -4.0, 0.33)
-    via3(cell, CKN_COLUMN, -4.0)
-    vertical(cell, MET3, CKN_COLUMN, -4.0, bottom, 0.37)
-    via3(cell, CK_COLUMN, spine[ck])
-    via3(cell, CKN_COLUMN, spine[ckn])
+    clock_columns(cell, pins, ck.endswith("n"))
+    spine_via(cell, CK_COLUMN, spine[ck], True)
+    spine_via(cell, CKN_COLUMN, spine[ckn], False)
 
 
 def draw_flop_slot(layout, flop, pins, name, clocks, db=None, q=None, qb=None):
@@ -646,8 +673,8 @@ def draw_logic(layout, name, enable):
         vertical(cell, MET1, pads[0][0], pads[0][1], y)
     spine = {name: local((y0 + y1) / 2) for name, y0, y1 in SPINES}
     stack(cell, *pads[1])
-    vertical(cell, MET3, pads[1][0], pads[1][1], spine[f"ck{ring}_p"], 0.37)
-    via3(cell, pads[1][0], spine[f"ck{ring}_p"])
+    vertical(cell, MET3, pads[1][0], pads[1][1], local(column_end("p")), 0.37)
+    spine_via(cell, pads[1][0], spine[f"ck{ring}_p"], True)
 
     # delay chain, 0.3 ns at ss_cold: two long inverters, then CK and CKN
     previous = out_y
@@ -667,9 +694,9 @@ def draw_logic(layout, name, enable):
 
 
 def draw_buffers(layout, ring):
-    """A ring's two clock buffers in one slot, the first (12/24 um) above the second
-    (8/16 um), each a column of 3 um fingers on shared poly lines; met3 straps take
-    their outputs down to the spines."""
+    """A ring's two clock buffers in one slot, the second (8/16 um) above the first
+    (12/24 um), each a column of fingers on shared poly lines; met3 straps take their
+    outputs down to the spines, and the input comes up from the block's lower edge."""
     cell = layout.create_cell(f"strobe_clock_{ring}")
     slot_supplies(cell)
     spine = {name: local((y0 + y1) / 2) for name, y0, y1 in SPINES}
@@ -678,8 +705,8 @@ def draw_buffers(layout, ring):
     second = [(2.66, 3.2), (2.67, 3.2), (2.67, 3.2), (None, 3.2), (None, 3.2)]
     straps = {}
     y = 11.80
-    for stage, (fingers, strap_n, strap_p, net) in enumerate(
-            ((first, 1.30, 7.00, f"ck{ring}_n"), (second, 2.40, 6.00, f"ck{ring}_p"))):
+    for stage, fingers, strap_n, strap_p, net in (
+            (1, second, 2.40, 6.00, f"ck{ring}_p"), (0, first, 1.30, 7.00, f"ck{ring}_n")):
         pads, outputs = [], []
         for n_width, p_width in fingers:
             p = Device(cell, 4.60, y, p_width, "p", [(0.15, None)])
@@ -700,24 +727,27 @@ def draw_buffers(layout, ring):
             pads.append(gate_y)
             y -= 1.23
         vertical(cell, MET1, pad_x, pads[-1], pads[0])
-        for x in (strap_n, strap_p):
-            vertical(cell, MET3, x, outputs[0] + 0.185, spine[net] - 1.0, 0.6)
-            for offset in (-0.6, 0.6):
-                via3(cell, x, spine[net] + offset)
-        straps[stage] = (strap_p, pads[-1], pads[0])
+        straps[stage] = (strap_n, strap_p, outputs, pads)
 
-    # The first buffer's output into the second one's input line, over the
-    # second one's straps on met4.
-    join = (straps[0][1] + straps[1][2]) / 2
-    via3(cell, straps[0][0], join)
-    horizontal(cell, MET4, join, pad_x, straps[0][0], 0.33)
+    # The first buffer's output into the second one's input line, over the second
+    # one's straps on met4.
+    top_pad, bottom_pad = straps[0][3][0], straps[1][3][-1]
+    join = (top_pad + bottom_pad) / 2
+    for stage in (0, 1):
+        strap_n, strap_p, outputs, _ = straps[stage]
+        net = spine[f"ck{ring}_n" if stage == 0 else f"ck{ring}_p"]
+        start = outputs[-1] - 0.185 if stage == 0 else outputs[0] + 0.185
+        for x in (strap_n, strap_p):
+            vertical(cell, MET3, x, start, local(column_end("n" if stage == 0 else "p")), 0.6)
+            spine_via(cell, x, net, True)
+    via3(cell, straps[0][1], join)
+    horizontal(cell, MET4, join, pad_x, straps[0][1], 0.33)
     stack(cell, pad_x, join, True)
     via3(cell, pad_x, join)
-    vertical(cell, MET1, pad_x, join, straps[1][2])
+    vertical(cell, MET1, pad_x, join, bottom_pad)
 
-    # input from the left edge of the block
-    vertical(cell, MET1, pad_x, straps[0][2], local(CLOCK_IN[ring]))
-    via1(cell, pad_x, local(CLOCK_IN[ring]))
+    # input from the block's lower edge
+    vertical(cell, MET1, pad_x, straps[0][3][-1], local(BOTTOM))
     return cell, pad_x
 
 
@@ -730,23 +760,22 @@ def draw_end(layout, top, flop, pins):
         top.insert(db_inst(cell, x, STAGE_Y))
         slots[cell.name] = x
 
-    # clock buffers, ring A at the left edge
-    for ring, x in (("a", END_LEFT), ("b", END_LEFT + PITCH)):
+    # clock buffers beside the start dummy, ring B nearer
+    x = {name: -(index + 2) * PITCH for index, name in enumerate(
+        ("clock_b", "clock_a", "runad", "logic_b", "runb", "logic_a", "runa", "enable", "div1", "div0"))}
+    for ring in ("a", "b"):
         cell, pad_x = draw_buffers(layout, ring)
-        place(cell, x)
-        horizontal(top, MET2, CLOCK_IN[ring], END_LEFT, x + pad_x)
-        label(top, MET2, f"CK{ring.upper()}", END_LEFT, CLOCK_IN[ring] - 0.13, END_LEFT + 0.26,
-              CLOCK_IN[ring] + 0.13)
+        place(cell, x["clock_" + ring])
+        edge = x["clock_" + ring] + pad_x
+        label(top, MET1, f"CK{ring.upper()}", edge - 0.13, BOTTOM, edge + 0.13, BOTTOM + 0.3)
 
     # Dummy loads on ring B's spines for the flip-flops on ring A's, one of them on
     # the inverted phase as the enable register is.
     for index in range(4):
         clocks = ("ckb_n", "ckb_p") if index == 3 else ("ckb_p", "ckb_n")
-        place(draw_flop_slot(layout, flop, pins, f"dummy{index}", clocks, db="vss"), -13 * PITCH + index * PITCH)
+        place(draw_flop_slot(layout, flop, pins, f"dummy{index}", clocks, db="vss"), END_LEFT + index * PITCH)
 
     # divider, enable, RUN registers
-    x = {name: -(index + 2) * PITCH for index, name in
-         enumerate(("runad", "runb", "logic_b", "runa", "logic_a", "enable", "div1", "div0"))}
     place(draw_flop_slot(layout, flop, pins, "div0", ("cka_p", "cka_n"), db="runa", qb="link_a"), x["div0"])
     div1 = draw_flop_slot(layout, flop, pins, "div1", ("cka_p", "cka_n"), db="link_a", q="runa")
     pad, out_y, ends = inverter(div1, -2.30, 1.0, 2.0, 3.95)
@@ -777,6 +806,7 @@ def draw_end(layout, top, flop, pins):
     place(draw_logic(layout, "logic_a", True), x["logic_a"])
     place(draw_logic(layout, "logic_b", False), x["logic_b"])
 
+
     # track pieces between the slots
     def piece(track, left, right):
         y = TRACKS[track] if track in TRACKS else UPPER[track]
@@ -785,7 +815,7 @@ def draw_end(layout, top, flop, pins):
     piece("runa", x["div0"] + pins["db"][0], x["enable"] + 4.45)               # q1
     piece("runb", x["enable"] + Q_COLUMN, x["logic_a"] + 4.45)                 # enable
     piece("link_a", x["div0"] + QB_LANE, x["enable"] + 3.95)                   # q0b
-    piece("link_a", x["logic_a"] + 3.95, x["runad"] + pins["db"][0])           # runa_qb
+    piece("link_a", x["runa"] + QB_LANE, x["runad"] + pins["db"][0])           # runa_qb
     piece("link_b", END_LEFT, x["runa"] + 3.95)                                # RUN
     piece("link_b", x["runad"] + QB_LANE, PITCH * 0 + 3.16)                    # inject
     piece("wrap", END_LEFT, x["div1"] + LEFT_LANE)                             # CLK125
@@ -803,7 +833,7 @@ def draw_end(layout, top, flop, pins):
                           ("q0b", "div0", pins["qb_track"]), ("q1b", "div1", pins["qb_track"])):
         text = db.DText(name, db.DTrans(db.DVector(x[slot] + 3.5, STAGE_Y + y)))
         top.shapes(layout.layer(MET2[0], TEXT)).insert(text)
-    return dict(runa=x["logic_a"] + LEFT_LANE, runb=x["logic_b"] + LEFT_LANE)
+    return dict(runa=x["logic_a"] + LEFT_LANE, runb=x["logic_b"] + LEFT_LANE, branch=x["clock_a"])
 
 
 def tap_x():
@@ -821,22 +851,8 @@ def draw():
     layout.dbu = 0.001
     top = layout.create_cell("strobe_generator")
     flop, pins = draw_flop(layout)
-    if os.environ.get("FLOP_TEST"):
-        top.insert(db.DCellInstArray(flop.cell_index(), db.DTrans()))
-        horizontal(top, MET2, -0.4, pins["db"][0], pins["db"][1])
-        for x in pins["db"]:
-            via1(top, x, -0.4)
-        label(top, MET2, "DB", pins["db"][0] - 0.1, -0.5, pins["db"][0] + 0.1, -0.3)
-        label(top, MET2, "Q", pins["q"][0] - 0.1, pins["q_track"] - 0.1, pins["q"][0] + 0.1, pins["q_track"] + 0.1)
-        label(top, MET2, "QB", 4.2, pins["qb_track"] - 0.1, 4.4, pins["qb_track"] + 0.1)
-        label(top, MET3, "CK", CK_COLUMN - 0.1, -0.6, CK_COLUMN + 0.1, -0.4)
-        label(top, MET4, "CKN", CKN_COLUMN - 0.1, -0.6, CKN_COLUMN + 0.1, -0.4)
-        label(top, MET1, "VSS", 0.1, 1.0, 0.5, 1.2)
-        label(top, MET1, "VDD", 9.3, 1.0, 9.7, 1.2)
-        supplies(top, -0.6, 7.7)
-        return layout
     stage, spins = draw_stage(layout, flop, pins)
-    starts = draw_end(layout, top, flop, pins) if not os.environ.get("ROW_TEST") else None
+    starts = draw_end(layout, top, flop, pins)
     draw_row(top, stage, spins, starts)
     for cell in layout.each_cell():
         close_gaps(cell, NPC, 0.27)
@@ -844,16 +860,17 @@ def draw():
 
 
 def draw_row(top, stage, spins, starts):
-    """The 32 stages and the two end dummies, their tracks, spines and taps."""
+    """The 32 stages and the two end dummies, their tracks, spines and taps; starts
+    holds where the end block's run lines and full-width spines begin."""
     spine = {name: (y0 + y1) / 2 for name, y0, y1 in SPINES}
     right = (CELLS + 1) * PITCH
-    first = END_LEFT if starts else -PITCH
 
-    # supply lines, spines and the shield
-    horizontal(top, MET2, sum(VDD_LINE) / 2, first, right, VDD_LINE[1] - VDD_LINE[0])
-    horizontal(top, MET2, sum(VSS_LINE) / 2, first, right, VSS_LINE[1] - VSS_LINE[0])
+    # supply lines and spines
+    horizontal(top, MET2, sum(VDD_LINE) / 2, END_LEFT, right, VDD_LINE[1] - VDD_LINE[0])
+    horizontal(top, MET2, sum(VSS_LINE) / 2, END_LEFT, right, VSS_LINE[1] - VSS_LINE[0])
     for name, y0, y1 in SPINES:
-        box(top, MET4, first, y0, right, y1)
+        box(top, MET5, starts["branch"], y0, right + TRIM.get(name, 0.0), y1)
+        horizontal(top, MET5, (y0 + y1) / 2, END_LEFT, starts["branch"], BRANCH_WIDTH)
 
     def pin_via(x, track):
         via1(top, x, TRACKS[track] if track in TRACKS else sum(VSS_LINE) / 2)
@@ -869,9 +886,18 @@ def draw_row(top, stage, spins, starts):
         box(top, MET1, x0 + VDD_COLUMN[0], STAGE_Y + spins["top"], x0 + VDD_COLUMN[1], VDD_LINE[1])
         via1(top, x0 + sum(VDD_COLUMN) / 2, sum(VDD_LINE) / 2)
 
-        # clocks from the ring's spines
-        via3(top, x0 + CK_COLUMN, spine[f"ck{ring}_p"])
-        via3(top, x0 + CKN_COLUMN, spine[f"ck{ring}_n"])
+        # Clocks from the ring's spines. The dummies hold CK low and CKN high, so that
+        # their latches keep a full-swing state and load no spine.
+        if dummy:
+            via2(top, x0 + CK_COLUMN, sum(VSS_LINE) / 2)
+            y = sum(VDD_LINE) / 2
+            vertical(top, MET4, x0 + CKN_COLUMN, column_end("n"), y, 0.33)
+            via3(top, x0 + CKN_COLUMN, y)
+            via2(top, x0 + CKN_COLUMN, y)
+            box(top, MET3, x0 + CKN_COLUMN - 0.25, y - 0.25, x0 + CKN_COLUMN + 0.25, y + 0.25)
+        else:
+            spine_via(top, x0 + CK_COLUMN, spine[f"ck{ring}_p"], True)
+            spine_via(top, x0 + CKN_COLUMN, spine[f"ck{ring}_n"], False)
 
         # Inputs. The dummies' inputs are tied to VSS, and the stage after B15
         # loads qb15 with its dummy pair as the wrap would.
@@ -914,26 +940,11 @@ def draw_row(top, stage, spins, starts):
             vertical(top, MET1, x0 + x, STAGE_Y + spins["top"], 0.0, 0.3)
             label(top, MET1, f"{name}{index}", x0 + x - 0.15, -0.3, x0 + x + 0.15, 0.0)
 
-    # the shield to the lower supply line
-    shield = [(y0 + y1) / 2 for name, y0, y1 in SPINES if name == "shield"][0]
-    via3(top, first + 0.4, shield)
-    vertical(top, MET3, first + 0.4, shield, sum(VSS_LINE) / 2, 0.37)
-    via2(top, first + 0.4, sum(VSS_LINE) / 2)
-
     # run lines
     for ring, last in (("a", CELLS - 2), ("b", CELLS - 1)):
-        start = starts["run" + ring] if starts else first
-        horizontal(top, MET2, TRACKS["run" + ring], start, last * PITCH + spins["run"] + 0.2, 0.3)
-    label(top, MET2, "VDD", first, VDD_LINE[0], first + 0.3, VDD_LINE[1])
-    label(top, MET2, "VSS", first, VSS_LINE[0], first + 0.3, VSS_LINE[1])
-    if not starts:
-        horizontal(top, MET2, TRACKS["inject"] if "inject" in TRACKS else TRACKS["link_b"], first, spins["i"], 0.3)
-        pin_via(spins["i"], "link_b")
-        for name, track in (("runa", "runa"), ("runb", "runb"), ("inject", "link_b")):
-            label(top, MET2, name, first, TRACKS[track] - 0.1, first + 0.2, TRACKS[track] + 0.1)
-        for name, y0, y1 in SPINES:
-            if name != "shield":
-                label(top, MET4, name, first, y0, first + 0.3, y1)
+        horizontal(top, MET2, TRACKS["run" + ring], starts["run" + ring], last * PITCH + spins["run"] + 0.2, 0.3)
+    label(top, MET2, "VDD", END_LEFT, VDD_LINE[0], END_LEFT + 0.3, VDD_LINE[1])
+    label(top, MET2, "VSS", END_LEFT, VSS_LINE[0], END_LEFT + 0.3, VSS_LINE[1])
 
 
 def main(argv):

@@ -114,10 +114,10 @@ xb13 qb12 VSS runb ckb_p ckb_n qb13 STROBE27 STROBEB27 qb13 VDD VSS strobe_stage
 xb14 qb13 VSS runb ckb_p ckb_n qb14 STROBE29 STROBEB29 qb14 VDD VSS strobe_stage
 xb15 qb14 VSS runb ckb_p ckb_n qb15 STROBE31 STROBEB31 qb15 VDD VSS strobe_stage
 
-* End dummies under the array's, clocked with RUN low so that every node sits at a
-* rail. The one after B15 loads qb15 in place of the wrap.
-xstart VSS VSS VSS ckb_p ckb_n start_q start_strobe start_strobeb VSS VDD VSS strobe_stage
-xend VSS VSS VSS cka_p cka_n end_q end_strobe end_strobeb qb15 VDD VSS strobe_stage
+* End dummies under the array's, inputs tied off. CK low and CKN high leave each
+* latch holding a full-swing state. The one after B15 loads qb15 in place of the wrap.
+xstart VSS VSS VSS VSS VDD start_q start_strobe start_strobeb VSS VDD VSS strobe_stage
+xend VSS VSS VSS VSS VDD end_q end_strobe end_strobeb qb15 VDD VSS strobe_stage
 
 * divide by 4, a Johnson counter, so every state is in the cycle
 xdiv0 q1 cka_p cka_n q0 q0b VDD VSS strobe_flop
