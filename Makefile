@@ -40,9 +40,10 @@ layout: python
 	$(PYTHON) layout/sample_array.py
 	$(PYTHON) layout/strobe_generator.py
 
-# the layout picture of the design notes (doc/sample_array.png)
+# the layout pictures of the design notes (doc/sample_array.png, doc/strobe_generator.png)
 layout-image: layout
 	$(PYTHON) layout/plot.py build/layout/sample_array.gds doc/sample_array.png
+	$(PYTHON) layout/plot.py build/layout/strobe_generator.gds doc/strobe_generator.png
 
 # the routed controller of the design notes (doc/controller_routed.png), from the flow bench
 controller-image: python

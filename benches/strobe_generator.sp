@@ -2,6 +2,7 @@ SUMAC-STROBE strobe generator alone: its taps loaded by the array's track switch
 
 * supply
 Vdd VDDD 0 {vdd}
+Vhalf half 0 {vdd/2}
 
 * Two complementary 500 MHz phases through 50 ohm into kit inverter pairs, which
 * give CKA and CKB real edges in place of the clock receiver.
@@ -71,7 +72,7 @@ xt31 VIN STROBE31 STROBEB31 VDDD 0 track_switch
 .control
 set num_threads=1
 option klu
-save v(CLK125) v(RUN) v(VDDD) vdd#branch v(STROBE0) v(STROBE1) v(STROBE2) v(STROBE3) v(STROBE4) v(STROBE5) v(STROBE6) v(STROBE7) v(STROBE8) v(STROBE9) v(STROBE10) v(STROBE11) v(STROBE12) v(STROBE13) v(STROBE14) v(STROBE15) v(STROBE16) v(STROBE17) v(STROBE18) v(STROBE19) v(STROBE20) v(STROBE21) v(STROBE22) v(STROBE23) v(STROBE24) v(STROBE25) v(STROBE26) v(STROBE27) v(STROBE28) v(STROBE29) v(STROBE30) v(STROBE31)
+save v(CLK125) v(RUN) v(VDDD) v(half) vdd#branch v(xsg.xa0_db) v(xsg.xa1_db) v(xsg.cka_p) v(STROBE0) v(STROBE1) v(STROBE2) v(STROBE3) v(STROBE4) v(STROBE5) v(STROBE6) v(STROBE7) v(STROBE8) v(STROBE9) v(STROBE10) v(STROBE11) v(STROBE12) v(STROBE13) v(STROBE14) v(STROBE15) v(STROBE16) v(STROBE17) v(STROBE18) v(STROBE19) v(STROBE20) v(STROBE21) v(STROBE22) v(STROBE23) v(STROBE24) v(STROBE25) v(STROBE26) v(STROBE27) v(STROBE28) v(STROBE29) v(STROBE30) v(STROBE31)
 * 40 ps steps keep the interpolated crossings within 0.3 ps rms
 tran 40p 70n 12n
 set wr_singlescale
@@ -82,5 +83,16 @@ wrdata strobe.txt v(CLK125) v(RUN) v(VDDD) v(STROBE0) v(STROBE1) v(STROBE2) v(ST
 * supply current over four CLK125 periods of the record, clock drivers included
 let supply = -i(Vdd) * 1e3
 meas tran supply_ma avg supply from=28n to=60n
+
+* Set-up of the pointer at A0 after the wrap from A15, across the row, against a
+* link from A0 to A1: from A0's (A1's) DB falling to the CK edge that takes it.
+* The wire's resistance is not extracted and adds a few ps by hand.
+meas tran wrap_arrival when v(xsg.xa0_db)=v(half) fall=2
+meas tran wrap_edge when v(xsg.cka_p)=v(half) rise=1 td=$&wrap_arrival
+meas tran link_arrival when v(xsg.xa1_db)=v(half) fall=1
+meas tran link_edge when v(xsg.cka_p)=v(half) rise=1 td=$&link_arrival
+let wrap_setup_ns = (wrap_edge - wrap_arrival) * 1e9
+let link_setup_ns = (link_edge - link_arrival) * 1e9
+print wrap_setup_ns link_setup_ns
 .endc
 .end

@@ -174,6 +174,7 @@ P_IMPLANT = (4.40, 9.20)
 CK_COLUMN = 4.31                # met3
 CKN_COLUMN = 3.40               # met4 in the stage, met3 below it
 Q_COLUMN = 6.90                 # met3
+DB_TRACK = -0.45                # met2, joins the master's two input gates below the flip-flop
 QB_LANE = 1.90                  # met3, in end-block slots
 N_EDGE = 3.675                  # n devices of the end block's gates end here
 P_EDGE = 4.77                   # and p devices start here
@@ -183,9 +184,11 @@ CELLS = 32
 VDD_LINE = (-0.5, 0.0)          # met2, shared with the array's bottom rail
 STAGE_Y = -23.8                 # the stage's own origin, 13 um below the tap zone's top
 VSS_LINE = (STAGE_Y - 5.0, STAGE_Y - 4.2)   # met2
-TRACKS = {name: STAGE_Y - 5.5 - 0.5 * index
-          for index, name in enumerate(("runa", "runb", "link_a", "link_b", "wrap"))}
-PIN_BOTTOM = STAGE_Y - 7.7
+# Tracks along the row on met2. The wrap from A15 to A0 runs 1.2 um clear of the
+# others, so that its length of coupling does not slow A15's Q.
+TRACKS = dict(runa=STAGE_Y - 5.5, runb=STAGE_Y - 6.0, link_a=STAGE_Y - 6.5, link_b=STAGE_Y - 7.0,
+              wrap=STAGE_Y - 8.5)
+PIN_BOTTOM = STAGE_Y - 8.7
 UPPER = dict(ck=-1.40, ckn=-0.95)  # met2, gated clocks from the logic slots to the RUN registers
 LEFT_LANE = 0.80
 END_LEFT = -15 * PITCH          # left edge of the block
@@ -426,7 +429,7 @@ def draw_stage(layout, flop, pins):
     # DB up to the master's two input gates
     gate_n.strip_contact(cell, 3, pins["db"][0])
     gate_p.strip_contact(cell, 2, pins["db"][1])
-    db_track = -0.45
+    db_track = DB_TRACK
     for x, y in ((pins["db"][0], gate_n.strips[3]), (pins["db"][1], gate_p.strips[2])):
         vertical(cell, MET1, x, y, pins["bottom"])
         via1(cell, x, db_track)
@@ -484,7 +487,7 @@ def draw_stage(layout, flop, pins):
     supplies(cell, VSS_LINE[0] - STAGE_Y, top)
     close_gaps(cell, NPC, 0.27)
     return cell, dict(p=gate_pads[1][0], i=gate_pads[0][0], run=gate_pads[2][0], l=load_pad[0],
-                      top=top, strobe=strobe_x, strobeb=strobeb_x)
+                      top=top, strobe=strobe_x, strobeb=strobeb_x, db=db_track)
 
 
 def local(y):
@@ -606,7 +609,7 @@ def draw_flop_slot(layout, flop, pins, name, clocks, db=None, q=None, qb=None):
     cell = layout.create_cell(f"strobe_{name}")
     cell.insert(db_inst(flop))
     slot_supplies(cell)
-    db_track = -0.45
+    db_track = DB_TRACK
     for x in pins["db"]:
         via1(cell, x, db_track)
     horizontal(cell, MET2, db_track, *pins["db"])
@@ -793,13 +796,13 @@ def draw_end(layout, top, flop, pins):
     pads, out_y, ends, _ = nand(enable, -2.30, 0.84, 0.84)
     pin_down(enable, pads[0][0], pads[0][1], "runa")
     pin_down(enable, pads[1][0], pads[1][1], "link_a")
-    output_up(enable, out_y, ends, pins["db"][0], -0.45)
+    output_up(enable, out_y, ends, pins["db"][0], DB_TRACK)
     place(enable, x["enable"])
 
     runa = draw_flop_slot(layout, flop, pins, "runa", None, qb="link_a")
     pad, out_y, ends = inverter(runa, -1.60, 0.84, 1.68, 3.95)
     pin_down(runa, pad[0], pad[1], "link_b")
-    output_up(runa, out_y, ends, pins["db"][0], -0.45)
+    output_up(runa, out_y, ends, pins["db"][0], DB_TRACK)
     place(runa, x["runa"])
     place(draw_flop_slot(layout, flop, pins, "runb", None, db="link_a", qb="wrap"), x["runb"])
     place(draw_flop_slot(layout, flop, pins, "runad", ("cka_p", "cka_n"), db="link_a", qb="link_b"), x["runad"])
@@ -945,6 +948,14 @@ def draw_row(top, stage, spins, starts):
         horizontal(top, MET2, TRACKS["run" + ring], starts["run" + ring], last * PITCH + spins["run"] + 0.2, 0.3)
     label(top, MET2, "VDD", END_LEFT, VDD_LINE[0], END_LEFT + 0.3, VDD_LINE[1])
     label(top, MET2, "VSS", END_LEFT, VSS_LINE[0], END_LEFT + 0.3, VSS_LINE[1])
+
+    # The nets that the block's bench times keep their names under a layout fault:
+    # the DB inputs of A0 (from the wrap) and A1, the wrap itself and ring A's CK.
+    for name, layer, x, y in (("xa0_db", MET2, 4.8, STAGE_Y + spins["db"]),
+                              ("xa1_db", MET2, 2 * PITCH + 4.8, STAGE_Y + spins["db"]),
+                              ("qa15", MET2, 15 * PITCH, TRACKS["wrap"]),
+                              ("cka_p", MET5, 15 * PITCH, spine["cka_p"])):
+        top.shapes(top.layout().layer(layer[0], TEXT)).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
 
 
 def main(argv):
