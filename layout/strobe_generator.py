@@ -153,14 +153,12 @@ class Device:
         box(cell, LI, x - 0.165, y - 0.085, x + 0.165, y + 0.085)
         return x, y
 
-    def strip_metal(self, cell, index, x0=None, x1=None):
-        """mcons and met1 along a whole strip, for a supply or a wide drain."""
+    def strip_metal(self, cell, index):
+        """mcons and met1 along a whole strip, for a supply."""
         y = self.strips[index]
         for cx in row_positions(self.x0, self.x1, CONTACT, array.CONTACT_PITCH, 0.06):
             square(cell, MCON, cx, y, CONTACT)
-        left = self.x0 + 0.015 if x0 is None else x0
-        right = self.x1 - 0.015 if x1 is None else x1
-        box(cell, MET1, left, y - 0.13, right, y + 0.13)
+        box(cell, MET1, self.x0 + 0.015, y - 0.13, self.x1 - 0.015, y + 0.13)
         return y
 
 
@@ -172,7 +170,7 @@ WELL = (4.35, 9.85)
 N_IMPLANT = (0.60, 4.16)
 P_IMPLANT = (4.40, 9.20)
 CK_COLUMN = 4.31                # met3
-CKN_COLUMN = 3.40               # met4 in the stage, met3 below it
+CKN_COLUMN = 3.40               # met4
 Q_COLUMN = 6.90                 # met3
 DB_TRACK = -0.45                # met2, joins the master's two input gates below the flip-flop
 QB_LANE = 1.90                  # met3, in end-block slots
@@ -380,17 +378,16 @@ def draw_flop(layout):
     for pad in (master_n.pads[0], master_p.pads[0]):
         stub(cell, pad[0], pad[1], bottom)
 
-    close_gaps(cell, NPC, 0.27)
     return cell, dict(db=(master_n.pads[0][0], master_p.pads[0][0]), q=q_x, q_track=q_track,
                       qb_track=qb_above, qb_lane=lane, qb_left=(hold_n.x0 + hold_n.x1) / 2,
-                      bottom=bottom, top=q_track + 0.3, top_clock=hold_p.pads[1][1])
-
+                      bottom=bottom, top_clock=hold_p.pads[1][1])
 
 
 def draw_stage(layout, flop, pins):
     """One ring stage: run gate, dummy load and flip-flop below, tap drivers above.
 
-    Returns the cell and the x of its pins (P, I, RUN, L, Q, CK, CKN, STROBE, STROBEB)."""
+    Returns the cell and the x of its input pins (P, I, RUN, L) and taps, the height of
+    its top edge and of its DB line."""
     cell = layout.create_cell("strobe_stage")
     cell.insert(db.DCellInstArray(flop.cell_index(), db.DTrans()))
     vss_x, vdd_x = sum(VSS_COLUMN) / 2, sum(VDD_COLUMN) / 2
@@ -429,11 +426,10 @@ def draw_stage(layout, flop, pins):
     # DB up to the master's two input gates
     gate_n.strip_contact(cell, 3, pins["db"][0])
     gate_p.strip_contact(cell, 2, pins["db"][1])
-    db_track = DB_TRACK
     for x, y in ((pins["db"][0], gate_n.strips[3]), (pins["db"][1], gate_p.strips[2])):
         vertical(cell, MET1, x, y, pins["bottom"])
-        via1(cell, x, db_track)
-    horizontal(cell, MET2, db_track, *pins["db"])
+        via1(cell, x, DB_TRACK)
+    horizontal(cell, MET2, DB_TRACK, *pins["db"])
 
     # tap drivers: STROBEB on the lower row, STROBE on the upper one
     row = 7.85
@@ -477,17 +473,15 @@ def draw_stage(layout, flop, pins):
     horizontal(cell, MET2, strobe_track, strobe_x, x)
 
     # pins down through the supply line and the tracks, clocks on to the spines
-    bottom = -4.0
     for x, y in gate_pads + [load_pad]:
-        vertical(cell, MET1, x, y, PIN_BOTTOM - STAGE_Y)
+        vertical(cell, MET1, x, y, local(PIN_BOTTOM))
     via2(cell, Q_COLUMN, pins["q_track"])
-    vertical(cell, MET3, Q_COLUMN, pins["q_track"], PIN_BOTTOM - STAGE_Y, 0.37)
+    vertical(cell, MET3, Q_COLUMN, pins["q_track"], local(PIN_BOTTOM), 0.37)
     clock_columns(cell, pins)
 
-    supplies(cell, VSS_LINE[0] - STAGE_Y, top)
-    close_gaps(cell, NPC, 0.27)
+    supplies(cell, local(VSS_LINE[0]), top)
     return cell, dict(p=gate_pads[1][0], i=gate_pads[0][0], run=gate_pads[2][0], l=load_pad[0],
-                      top=top, strobe=strobe_x, strobeb=strobeb_x, db=db_track)
+                      top=top, strobe=strobe_x, strobeb=strobeb_x, db=DB_TRACK)
 
 
 def local(y):
@@ -609,12 +603,11 @@ def draw_flop_slot(layout, flop, pins, name, clocks, db=None, q=None, qb=None):
     cell = layout.create_cell(f"strobe_{name}")
     cell.insert(db_inst(flop))
     slot_supplies(cell)
-    db_track = DB_TRACK
     for x in pins["db"]:
-        via1(cell, x, db_track)
-    horizontal(cell, MET2, db_track, *pins["db"])
+        via1(cell, x, DB_TRACK)
+    horizontal(cell, MET2, DB_TRACK, *pins["db"])
     if db is not None:
-        pin_down(cell, pins["db"][0], db_track, db)
+        pin_down(cell, pins["db"][0], DB_TRACK, db)
     if clocks:
         spine_clocks(cell, pins, *clocks)
     else:
@@ -699,7 +692,7 @@ def draw_logic(layout, name, enable):
 def draw_buffers(layout, ring):
     """A ring's two clock buffers in one slot, the second (8/16 um) above the first
     (12/24 um), each a column of fingers on shared poly lines; met3 straps take their
-    outputs down to the spines, and the input comes up from the block's lower edge."""
+    outputs to the spines, and the input comes up from the block's lower edge."""
     cell = layout.create_cell(f"strobe_clock_{ring}")
     slot_supplies(cell)
     spine = {name: local((y0 + y1) / 2) for name, y0, y1 in SPINES}
