@@ -212,10 +212,10 @@ mismatch sample that the row is run at, with the run that gave them in brackets.
 at tt, or the mean of the tt samples where the row has mismatch samples, and stays empty where
 the row is not run at tt. The Netlist column says what was simulated:
 
-* extracted: every block in the bench is the extracted layout (the sample array is the only
-  block that is drawn, so this is a bench of the array alone),
-* schematic, sample_array extracted: the sample array is its extracted layout and the other
-  blocks are schematics with estimated wire loads,
+* extracted: every block in the bench is the extracted layout (the drawn blocks are the sample
+  array and the strobe generator),
+* schematic, ... extracted: the blocks named are their extracted layouts and the other blocks
+  are schematics with estimated wire loads,
 * schematic: the bench holds no drawn block,
 * model: the real-number SystemVerilog model,
 * logic: the controller's RTL or its routed netlist.

@@ -217,3 +217,29 @@ and the plan's own figures. The table keeps the plan's numbering.
        ff, 1.62 V, 85 C (mended: wider loads; the run of 2026-12-21 passed every trigger sample),
        and the run of 2026-12-21 found the sample-interval spread over 15 ps in 2 of 10 samples
        there (listed in signoff/pending; design notes, Crossed corners).
+
+Review of the second release
+----------------------------
+
+The plan's second-release sections were read against the landed design; findings 15 to 24 of
+that review stand in the plan. The table lists those that this repository covers so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - Once the strobe generator has its layout key, a crossed-tap fault patched into
+       spice/strobe_generator.spice no longer reaches the simulation, which reads the
+       extracted layout, so the fault would stop being caught (finding 12 again).
+     - blocker
+     - The slip moves into layout/strobe_generator.py, and the fault's build redraws.
+     - The fault tests/faults/strobe_taps_crossed.patch of signoff/sumac_strobe.toml (build
+       ``make layout``) crosses the tap wires of ring A stages 3 and 4 in the tap zone. The row
+       model_timing catches it: 2.55 bits in a patched copy against 11.53 bits on the clean tree
+       (``signoff sim signoff/sumac_strobe.toml model_enob --corner tt``, 2026-12-21).

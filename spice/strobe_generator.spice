@@ -1,4 +1,5 @@
 * SUMAC-STROBE strobe generator, two 16-stage shift rings on CKA and CKB
+* LVS schematic of layout/strobe_generator.py: wire loads come from extraction.
 
 .subckt strobe_flop DB CK CKN Q QB VDD VSS
 * master, clocked inverter in, transparent while CK is low
@@ -67,7 +68,8 @@ XLP VDD L VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2
 + VDD VSS
 
 * clock buffers, one pair a ring, each from its own phase
-* sampling edge, drives about 200 fF
+* sampling edge, sized for about 200 fF; the drawn spines and their stages load
+* each buffer with about 390 fF (Design notes, The drawn strobe generator)
 XCA1N cka_n CKA VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XCA1P cka_n CKA VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XCA2N cka_p cka_n VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
