@@ -196,7 +196,7 @@ Failures and fixes
      - The wrap runs 1.2 um clear of the other tracks: 46 fF, set-up 0.95 ns at ss_cold and A0's master settled 0.62 ns before the edge.
    * - Model write bench and the drawn generator
      - With the extracted generator the divider powered up in another phase, RUN rose at 17 ns instead of 21 ns, cell 0 sampled before the ramp began and model_enob stopped with "cell 0 tracked outside the ramp" (``signoff sim signoff/sumac_strobe.toml model_enob --corner tt``, 2026-12-21).
-     - The write bench starts the divider in state 00 with a .nodeset on its labelled nets, as the RUN sweep does; ENOB 7.90 bits and model_timing 11.53 bits at tt.
+     - The write bench starts the divider in state 00 with a .nodeset on its labelled nets, as the RUN sweep does; ENOB 7.91 bits and model_timing 11.94 bits at tt.
 
 Start-up of the clock receiver and the strobe generator
 -------------------------------------------------------
@@ -1133,5 +1133,5 @@ The crossed-tap fault, tests/faults/strobe_taps_crossed.patch, lies in the drawi
 tap wires for ring A stages 3 and 4 it crosses over in the tap zone; its build redraws, because
 the channel simulates the extracted generator. In a patched scratch copy ``signoff sim
 signoff/sumac_strobe.toml model_enob --corner tt`` (2026-12-21) gave 2.55 bits for the model's
-timing alone and an ENOB of 2.43 bits, against 11.53 and 7.90 bits on the clean tree the same day,
+timing alone and an ENOB of 2.43 bits, against 11.94 and 7.91 bits on the clean tree the same day,
 so the fault fails the row model_timing.

@@ -241,5 +241,5 @@ that review stand in the plan. The table lists those that this repository covers
      - The slip moves into layout/strobe_generator.py, and the fault's build redraws.
      - The fault tests/faults/strobe_taps_crossed.patch of signoff/sumac_strobe.toml (build
        ``make layout``) crosses the tap wires of ring A stages 3 and 4 in the tap zone. The row
-       model_timing catches it: 2.55 bits in a patched copy against 11.53 bits on the clean tree
+       model_timing catches it: 2.55 bits in a patched copy against 11.94 bits on the clean tree
        (``signoff sim signoff/sumac_strobe.toml model_enob --corner tt``, 2026-12-21).
