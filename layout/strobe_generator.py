@@ -14,7 +14,6 @@ OUTPUT = "build/layout/strobe_generator.gds"
 # layers
 NWELL = array.NWELL
 DIFF = array.DIFF
-TAP = array.TAP
 POLY = array.POLY
 LICON = array.LICON
 NPC = array.NPC
