@@ -35,7 +35,6 @@ TEXT = array.TEXT
 STRIP = array.STRIP
 CONTACT = array.CONTACT
 PAD = array.PAD_OFFSET + array.CONTACT / 2     # gate contact centre beyond the diffusion
-PAD_FAR = PAD + 0.47                           # second gate contact on the same side
 
 box = array.box
 square = array.square
@@ -94,8 +93,8 @@ def gate_pad(cell, x, y, npc=True):
 class Device:
     """A MOSFET stack with horizontal gates, drawn from its lowest strip upwards.
 
-    gates holds (length, pad) for each gate from the bottom, pad being "left", "right",
-    "left far", "right far" or None. Every strip but the internal node of a series pair
+    gates holds (length, pad) for each gate from the bottom, pad being "left", "right" or
+    None. Every strip but the internal node of a series pair
     carries contacts and li. strips and pads give the centres that the wiring uses."""
 
     def __init__(self, cell, x, y, width, kind, gates, inner=()):
@@ -131,9 +130,8 @@ class Device:
             self.pads.append(None)
             box(cell, POLY, x0, y, x1, y + length)
             return
-        left = pad.startswith("left")
-        offset = PAD_FAR if pad.endswith("far") else PAD
-        px = self.x0 - offset if left else self.x1 + offset
+        left = pad == "left"
+        px = self.x0 - PAD if left else self.x1 + PAD
         py = y + length / 2
         box(cell, POLY, min(x0, px - 0.165), y, max(x1, px + 0.165), y + length)
         self.npc["left" if left else "right"].append(gate_pad(cell, px, py, False))
