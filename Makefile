@@ -50,13 +50,15 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-# the drawn sample array (build/layout/sample_array.gds), redrawn every time
+# the drawn sample array and strobe generator (build/layout/*.gds), redrawn every time
 layout: python
 	$(PYTHON) layout/sample_array.py
+	$(PYTHON) layout/strobe_generator.py
 
-# the layout picture of the design notes (doc/sample_array.png)
+# the layout pictures of the design notes (doc/sample_array.png, doc/strobe_generator.png)
 layout-image: layout
 	$(PYTHON) layout/plot.py build/layout/sample_array.gds doc/sample_array.png
+	$(PYTHON) layout/plot.py build/layout/strobe_generator.gds doc/strobe_generator.png
 
 # the routed controller of the design notes (doc/controller_routed.png), from the flow bench
 controller-image: python
