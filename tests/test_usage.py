@@ -28,6 +28,7 @@ MISSING_ARGUMENT = {
     "scripts/strobe_timing.py": [],
     "layout/plot.py": ["one.gds", "two.png", "three"],
     "layout/sample_array.py": ["one.gds", "two"],
+    "layout/strobe_generator.py": ["one.gds", "two"],
 }
 
 
@@ -52,7 +53,7 @@ def datasheet_run(folder):
 
 def blocked_output(folder):
     (folder / "file").write_text("")
-    return [str(folder / "file" / "sample_array.gds")]
+    return [str(folder / "file" / "block.gds")]
 
 
 BAD_INPUT = {
@@ -71,6 +72,7 @@ BAD_INPUT = {
     "scripts/strobe_timing.py": lambda folder: [str(CASES / "strobe_garbled")],
     "layout/plot.py": lambda folder: [str(garbled_gds(folder)), str(folder / "x.png")],
     "layout/sample_array.py": blocked_output,
+    "layout/strobe_generator.py": blocked_output,
 }
 
 
