@@ -62,9 +62,16 @@ xarray VIN BUS
 set num_threads=1
 option klu
 
-* first CLK125 edge after 12 ns, the rings having cleared with RUN low
+* first CLK125 edge after 12 ns, the rings having cleared with RUN low. The
+* run stops at the first point past that edge, which is all that the measure
+* needs.
 save v(CLK125) v(half)
+stop when time > 12n when v(CLK125) < v(half)
 tran 100p 24n
+delete all
+stop when v(CLK125) > v(half)
+resume
+delete all
 meas tran clock_edge when v(CLK125)=v(half) rise=1 td=12n
 alterparam tc = $&clock_edge
 reset

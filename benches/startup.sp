@@ -44,17 +44,26 @@ xarray VIN BUS
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + VDDD 0 sample_array
 
+* Device bypass skips the devices whose terminals have not moved.
+.options bypass=1
 .control
 set num_threads=1
 option klu
 save v(EN) v(VDDD) v(CKA) v(CKB) v(CLK125) v(RUN) v(STROBE0) v(STROBE1) v(STROBE2) v(STROBE3) v(STROBE4) v(STROBE5) v(STROBE6) v(STROBE7) v(STROBE8) v(STROBE9) v(STROBE10) v(STROBE11) v(STROBE12) v(STROBE13) v(STROBE14) v(STROBE15) v(STROBE16) v(STROBE17) v(STROBE18) v(STROBE19) v(STROBE20) v(STROBE21) v(STROBE22) v(STROBE23) v(STROBE24) v(STROBE25) v(STROBE26) v(STROBE27) v(STROBE28) v(STROBE29) v(STROBE30) v(STROBE31)
 
 * While the clock is parked its phase generator still forces time steps, so
-* the phase is held low until the restart, on the same 2 ns grid.
+* the phase is held low until the restart, on the same 2 ns grid. The time
+* step may then grow past 0.1 ns, up to a fiftieth of the run, and is held to
+* 0.1 ns again from 5 ns before the restart.
 stop when time > 170.8n
 tran 0.1n 334n
 delete all
 alter @v.xck.vphase[pulse] = [ 0 1 270n 100p 100p 0.9n 2n ]
+set nostepsizelimit
+stop when time > 265n
+resume
+delete all
+unset nostepsizelimit
 resume
 set wr_singlescale
 set wr_vecnames

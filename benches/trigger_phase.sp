@@ -30,8 +30,8 @@ xdut vin vth cka ckb clr ibias_trig trig vdd 0 trigger
 
 .control
 set num_threads=1
-* KLU: 281 s at ss_cold against 433 s without it (the latter in a loaded CI
-* run, 2026-12-21), with the same figures
+* KLU: 141 s at tt against 152 s without it, run side by side, with the same
+* figures
 option klu
 save v(trig) v(xdut.held) v(xdut.level)
 let slots = 40

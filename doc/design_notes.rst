@@ -688,6 +688,112 @@ and fixes, Strobe bench, earlier RUN). With that reverted, ``.ci/run`` on a clea
 fcf5db8 (2026-12-21) took 328.2 CPU minutes in 48 minutes, and its spec stage ran 2650 s.
 The longest simulation was the pulse record at tt, 917 s, and the inl bench at tt took 871 s. The README lists each bench.
 
+The largest benches were then timed again with ``signoff sim signoff/sumac_strobe.toml BENCH
+--corner CORNER`` on 2026-12-21. On the shared machine the same deck took up to 1.8 times as
+long from one run to the next, so every changed deck was run side by side with the unchanged one
+and the CPU seconds below are the user time of each whole command. Two changes were kept:
+
+* The start-up bench uses device bypass, and while the clock is parked ngspice may take steps
+  longer than 0.1 ns. The deck sets ngspice's nostepsizelimit after the stop at 170.8 ns and
+  clears it again at 265 ns, 5 ns before the restart, so the park takes 44 time points instead
+  of 950. The strobe counts and the restart figure stayed the same, and the ramp figure moved
+  by less than one time step (table below). That figure starts at the first time point after the
+  supply is within 0.1 % of its value, so it follows the steps near the end of the ramp. With
+  0.099 ns instead of 0.1 ns steps and nothing else changed, the unchanged bench gave 0.445 ns
+  at tt.
+* The RUN-sweep bench's first run, which only measures the first CLK125 edge after 12 ns, stops
+  at the first time point past that edge instead of running on to 24 ns. The swept run's output
+  file is the same to the last digit at ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - CPU seconds, before and after
+     - Figures before
+     - Figures after
+   * - startup
+     - tt
+     - 299 and 216
+     - ramp 0.431 ns, restart 1.949 ns, 0 and 0 strobe errors
+     - ramp 0.406 ns, restart 1.949 ns, 0 and 0 strobe errors
+   * - startup
+     - ss_cold
+     - 319 and 240
+     - ramp 0.473 ns, restart 2.195 ns, 0 and 0
+     - ramp 0.474 ns, restart 2.194 ns, 0 and 0
+   * - startup
+     - ff_hot
+     - 244 and 179
+     - ramp 0.388 ns, restart 1.881 ns, 0 and 0
+     - ramp 0.389 ns, restart 1.881 ns, 0 and 0
+   * - run_sweep
+     - ss_cold
+     - 310 and 297
+     - 0 stop errors, shortest strobe 1.841 ns, arm 0.197 to 3.799 ns, stop 0.208 to 3.798 ns
+     - the same
+   * - run_sweep
+     - ff_hot
+     - 271 and 258
+     - 0 stop errors, shortest strobe 1.932 ns, arm 0.199 to 3.799 ns, stop 0.202 to 3.802 ns
+     - the same
+
+Both should take about 6 CPU minutes off the CI run, a quarter of the start-up bench and 4 % of
+the RUN sweep. That is far short of what the next release needs. The rest of the time is spent
+where the figures are made:
+
+* The trigger bench spends 77 % of each transient in device evaluation and about 16 % in the
+  matrix (``rusage all`` of sample 1 at ss_cold), so KLU gives nothing there (23.7 s a sample
+  without it, 24.1 s with it for the transients). The DC offset sweeps take 0.5 to 4 s of a
+  sample of about 25 s.
+* The record's sine deck at ss_cold spends 325 of its 444 s in the readout, at about six time
+  points a nanosecond. After each 1 ps edge of the bench clock the step starts again from below
+  0.1 ps and can only double from one point to the next, so an edge costs 15 to 35 time points,
+  and 2912 of the readout's 9786 steps are shorter than 1 ps.
+* The inl bench at tt spends 134 s on the first level's 94.5 ns of running clock, and 157 s on
+  the first readout and the second level's 64 ns. Without KLU these took 232 and 274 s.
+* The latency bench at ss_cold takes 5084 time points for its 185 ns of running clock.
+
+Tried and not kept (runs of the deck from the signoff run folder, side by side, 2026-12-21,
+unless a signoff command is named):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and change
+     - CPU seconds, before and after
+     - Figures
+     - Why not kept
+   * - trigger, device bypass
+     - 37.3 and 33.5 at tt, 51.2 and 38.1 at ff_hot (``signoff sim signoff/sumac_strobe.toml trigger --corner tt --samples 2``, and the same at ff_hot), 29.0 and 19.8 for sample 1 at ss_cold
+     - Missed, false fires and offsets the same, fire_margin_mv 1.4 to 3.1 mV lower in each of the five samples and time_above_ns 10 ps lower in four of them
+     - In sample 1 at ss_cold, a largest step of 38, 39 or 41 ps instead of 40 ps moved fire_margin_mv by -0.7 to +0.7 mV and time_above_ns by 0 or -5 ps, against -1.4 mV and -10 ps with bypass. The shift from bypass is a bias, not noise.
+   * - trigger, device bypass in the DC sweeps only
+     - the sweeps 0.87 and 0.48 s a sample at tt, 0.54 and 0.40 at ff_hot, 3.96 and 2.77 at ss_cold
+     - the same to the last printed digit at every corner
+     - Under a CPU minute in CI.
+   * - trigger, KLU for the transients
+     - 23.7 and 24.1 for sample 1 at ss_cold
+     - the same
+     - No gain.
+   * - trigger, itl2 = 200 and itl4 = 30
+     - no change in gmin steps or iterations
+     - the same
+     - No gain.
+   * - trigger_phase, device bypass
+     - 178 and 131 at tt (``signoff sim signoff/sumac_strobe.toml trigger_phase --corner tt``)
+     - time_above_ns 2.8779 and 2.8679, fire_margin_mv 416.73 and 414.80, quiet_margin_mv 179.77 and 180.09
+     - The same bias as in the trigger bench, on a gated figure.
+   * - trigger_phase and run_sweep without KLU
+     - 141 and 152 at tt, 292.5 and 294 at ss_cold
+     - the same
+     - Slower or no gain.
+   * - record, bench clock source starting at its first used edge instead of at 0 (same waveform, no breakpoints during the acquisition)
+     - 444 and 443 for the sine deck at ss_cold (acquisition 120 and 114.5)
+     - not scored
+     - Under 1 %.
+
 The drawn sample array
 ----------------------
 
