@@ -15,7 +15,10 @@ Vth vth 0 0.2
 
 Vck_en ck_en 0 {vddd}
 xck ckp ckn ck_en clock_source
-Vbench_clk bench_clk 0 0
+* the bench clock, a digital node of the controller, held low
+Vbench_low bench_low 0 0
+abench_low [bench_low] [bench_clk] bench_low_bridge
+.model bench_low_bridge adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1p fall_delay=1p)
 Vselect clock_select 0 0
 
 * Two records. The first is armed at POST = 0, and the controller is reset

@@ -19,8 +19,16 @@ Vth vth 0 0.2
 * 76.5 ns and the handover 16 ns later, where it comes in the sine record.
 Vck_en ck_en 0 pwl(0 {vddd} 92.5n {vddd} 92.6n 0)
 xck ckp ckn ck_en clock_source
-Vbench_raw bench_raw 0 pulse(0 {vddd} 0 1p 1p 4n 8n)
-Bbench bench_clk 0 V = v(bench_raw)*u(time - 102n)
+* The bench clock is digital: a 125 MHz clock that the record bench writes
+* into bench_clock.txt (rising at 0, 8, 16 ns and so on), let through from
+* 102 ns, inside a low half of it.
+abench_raw [bench_raw] bench_clock
+.model bench_clock d_source(input_file="bench_clock.txt")
+Vbench_on bench_on_level 0 pwl(0 0 102n 0 102.001n {vddd})
+abench_on [bench_on_level] [bench_on] bench_on_bridge
+.model bench_on_bridge adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=1p fall_delay=1p)
+abench_gate [bench_raw bench_on] bench_clk bench_gate
+.model bench_gate d_and(rise_delay=1p fall_delay=1p)
 Vselect clock_select 0 pwl(0 0 92n 0 92.001n {vddd})
 
 * Input through 50 ohm: the 0.1 V baseline with one pulse of 2.1 ns at half

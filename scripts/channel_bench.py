@@ -24,8 +24,23 @@ set numdgt=10
 """
 
 
+# The record decks' 125 MHz bench clock, a digital stimulus that runs long enough for every
+# deck's readout
+BENCH_CLOCK_PERIOD_NS = 8.0
+BENCH_CLOCK_END_NS = 2000.0
+
+
 class BenchError(Exception):
     pass
+
+
+def bench_clock_text(period_ns=BENCH_CLOCK_PERIOD_NS, end_ns=BENCH_CLOCK_END_NS):
+    """A d_source file of a clock that rises at 0 and every period after, high for half of it."""
+    lines = ["* bench clock for the record decks, written by scripts/channel_bench.py"]
+    edges = int(round(2 * end_ns / period_ns))
+    for edge in range(edges + 1):
+        lines.append(f"{edge * period_ns / 2:.1f}e-9 {'1' if edge % 2 == 0 else '0'}s")
+    return "\n".join(lines) + "\n"
 
 
 def run_folder(argv, description, wave_file):
@@ -109,10 +124,11 @@ def supply_level():
 
 
 def prepare(work):
-    """A run folder with the project's .spiceinit and the link ./root to the project."""
+    """A run folder with the project's .spiceinit, the bench clock and the link ./root to the project."""
     work = pathlib.Path(work)
     work.mkdir(parents=True, exist_ok=True)
     (work / ".spiceinit").write_text(SPICEINIT)
+    (work / "bench_clock.txt").write_text(bench_clock_text())
     link = work / "root"
     if not link.is_symlink():
         link.symlink_to(ROOT)

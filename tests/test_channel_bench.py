@@ -90,3 +90,19 @@ def test_sampling_edge_before_the_waveform_fails():
     time = np.linspace(0.0, 1e-9, 11)
     with pytest.raises(channel_bench.BenchError):
         channel_bench.adc_points(time, [0.1e-9])
+
+
+def test_bench_clock_rises_every_period_and_is_high_for_half_of_it():
+    lines = [line.split() for line in channel_bench.bench_clock_text(8.0, 20.0).splitlines()
+             if not line.startswith("*")]
+    times = [float(time) for time, _ in lines]
+    levels = [level for _, level in lines]
+    assert times == pytest.approx([0.0, 4e-9, 8e-9, 12e-9, 16e-9, 20e-9])
+    assert levels == ["1s", "0s", "1s", "0s", "1s", "0s"]
+
+
+def test_prepared_folder_holds_the_bench_clock(tmp_path):
+    channel_bench.prepare(tmp_path)
+    text = (tmp_path / "bench_clock.txt").read_text()
+    assert text.splitlines()[1:3] == ["0.0e-9 1s", "4.0e-9 0s"]
+    assert float(text.splitlines()[-1].split()[0]) >= 1.7e-6

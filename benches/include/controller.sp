@@ -1,15 +1,17 @@
 * Acquisition controller through d_cosim in Icarus, buffered by kit inverters
 * Build build/cosim/acq_controller.vvp first (make cosim). Bridges get explicit
-* delays and edges, because XSPICE defaults them to 1 ns. BENCH_CLK replaces
-* CLK125 while SELECT is high.
+* delays and edges, because XSPICE defaults them to 1 ns. BENCH_CLK, a digital
+* node, replaces CLK125 while SELECT is high. It stays digital because an
+* analog clock with the sharp edges that the co-simulation needs collapses the
+* time step at each of its edges through the whole readout.
 .subckt controller CLK125 BENCH_CLK SELECT TRIG RST_N ARM FORCE POST1 POST0
 + RUN CLR PRE RDEN SAMPLE RADDR4 RADDR3 RADDR2 RADDR1 RADDR0 BUSY VDD VSS
 
-abridge_in [CLK125 BENCH_CLK SELECT RST_N ARM FORCE POST1 POST0 TRIG]
-+ [d_clk125 d_bench_clk d_select d_rst_n d_arm d_force d_post1 d_post0 d_trig] controller_in
+abridge_in [CLK125 SELECT RST_N ARM FORCE POST1 POST0 TRIG]
++ [d_clk125 d_select d_rst_n d_arm d_force d_post1 d_post0 d_trig] controller_in
 .model controller_in adc_bridge(in_low={0.5*vddd} in_high={0.5*vddd} rise_delay=10p fall_delay=10p)
 
-acore [d_clk125 d_bench_clk d_select d_rst_n d_arm d_force d_post1 d_post0 d_trig]
+acore [d_clk125 BENCH_CLK d_select d_rst_n d_arm d_force d_post1 d_post0 d_trig]
 + [d_run d_clr d_pre d_rden d_sample d_a4 d_a3 d_a2 d_a1 d_a0 d_busy] controller_core
 .model controller_core d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/acq_controller.vvp"] delay=10p
 
