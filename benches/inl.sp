@@ -71,7 +71,8 @@ xia3 addrb3 0 0 vddd vddd raddr3 sky130_fd_sc_hd__inv_2
 xia4 addrb4 0 0 vddd vddd raddr4 sky130_fd_sc_hd__inv_2
 
 * channel blocks
-xclock ckp ckn ibias_ck cka ckb vdd 0 clock_receiver
+* skew trim at its centre, code 32
+xclock ckp ckn ibias_ck 0 0 0 0 0 vddd cka ckb vdd 0 clock_receiver
 
 xstrobe cka ckb run clk125
 + strobe0 strobe1 strobe2 strobe3 strobe4 strobe5 strobe6 strobe7

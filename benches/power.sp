@@ -27,7 +27,8 @@ Vpre_en pre 0 0
 Vaddr raddr 0 0
 Vsample sample 0 0
 
-xdut vin ckp ckn vth vpre ibias_ck ibias_trig ibias_rd run clr
+* skew trim at its centre, code 32
+xdut vin ckp ckn vth vpre ibias_ck ibias_trig ibias_rd 0 0 0 0 0 vddd run clr
 + raddr raddr raddr raddr raddr rden pre clk125 trig vout vdd vddd 0 sumac_strobe
 
 xadc vout sample vadc vdd 0 adc_load

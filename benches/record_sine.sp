@@ -46,7 +46,8 @@ Vpost0 post0 0 {vddd}
 xctl clk125 bench_clk clock_select trig rst_n arm force post1 post0 run clr pre rden sample
 + raddr4 raddr3 raddr2 raddr1 raddr0 busy vddd 0 controller
 
-xdut vin ckp ckn vth vpre ibias_ck ibias_trig ibias_rd run clr
+* skew trim at its centre, code 32
+xdut vin ckp ckn vth vpre ibias_ck ibias_trig ibias_rd 0 0 0 0 0 vddd run clr
 + raddr0 raddr1 raddr2 raddr3 raddr4 rden pre clk125 trig vout vdd vddd 0 sumac_strobe
 
 xadc vout sample vadc vdd 0 adc_load

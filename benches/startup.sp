@@ -13,7 +13,8 @@ Ibias VDD ibias pwl(0 0 100n 10u)
 Ven en 0 pwl(0 1 170.5n 1 170.6n 0 270.5n 0 270.6n 1)
 xck CKP CKN en clock_source
 
-xrx CKP CKN ibias CKA CKB VDD 0 clock_receiver
+* skew trim at its centre, code 32
+xrx CKP CKN ibias 0 0 0 0 0 VDDD CKA CKB VDD 0 clock_receiver
 * trigger latch clock gates, estimate
 Ctrig_a CKA 0 20f
 Ctrig_b CKB 0 20f

@@ -11,7 +11,8 @@ Itr vdd ibias_trig 10u
 Ven en 0 {vdd}
 .include $ROOT/benches/include/clock_source.sp
 xck ckp ckn en clock_source
-xrx ckp ckn ibias_ck cka ckb vdd 0 clock_receiver
+* skew trim at its centre, code 32
+xrx ckp ckn ibias_ck 0 0 0 0 0 vddd cka ckb vdd 0 clock_receiver
 * strobe generator clock pins, estimate
 Cloada cka 0 80f
 Cloadb ckb 0 80f

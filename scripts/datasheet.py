@@ -66,6 +66,11 @@ PARAMETERS = {
     "trig_mtbf": "MTBF of the TRIG chain",
     "trigger_offset": "Trigger offset at VTH 0.25 V",
     "trigger_time_above": "Least time above the decision level",
+    "receiver_skew": "Clock receiver even/odd skew",
+    "receiver_slope": "Least slope at the clock chain inputs",
+    "receiver_trim_range": "Skew trim range either side of code 32",
+    "receiver_trim_step": "Largest skew trim step",
+    "receiver_trim_reversals": "Skew trim steps that do not raise the skew",
 }
 
 WHERE = re.compile(r"(?P<corner>\w+)(?P<conditions>(?: \w+=[-+.\w]+)*)"

@@ -1,9 +1,9 @@
 * SUMAC-STROBE channel top level
 
-.subckt sumac_strobe VIN CKP CKN VTH VPRE IBIAS_CK IBIAS_TRIG IBIAS_RD RUN CLR
+.subckt sumac_strobe VIN CKP CKN VTH VPRE IBIAS_CK IBIAS_TRIG IBIAS_RD TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 RUN CLR
 + RADDR0 RADDR1 RADDR2 RADDR3 RADDR4 RDEN PRE CLK125 TRIG VOUT VDD VDDD VSS
 
-xclock CKP CKN IBIAS_CK CKA CKB VDD VSS clock_receiver
+xclock CKP CKN IBIAS_CK TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CKA CKB VDD VSS clock_receiver
 
 xstrobe CKA CKB RUN CLK125
 + STROBE0 STROBE1 STROBE2 STROBE3 STROBE4 STROBE5 STROBE6 STROBE7

@@ -33,7 +33,7 @@ ARRAY_ALONE = """* The cells of bench bandwidth
 """
 SCHEMATIC = """* The cells of bench trigger
 * clock_receiver
-.subckt clock_receiver CKP CKN IBIAS CKA CKB VDD VSS
+.subckt clock_receiver CKP CKN IBIAS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 CKA CKB VDD VSS
 .ends
 * trigger
 .subckt trigger VIN VTH CKA CKB CLR IBIAS TRIG VDD VSS

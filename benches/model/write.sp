@@ -11,7 +11,8 @@ Ibias VDD ibias 10u
 Ven en 0 1
 xck CKP CKN en clock_source
 
-xrx CKP CKN ibias CKA CKB VDD 0 clock_receiver
+* skew trim at its centre, code 32
+xrx CKP CKN ibias 0 0 0 0 0 VDDD CKA CKB VDD 0 clock_receiver
 
 * The trigger loads VIN with its first pair and the clock with its latches. Its
 * threshold is the record bench's, and CLR holds its latch clear.
