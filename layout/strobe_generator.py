@@ -175,32 +175,40 @@ QB_LANE = 1.90                  # met3, in end-block slots
 N_EDGE = 3.675                  # n devices of the end block's gates end here
 P_EDGE = 4.77                   # and p devices start here
 
+# Clock spines on met5, 2 um wide, in two bands along the row: above the flip-flops
+# ring A's CK and ring B's CKN, below them ring B's CK and ring A's CKN. The two
+# spines of a band switch in phase, so the coupling between them draws no charge,
+# and the bands lie 8 um apart, out of each other's reach. A stage's clock columns
+# then run only from its flip-flop's gates out to the band.
+SPINE_WIDTH = 2.0
+SPINE_GAP = 3.0                 # between the spines of a band
+UPPER_NEAR = 8.7                # ring A's CK, clear of the flip-flop's CKN met4 at 4.28
+LOWER_NEAR = -1.3               # ring B's CK, clear of the flip-flop's CKN met4 at 0.64
+STAGE_TOP = 15.6                # the row's top edge, above the upper band and the buffers
+
 # floorplan of the row, in um below the top edge, where the sample array abuts
 CELLS = 32
 VDD_LINE = (-0.5, 0.0)          # met2, shared with the array's bottom rail
-STAGE_Y = -23.8                 # the stage's own origin, 13 um below the tap zone's top
-VSS_LINE = (STAGE_Y - 5.0, STAGE_Y - 4.2)   # met2
+STAGE_Y = -STAGE_TOP            # the stage's own origin
+_far = SPINE_WIDTH + SPINE_GAP
+SPINES = [("cka_p", STAGE_Y + UPPER_NEAR), ("ckb_n", STAGE_Y + UPPER_NEAR + _far),
+          ("ckb_p", STAGE_Y + LOWER_NEAR), ("cka_n", STAGE_Y + LOWER_NEAR - _far)]
+SPINES = [(name, y - SPINE_WIDTH / 2, y + SPINE_WIDTH / 2) for name, y in SPINES]
+LOW = min(y0 for name, y0, y1 in SPINES) - 0.3
+VSS_LINE = (LOW - 0.8, LOW)     # met2
 # Tracks along the row on met2. The wrap from A15 to A0 runs 1.2 um clear of the
 # others, so that its length of coupling does not slow A15's Q.
-TRACKS = dict(runa=STAGE_Y - 5.5, runb=STAGE_Y - 6.0, link_a=STAGE_Y - 6.5, link_b=STAGE_Y - 7.0,
-              wrap=STAGE_Y - 8.5)
-PIN_BOTTOM = STAGE_Y - 8.7
+TRACKS = dict(runa=LOW - 1.3, runb=LOW - 1.8, link_a=LOW - 2.3, link_b=LOW - 2.8, wrap=LOW - 4.3)
+PIN_BOTTOM = LOW - 4.5
 UPPER = dict(ck=-1.40, ckn=-0.95)  # met2, gated clocks from the logic slots to the RUN registers
 LEFT_LANE = 0.80
-END_LEFT = -15 * PITCH          # left edge of the block
-# Clock spines on met5, driven from the buffers beside the start dummy: the two
-# CKN spines over the tap zone, the two CK spines below the tracks, each pair 6 um
-# apart because it is in antiphase. Each column crosses only the other ring's
-# spine of its phase. Under the end block, left of the buffers, the spines narrow
-# to met5's least width.
-SPINES = [("ckb_n", -3.5, -0.5), ("cka_n", -12.5, -9.5),
-          ("cka_p", PIN_BOTTOM - 5.5, PIN_BOTTOM - 2.5), ("ckb_p", PIN_BOTTOM - 14.5, PIN_BOTTOM - 11.5)]
-BRANCH_WIDTH = 1.6
+END_LEFT = -11 * PITCH          # left edge of the block
+END_RIGHT = (CELLS + 5) * PITCH  # right edge, past ring B's dummy flip-flops
 # Ring A's spines carry the divider's and the enable register's wiring, which the
 # dummy flip-flops on ring B do not; ring B's spines run on past the end dummy to
 # balance the extracted capacitance.
-TRIM = dict(ckb_p=22.0, ckb_n=16.0)
-BOTTOM = min(y0 for name, y0, y1 in SPINES)
+TRIM = dict(ckb_p=0.0, ckb_n=0.0)
+BOTTOM = PIN_BOTTOM
 
 
 def rail(cell, device, kind):
@@ -360,17 +368,19 @@ def draw_flop(layout):
         q_x.append(x)
     horizontal(cell, MET2, q_track, *q_x)
 
-    # clocks: CK on met3, CKN on met4
+    # clocks: CK on met3, CKN on met4, each column from its lowest gate to its highest
     bottom = -0.6
     clock_stack(cell, shared_ck, MET3)
     for pad in (pass_n.pads[0], hold_p.pads[1]):
         clock_stack(cell, pad, MET3)
         horizontal(cell, MET3, pad[1], pad[0], CK_COLUMN, 0.37)
-    vertical(cell, MET3, CK_COLUMN, bottom, hold_p.pads[1][1] + 0.185, 0.37)
+    ck_low = shared_ck[1] - 0.185
+    vertical(cell, MET3, CK_COLUMN, ck_low, hold_p.pads[1][1] + 0.185, 0.37)
     for pad in (master_n.pads[1], keeper_p.pads[1], pass_p.pads[0], hold_n.pads[1]):
         clock_stack(cell, pad, MET4)
         horizontal(cell, MET4, pad[1], pad[0], CKN_COLUMN, 0.33)
-    vertical(cell, MET4, CKN_COLUMN, bottom, hold_n.pads[1][1] + 0.165, 0.33)
+    ckn_low = master_n.pads[1][1] - 0.165
+    vertical(cell, MET4, CKN_COLUMN, ckn_low, hold_n.pads[1][1] + 0.165, 0.33)
 
     # inputs down to the row below
     for pad in (master_n.pads[0], master_p.pads[0]):
@@ -378,7 +388,8 @@ def draw_flop(layout):
 
     return cell, dict(db=(master_n.pads[0][0], master_p.pads[0][0]), q=q_x, q_track=q_track,
                       qb_track=qb_above, qb_lane=lane, qb_left=(hold_n.x0 + hold_n.x1) / 2,
-                      bottom=bottom, top_clock=hold_p.pads[1][1])
+                      bottom=bottom, top_clock=hold_p.pads[1][1], ck_low=ck_low, ckn_low=ckn_low,
+                      ckn_top=hold_n.pads[1][1] + 0.165, ck_exit=hold_p.pads[1])
 
 
 def draw_stage(layout, flop, pins):
@@ -475,11 +486,11 @@ def draw_stage(layout, flop, pins):
         vertical(cell, MET1, x, y, local(PIN_BOTTOM))
     via2(cell, Q_COLUMN, pins["q_track"])
     vertical(cell, MET3, Q_COLUMN, pins["q_track"], local(PIN_BOTTOM), 0.37)
-    clock_columns(cell, pins)
 
     supplies(cell, local(VSS_LINE[0]), top)
     return cell, dict(p=gate_pads[1][0], i=gate_pads[0][0], run=gate_pads[2][0], l=load_pad[0],
-                      top=top, strobe=strobe_x, strobeb=strobeb_x, db=DB_TRACK)
+                      top=top, strobe=strobe_x, strobeb=strobeb_x, db=DB_TRACK, ck_low=pins["ck_low"],
+                      top_clock=pins["top_clock"])
 
 
 def local(y):
@@ -559,12 +570,13 @@ def slot_supplies(cell):
     via1(cell, sum(VDD_COLUMN) / 2, local(sum(VDD_LINE) / 2), False)
 
 
-def column_end(phase):
-    """Where CK ("p") columns end below the stage, or CKN ("n") columns above it: past
-    both rings' spines of that phase, so that both rings' columns are alike."""
-    if phase == "p":
-        return min(y0 for name, y0, y1 in SPINES if name.endswith(phase))
-    return max(y1 for name, y0, y1 in SPINES if name.endswith(phase))
+def spine_y(name):
+    """The centre of a spine in a stage's or slot's own coordinates."""
+    return next(local((y0 + y1) / 2) for spine, y0, y1 in SPINES if spine == name)
+
+
+def upper(name):
+    return spine_y(name) > 0
 
 
 def spine_via(cell, x, y, from_met3):
@@ -575,23 +587,30 @@ def spine_via(cell, x, y, from_met3):
     square(cell, VIA4, x, y, 0.8)
 
 
-def clock_columns(cell, pins, inverted=False):
-    """The flip-flop's CK column (met3) down to the CK spines and its CKN column (met4)
-    up to the CKN spines; inverted, the other way round, for a flip-flop clocked on
-    the opposite phases."""
-    ck_end, ckn_end = local(column_end("p")), local(column_end("n"))
-    if inverted:
-        ck_end, ckn_end = ckn_end, ck_end
-    vertical(cell, MET3, CK_COLUMN, pins["bottom"] if not inverted else pins["top_clock"], ck_end, 0.37)
-    vertical(cell, MET4, CKN_COLUMN, pins["top_clock"] if not inverted else pins["bottom"], ckn_end, 0.33)
+def clock_wiring(cell, pins, ck, ckn):
+    """A flip-flop's CK and CKN out to the named spines, which lie in opposite bands.
+    CK leaves upwards on met4 from the slave keeper's gate, or downwards on its met3
+    column; CKN goes on up or down on its met4 column."""
+    y = spine_y(ck)
+    if upper(ck):
+        x, start = pins["ck_exit"]
+        square(cell, VIA3, x, start, 0.2)
+        box(cell, MET3, x - 0.185, start - 0.185, x + 0.19, start + 0.19)
+        vertical(cell, MET4, x, start - 0.165, y, 0.33)
+        spine_via(cell, x, y, False)
+    else:
+        vertical(cell, MET3, CK_COLUMN, pins["ck_low"], y, 0.37)
+        spine_via(cell, CK_COLUMN, y, True)
+    y = spine_y(ckn)
+    vertical(cell, MET4, CKN_COLUMN, pins["ckn_top"] if upper(ckn) else pins["ckn_low"], y, 0.33)
+    spine_via(cell, CKN_COLUMN, y, False)
 
 
-def spine_clocks(cell, pins, ck, ckn):
-    """A flip-flop's CK and CKN columns to the named spines."""
-    spine = {name: local((y0 + y1) / 2) for name, y0, y1 in SPINES}
-    clock_columns(cell, pins, ck.endswith("n"))
-    spine_via(cell, CK_COLUMN, spine[ck], True)
-    spine_via(cell, CKN_COLUMN, spine[ckn], False)
+def draw_clocks(layout, pins, ring):
+    """A ring stage's clock columns and spine vias, placed with every stage of the ring."""
+    cell = layout.create_cell(f"strobe_clocks_{ring}")
+    clock_wiring(cell, pins, f"ck{ring}_p", f"ck{ring}_n")
+    return cell
 
 
 def draw_flop_slot(layout, flop, pins, name, clocks, db=None, q=None, qb=None):
@@ -607,7 +626,7 @@ def draw_flop_slot(layout, flop, pins, name, clocks, db=None, q=None, qb=None):
     if db is not None:
         pin_down(cell, pins["db"][0], DB_TRACK, db)
     if clocks:
-        spine_clocks(cell, pins, *clocks)
+        clock_wiring(cell, pins, *clocks)
     else:
         for x, metal, track in ((CK_COLUMN, MET3, UPPER["ck"]), (CKN_COLUMN, MET4, UPPER["ckn"])):
             y = local(track)
@@ -665,10 +684,9 @@ def draw_logic(layout, name, enable):
         x, y = p.strip_contact(cell, 1, p.x0 + 0.2)
         horizontal(cell, MET1, y, pads[0][0], x)
         vertical(cell, MET1, pads[0][0], pads[0][1], y)
-    spine = {name: local((y0 + y1) / 2) for name, y0, y1 in SPINES}
-    stack(cell, *pads[1])
-    vertical(cell, MET3, pads[1][0], pads[1][1], local(column_end("p")), 0.37)
-    spine_via(cell, pads[1][0], spine[f"ck{ring}_p"], True)
+    stack(cell, *pads[1], True)
+    vertical(cell, MET3, pads[1][0], pads[1][1], spine_y(f"ck{ring}_p"), 0.37)
+    spine_via(cell, pads[1][0], spine_y(f"ck{ring}_p"), True)
 
     # delay chain, 0.3 ns at ss_cold: two long inverters, then CK and CKN
     previous = out_y
@@ -688,19 +706,23 @@ def draw_logic(layout, name, enable):
 
 
 def draw_buffers(layout, ring):
-    """A ring's two clock buffers in one slot, the second (8/16 um) above the first
-    (12/24 um), each a column of fingers on shared poly lines; met3 straps take their
-    outputs to the spines, and the input comes up from the block's lower edge."""
+    """A ring's two clock buffers in one slot, the first (12/24 um) and the second
+    (8/16 um) each a column of fingers on shared poly lines, with the buffer of each
+    output on the side of its spine's band. met3 straps take the outputs to the
+    spines. The input comes up from the block's lower edge on met4 and enters the
+    first buffer between the same two finger places in both rings' slots, so that
+    CKA and CKB carry equal wires."""
     cell = layout.create_cell(f"strobe_clock_{ring}")
     slot_supplies(cell)
-    spine = {name: local((y0 + y1) / 2) for name, y0, y1 in SPINES}
-    pad_x = 4.07
+    pad_x, input_x = 4.07, 8.60
     first = [(3.0, 3.0)] * 4 + [(None, 3.0)] * 4
     second = [(2.66, 3.2), (2.67, 3.2), (2.67, 3.2), (None, 3.2), (None, 3.2)]
+    order = [(1, second, 2.40, 6.00), (0, first, 1.30, 7.00)]
+    if not upper(f"ck{ring}_p"):
+        order.reverse()
     straps = {}
     y = 11.80
-    for stage, fingers, strap_n, strap_p, net in (
-            (1, second, 2.40, 6.00, f"ck{ring}_p"), (0, first, 1.30, 7.00, f"ck{ring}_n")):
+    for stage, fingers, strap_n, strap_p in order:
         pads, outputs = [], []
         for n_width, p_width in fingers:
             p = Device(cell, 4.60, y, p_width, "p", [(0.15, None)])
@@ -725,24 +747,32 @@ def draw_buffers(layout, ring):
 
     # The first buffer's output into the second one's input line, over the second
     # one's straps on met4.
-    top_pad, bottom_pad = straps[0][3][0], straps[1][3][-1]
-    join = (top_pad + bottom_pad) / 2
+    first_pads, second_pads = straps[0][3], straps[1][3]
+    near = min(second_pads, key=lambda pad: min(abs(pad - first_pads[0]), abs(pad - first_pads[-1])))
+    join = (near + min((first_pads[0], first_pads[-1]), key=lambda pad: abs(pad - near))) / 2
     for stage in (0, 1):
         strap_n, strap_p, outputs, _ = straps[stage]
-        net = spine[f"ck{ring}_n" if stage == 0 else f"ck{ring}_p"]
-        start = outputs[-1] - 0.185 if stage == 0 else outputs[0] + 0.185
+        net = spine_y(f"ck{ring}_n" if stage == 0 else f"ck{ring}_p")
         for x in (strap_n, strap_p):
-            vertical(cell, MET3, x, start, local(column_end("n" if stage == 0 else "p")), 0.6)
+            reach = [net, outputs[0] + 0.185, outputs[-1] - 0.185]
+            if stage == 0 and x == strap_p:
+                reach += [join - 0.19, join + 0.19]
+            vertical(cell, MET3, x, min(reach), max(reach), 0.6)
             spine_via(cell, x, net, True)
     via3(cell, straps[0][1], join)
     horizontal(cell, MET4, join, pad_x, straps[0][1], 0.33)
     stack(cell, pad_x, join, True)
     via3(cell, pad_x, join)
-    vertical(cell, MET1, pad_x, join, bottom_pad)
+    vertical(cell, MET1, pad_x, join, near)
 
-    # input from the block's lower edge
-    vertical(cell, MET1, pad_x, straps[0][3][-1], local(BOTTOM))
-    return cell, pad_x
+    # input from the block's lower edge, into the gap between the fingers at 4.42 and 5.65
+    entry = 5.40
+    assert min(first_pads) < entry < max(first_pads)
+    vertical(cell, MET4, input_x, local(BOTTOM), entry, 0.33)
+    horizontal(cell, MET4, entry, pad_x, input_x + 0.165, 0.33)
+    stack(cell, pad_x, entry, True)
+    via3(cell, pad_x, entry)
+    return cell, input_x
 
 
 def draw_end(layout, top, flop, pins):
@@ -761,13 +791,14 @@ def draw_end(layout, top, flop, pins):
         cell, pad_x = draw_buffers(layout, ring)
         place(cell, x["clock_" + ring])
         edge = x["clock_" + ring] + pad_x
-        label(top, MET1, f"CK{ring.upper()}", edge - 0.13, BOTTOM, edge + 0.13, BOTTOM + 0.3)
+        label(top, MET4, f"CK{ring.upper()}", edge - 0.165, BOTTOM, edge + 0.165, BOTTOM + 0.33)
 
     # Dummy loads on ring B's spines for the flip-flops on ring A's, one of them on
-    # the inverted phase as the enable register is.
+    # the inverted phase as the enable register is. They sit past the end dummy, so
+    # that ring B's spines are as long as ring A's.
     for index in range(4):
         clocks = ("ckb_n", "ckb_p") if index == 3 else ("ckb_p", "ckb_n")
-        place(draw_flop_slot(layout, flop, pins, f"dummy{index}", clocks, db="vss"), END_LEFT + index * PITCH)
+        place(draw_flop_slot(layout, flop, pins, f"dummy{index}", clocks, db="vss"), (CELLS + 1 + index) * PITCH)
 
     # divider, enable, RUN registers
     place(draw_flop_slot(layout, flop, pins, "div0", ("cka_p", "cka_n"), db="runa", qb="link_a"), x["div0"])
@@ -827,7 +858,8 @@ def draw_end(layout, top, flop, pins):
                           ("q0b", "div0", pins["qb_track"]), ("q1b", "div1", pins["qb_track"])):
         text = db.DText(name, db.DTrans(db.DVector(x[slot] + 3.5, STAGE_Y + y)))
         top.shapes(layout.layer(MET2[0], TEXT)).insert(text)
-    return dict(runa=x["logic_a"] + LEFT_LANE, runb=x["logic_b"] + LEFT_LANE, branch=x["clock_a"])
+    return dict(runa=x["logic_a"] + LEFT_LANE, runb=x["logic_b"] + LEFT_LANE,
+                a=(x["div0"], (CELLS - 2) * PITCH), b=(x["logic_b"], END_RIGHT - PITCH))
 
 
 def tap_x():
@@ -846,25 +878,25 @@ def draw():
     top = layout.create_cell("strobe_generator")
     flop, pins = draw_flop(layout)
     stage, spins = draw_stage(layout, flop, pins)
+    clocks = {ring: draw_clocks(layout, pins, ring) for ring in "ab"}
     starts = draw_end(layout, top, flop, pins)
-    draw_row(top, stage, spins, starts)
+    draw_row(top, stage, spins, clocks, starts)
     for cell in layout.each_cell():
         close_gaps(cell, NPC, 0.27)
     return layout
 
 
-def draw_row(top, stage, spins, starts):
+def draw_row(top, stage, spins, clocks, starts):
     """The 32 stages and the two end dummies, their tracks, spines and taps; starts
-    holds where the end block's run lines and full-width spines begin."""
+    holds where the end block's run lines and each ring's spines begin."""
     spine = {name: (y0 + y1) / 2 for name, y0, y1 in SPINES}
-    right = (CELLS + 1) * PITCH
 
-    # supply lines and spines
-    horizontal(top, MET2, sum(VDD_LINE) / 2, END_LEFT, right, VDD_LINE[1] - VDD_LINE[0])
-    horizontal(top, MET2, sum(VSS_LINE) / 2, END_LEFT, right, VSS_LINE[1] - VSS_LINE[0])
+    # supply lines and spines, each spine from its ring's first slot to its last
+    horizontal(top, MET2, sum(VDD_LINE) / 2, END_LEFT, END_RIGHT, VDD_LINE[1] - VDD_LINE[0])
+    horizontal(top, MET2, sum(VSS_LINE) / 2, END_LEFT, END_RIGHT, VSS_LINE[1] - VSS_LINE[0])
     for name, y0, y1 in SPINES:
-        box(top, MET5, starts["branch"], y0, right + TRIM.get(name, 0.0), y1)
-        horizontal(top, MET5, (y0 + y1) / 2, END_LEFT, starts["branch"], BRANCH_WIDTH)
+        first, last = starts[name[2]]
+        box(top, MET5, first + 1.5, y0, last + 6.0 + TRIM.get(name, 0.0), y1)
 
     def pin_via(x, track):
         via1(top, x, TRACKS[track] if track in TRACKS else sum(VSS_LINE) / 2)
@@ -881,17 +913,19 @@ def draw_row(top, stage, spins, starts):
         via1(top, x0 + sum(VDD_COLUMN) / 2, sum(VDD_LINE) / 2)
 
         # Clocks from the ring's spines. The dummies hold CK low and CKN high, so that
-        # their latches keep a full-swing state and load no spine.
+        # their latches keep a full-swing state and load no spine: the flip-flop's CK
+        # column goes on down to the VSS line and its CKN column up to the VDD line.
         if dummy:
-            via2(top, x0 + CK_COLUMN, sum(VSS_LINE) / 2)
+            y = sum(VSS_LINE) / 2
+            vertical(top, MET3, x0 + CK_COLUMN, STAGE_Y + spins["ck_low"], y, 0.37)
+            via2(top, x0 + CK_COLUMN, y)
             y = sum(VDD_LINE) / 2
-            vertical(top, MET4, x0 + CKN_COLUMN, column_end("n"), y, 0.33)
+            vertical(top, MET4, x0 + CKN_COLUMN, STAGE_Y + spins["top_clock"], y, 0.33)
             via3(top, x0 + CKN_COLUMN, y)
             via2(top, x0 + CKN_COLUMN, y)
             box(top, MET3, x0 + CKN_COLUMN - 0.25, y - 0.25, x0 + CKN_COLUMN + 0.25, y + 0.25)
         else:
-            spine_via(top, x0 + CK_COLUMN, spine[f"ck{ring}_p"], True)
-            spine_via(top, x0 + CKN_COLUMN, spine[f"ck{ring}_n"], False)
+            top.insert(db_inst(clocks[ring], x0, STAGE_Y))
 
         # Inputs. The dummies' inputs are tied to VSS, and the stage after B15
         # loads qb15 with its dummy pair as the wrap would.
