@@ -181,16 +181,15 @@ P_EDGE = 4.77                   # and p devices start here
 # and the bands lie 8 um apart, out of each other's reach. A stage's clock columns
 # then run only from its flip-flop's gates out to the band.
 SPINE_WIDTH = 2.0
-SPINE_GAP = 3.0                 # between the spines of a band
+SPINE_GAP = 4.0                 # between the spines of a band
 UPPER_NEAR = 8.7                # ring A's CK, clear of the flip-flop's CKN met4 at 4.28
-LOWER_NEAR = -1.3               # ring B's CK, clear of the flip-flop's CKN met4 at 0.64
-STAGE_TOP = 15.6                # the row's top edge, above the upper band and the buffers
+LOWER_NEAR = -1.5               # ring B's CK, clear of the flip-flop's CKN met4 at 0.64
 
 # floorplan of the row, in um below the top edge, where the sample array abuts
 CELLS = 32
 VDD_LINE = (-0.5, 0.0)          # met2, shared with the array's bottom rail
-STAGE_Y = -STAGE_TOP            # the stage's own origin
 _far = SPINE_WIDTH + SPINE_GAP
+STAGE_Y = -(UPPER_NEAR + _far + SPINE_WIDTH / 2 + 0.9)     # the stage's own origin, from the top edge
 SPINES = [("cka_p", STAGE_Y + UPPER_NEAR), ("ckb_n", STAGE_Y + UPPER_NEAR + _far),
           ("ckb_p", STAGE_Y + LOWER_NEAR), ("cka_n", STAGE_Y + LOWER_NEAR - _far)]
 SPINES = [(name, y - SPINE_WIDTH / 2, y + SPINE_WIDTH / 2) for name, y in SPINES]
@@ -202,12 +201,12 @@ TRACKS = dict(runa=LOW - 1.3, runb=LOW - 1.8, link_a=LOW - 2.3, link_b=LOW - 2.8
 PIN_BOTTOM = LOW - 4.5
 UPPER = dict(ck=-1.40, ckn=-0.95)  # met2, gated clocks from the logic slots to the RUN registers
 LEFT_LANE = 0.80
-END_LEFT = -11 * PITCH          # left edge of the block
-END_RIGHT = (CELLS + 5) * PITCH  # right edge, past ring B's dummy flip-flops
-# Ring A's spines carry the divider's and the enable register's wiring, which the
-# dummy flip-flops on ring B do not; ring B's spines run on past the end dummy to
-# balance the extracted capacitance.
-TRIM = dict(ckb_p=0.0, ckb_n=0.0)
+END_LEFT = -15 * PITCH          # left edge of the block
+END_RIGHT = (CELLS + 1) * PITCH  # right edge
+# Extra spine length that balances the rings' extracted clock wiring, at the spine's
+# left end for ring B and its right end for ring A. Ring A's CKN spine lies over the
+# stages' input stubs, and ring B's over the open tap zone.
+TRIM = dict(cka_p=(40.0, 14.0), ckb_n=(0.0, 4.0))
 BOTTOM = PIN_BOTTOM
 
 
@@ -389,7 +388,7 @@ def draw_flop(layout):
     return cell, dict(db=(master_n.pads[0][0], master_p.pads[0][0]), q=q_x, q_track=q_track,
                       qb_track=qb_above, qb_lane=lane, qb_left=(hold_n.x0 + hold_n.x1) / 2,
                       bottom=bottom, top_clock=hold_p.pads[1][1], ck_low=ck_low, ckn_low=ckn_low,
-                      ckn_top=hold_n.pads[1][1] + 0.165, ck_exit=hold_p.pads[1])
+                      ckn_top=hold_n.pads[1][1] + 0.165, ckn_down=master_n.pads[1][0], ck_exit=hold_p.pads[1])
 
 
 def draw_stage(layout, flop, pins):
@@ -590,7 +589,8 @@ def spine_via(cell, x, y, from_met3):
 def clock_wiring(cell, pins, ck, ckn):
     """A flip-flop's CK and CKN out to the named spines, which lie in opposite bands.
     CK leaves upwards on met4 from the slave keeper's gate, or downwards on its met3
-    column; CKN goes on up or down on its met4 column."""
+    column. CKN goes on up its met4 column, or down from the master's CKN gate at the
+    stage's left edge, clear of the run gate's input stubs."""
     y = spine_y(ck)
     if upper(ck):
         x, start = pins["ck_exit"]
@@ -602,8 +602,9 @@ def clock_wiring(cell, pins, ck, ckn):
         vertical(cell, MET3, CK_COLUMN, pins["ck_low"], y, 0.37)
         spine_via(cell, CK_COLUMN, y, True)
     y = spine_y(ckn)
-    vertical(cell, MET4, CKN_COLUMN, pins["ckn_top"] if upper(ckn) else pins["ckn_low"], y, 0.33)
-    spine_via(cell, CKN_COLUMN, y, False)
+    x = CKN_COLUMN if upper(ckn) else pins["ckn_down"]
+    vertical(cell, MET4, x, pins["ckn_top"] if upper(ckn) else pins["ckn_low"], y, 0.33)
+    spine_via(cell, x, y, False)
 
 
 def draw_clocks(layout, pins, ring):
@@ -794,11 +795,12 @@ def draw_end(layout, top, flop, pins):
         label(top, MET4, f"CK{ring.upper()}", edge - 0.165, BOTTOM, edge + 0.165, BOTTOM + 0.33)
 
     # Dummy loads on ring B's spines for the flip-flops on ring A's, one of them on
-    # the inverted phase as the enable register is. They sit past the end dummy, so
-    # that ring B's spines are as long as ring A's.
+    # the inverted phase as the enable register is. They sit on the far side of the
+    # buffers from the row, as ring A's do, so that no end-block load adds to the
+    # spines' delay along the row.
     for index in range(4):
         clocks = ("ckb_n", "ckb_p") if index == 3 else ("ckb_p", "ckb_n")
-        place(draw_flop_slot(layout, flop, pins, f"dummy{index}", clocks, db="vss"), (CELLS + 1 + index) * PITCH)
+        place(draw_flop_slot(layout, flop, pins, f"dummy{index}", clocks, db="vss"), END_LEFT + index * PITCH)
 
     # divider, enable, RUN registers
     place(draw_flop_slot(layout, flop, pins, "div0", ("cka_p", "cka_n"), db="runa", qb="link_a"), x["div0"])
@@ -859,7 +861,7 @@ def draw_end(layout, top, flop, pins):
         text = db.DText(name, db.DTrans(db.DVector(x[slot] + 3.5, STAGE_Y + y)))
         top.shapes(layout.layer(MET2[0], TEXT)).insert(text)
     return dict(runa=x["logic_a"] + LEFT_LANE, runb=x["logic_b"] + LEFT_LANE,
-                a=(x["div0"], (CELLS - 2) * PITCH), b=(x["logic_b"], END_RIGHT - PITCH))
+                a=(x["div0"], (CELLS - 2) * PITCH), b=(END_LEFT, (CELLS - 1) * PITCH))
 
 
 def tap_x():
@@ -896,7 +898,8 @@ def draw_row(top, stage, spins, clocks, starts):
     horizontal(top, MET2, sum(VSS_LINE) / 2, END_LEFT, END_RIGHT, VSS_LINE[1] - VSS_LINE[0])
     for name, y0, y1 in SPINES:
         first, last = starts[name[2]]
-        box(top, MET5, first + 1.5, y0, last + 6.0 + TRIM.get(name, 0.0), y1)
+        left, right = TRIM.get(name, (0.0, 0.0))
+        box(top, MET5, max(first - left, END_LEFT), y0, min(last + 7.0 + right, END_RIGHT), y1)
 
     def pin_via(x, track):
         via1(top, x, TRACKS[track] if track in TRACKS else sum(VSS_LINE) / 2)
