@@ -206,7 +206,7 @@ END_RIGHT = (CELLS + 1) * PITCH  # right edge
 # Extra spine length that balances the rings' extracted clock wiring, at the spine's
 # left end for ring B and its right end for ring A. Ring A's CKN spine lies over the
 # stages' input stubs, and ring B's over the open tap zone.
-TRIM = dict(cka_p=(40.0, 14.0), ckb_n=(0.0, 4.0))
+TRIM = dict(cka_p=(40.0, 23.0), cka_n=(0.0, 23.0))
 BOTTOM = PIN_BOTTOM
 
 
