@@ -190,7 +190,10 @@ Failures and fixes
      - Supply lines end at their device, the CLK125 driver sits lower in its slot, and the NAND's upper contact moved to the outer side of its n stack. LVS of the whole block then passed.
    * - Strobe generator, clock wiring
      - The first drawing ran the four clock spines on met4, 3 um wide, in a band below the tracks with a VSS shield between the two CKN spines, and every stage's CK and CKN columns crossed the whole band. Extraction gave 250 to 295 fF of wiring on each clock net against the 64 fF that the schematic had estimated, the channel's power bench gave 8.82 mW at tt against 6.70 mW with the generator as schematic, and the block alone showed 5.2 ps of even/odd skew at ss_cold (0.1 ps as schematic), because ring B's CK spine at the band's outer edge carried 9 fF more than ring A's.
-     - Spines on met5: the two CK spines below the tracks and the two CKN spines over the tap zone, each pair 6 um apart, so that a column crosses only the other ring's spine of its phase, and every column runs past both spines of its phase; no shield; the end dummies' clocks tied off; ring B's spines run on past the end dummy (22 and 16 um) to balance the divider's wiring on ring A's. Each clock net now has 178 to 189 fF and the skew at ss_cold is -0.61 ps with 10 ps time steps (+0.17 ps as schematic). The channel's power is still 8.36 mW at tt, over the 8 mW limit (The drawn strobe generator, below).
+     - Spines on met5: the two CK spines below the tracks and the two CKN spines over the tap zone, each pair 6 um apart, so that a column crosses only the other ring's spine of its phase, and every column runs past both spines of its phase; no shield; the end dummies' clocks tied off; ring B's spines run on past the end dummy (22 and 16 um) to balance the divider's wiring on ring A's. Each clock net now has 178 to 189 fF and the skew at ss_cold is -0.61 ps with 10 ps time steps (+0.17 ps as schematic). The channel's power is still 8.36 mW at tt, over the 8 mW limit (next row).
+   * - Strobe generator, clock power
+     - The met5 drawing (row above) still carried 178 to 189 fF on each clock net, and the channel drew 8.36 mW at tt. Each CK column ran 23 um of met3 down across the VSS line and the five tracks to the CK spines, each CKN column 17 um of met4 up through the tap zone, and every column ran past both spines of its phase. The spines were 3 um wide and about 480 um long with their branches under the end block. The two spines of each phase lay 6 um apart and switch at the same instant in opposite directions, so their 19 fF (CK) and 27 fF (CKN) drew twice the charge of a grounded capacitance, and each ring's CK and CKN coupled by another 15 fF. The 20 flip-flops on each net carried about 55 fF (CK) and 69 fF (CKN) of their own clock wiring.
+     - Two bands of spines, 2 um wide, just above and below the flip-flops, each holding two spines that switch in the same direction: ring A's CK with ring B's CKN above, ring B's CK with ring A's CKN below (Clock spines, under The drawn strobe generator). Columns of 2 to 8 um from the flip-flops' gates, the tap zone cut from 12.5 to 5.3 um, the unused ends of the flip-flop's clock columns removed, ring B's buffers stacked in band order and both clock inputs on equal met4 runs. A first try with both CK spines above the flip-flops and both CKN spines below put antiphase spines 3 um apart in each band (110 fF of antiphase coupling in all, extracted 2026-12-21) and was dropped. Each clock net now carries 140 to 162 fF, cka_p rises in 247 ps at ss_cold instead of 331 ps, and the channel draws 7.89 mW at tt. The aim of 100 fF a net was not reached, because the flip-flops' own clock wiring and the spines alone come to about 90 fF (CK) and 105 fF (CKN).
    * - Strobe generator, wrap
      - With the wrap from A15 to A0 on a track 0.2 um from ring B's links, qa15 carried 62 fF, A15's Q rose 0.94 ns after its clock edge at ss_cold and A0's master node settled only 0.38 ns before the edge that takes the pointer (a run of the block bench's deck with A0's nodes saved, 2026-12-21, not kept in the project).
      - The wrap runs 1.2 um clear of the other tracks: 46 fF, set-up 0.95 ns at ss_cold and A0's master settled 0.62 ns before the edge.
@@ -929,17 +932,17 @@ The drawn strobe generator
 
 The strobe generator is drawn by layout/strobe_generator.py with klayout.db (``make layout``
 writes build/layout/strobe_generator.gds). One stage, that is the run gate, the dummy load pair,
-the flip-flop and the two tap drivers, is drawn once, 10 um wide and 14.8 um tall, and placed 34
-times at the array's pitch directly under its cells: ring A stage k under cell 2k, ring B stage
-k under cell 2k + 1, and a dummy stage under each of the array's dummy cells, at x = -10 and
-320 um. The generator's top edge is the array's lower edge. Its VDD line (met2, 0.5 um) lies
-against the array's lower VDD rail, and each STROBEi and STROBEBi tap is a straight met1 wire of
-one length from its driver to the top edge, where it ends at exactly the x of the array's STROBEi
-and STROBEBi contacts (0.98 and 5.02 um into the cell), so that the two blocks abut.
-spice/strobe_generator.spice has the same two dummy stages and no wire loads, and LVS compares it
-with the layout. The picture shows the cell 0 end, with the two clock-buffer slots, the start
-dummy and stages A0 and B0, and the met5 spines in pink; it is generated by layout/plot.py
-(``make layout-image``).
+the flip-flop and the two tap drivers, is drawn once, 10 um wide with its devices in 14.3 um of
+height, and placed 34 times at the array's pitch directly under its cells: ring A stage k under
+cell 2k, ring B stage k under cell 2k + 1, and a dummy stage under each of the array's dummy
+cells, at x = -10 and 320 um. The generator's top edge is the array's lower edge. Its VDD line
+(met2, 0.5 um) lies against the array's lower VDD rail, and each STROBEi and STROBEBi tap is a
+straight met1 wire of one length from its driver to the top edge, where it ends at exactly the x
+of the array's STROBEi and STROBEBi contacts (0.98 and 5.02 um into the cell), so that the two
+blocks abut. spice/strobe_generator.spice has the same two dummy stages and no wire loads, and
+LVS compares it with the layout. The picture shows the cell 0 end, with the two clock-buffer
+slots, the start dummy and stages A0 and B0, and the met5 spines in pink; it is generated by
+layout/plot.py (``make layout-image``).
 
 .. image:: strobe_generator.png
 
@@ -952,31 +955,52 @@ From the top edge down the row holds:
      - Contents
    * - 0 to -0.5
      - VDD line (met2), against the array's VDD rail
-   * - -0.5 to -13.0
-     - tap zone: the straight taps and each stage's VDD column, under the two CKN spines (met5,
-       3 um wide, 6 um apart)
-   * - -13.0 to -27.8
+   * - -0.5 to -5.8
+     - tap zone: the straight taps and each stage's VDD column
+   * - -5.8 to -20.1
      - the stages, from the top: STROBE driver, STROBEB driver, flip-flop, dummy load pair, run
        gate
-   * - -28.0 to -28.8
+   * - -25.4 to -26.2
      - VSS line (met2)
-   * - -29.3 to -32.3
+   * - -26.7 to -29.7
      - tracks (met2): RUN_A, RUN_B, ring A's links, ring B's links, and the wrap from A15 to A0
        1.2 um below the others
-   * - -35.0 to -47.0
-     - the two CK spines (met5, 3 um wide, 6 um apart)
+
+The four clock spines (met5, 2 um wide) lie over the row in two bands, described under Clock
+spines below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Spine
+     - Height (um)
+     - Over
+   * - ckb_n, ring B's CKN
+     - -0.9 to -2.9
+     - the tap zone
+   * - cka_p, ring A's CK
+     - -6.9 to -8.9
+     - the tap drivers
+   * - ckb_p, ring B's CK
+     - -17.1 to -19.1
+     - the dummy load pair and the run gate
+   * - cka_n, ring A's CKN
+     - -23.1 to -25.1
+     - the stages' input stubs, above the VSS line
 
 Inside a stage the devices have horizontal gates, as in the array, each on its own diffusion
 with its contacts beyond its ends. The n devices fill the left half and the p devices one n-well
 on the right half, the VSS and VDD columns (met1 with their ties) run along the stage's edges,
 and each row's supply is a met2 line along its lowest strip. The flip-flop is a cell of its own,
-which the end block places again. A stage's P, I, RUN and L come down through the VSS line and
-the tracks as met1 stubs and its Q as a met3 column, and the top cell joins each to its track
-with one via. A_k's Q and its own load gate go to A_(k+1)'s P, B_k's likewise, A0's Q also to
-B0's P and A15's back to A0 on the wrap track, and B15's Q loads the end dummy's gate pair in
-place of the wrap. A0's own pair is tied off, because A0 drives B0, so every Q sees two gate
-pairs. The dummies' inputs are on VSS, and their CK on VSS and CKN on VDD, so that their latches
-hold a full-swing state and load no spine.
+which the end block places again. A stage's P, I, RUN and L come down to the VSS line and the
+tracks as met1 stubs and its Q as a met3 column, and the top cell joins each to its track with
+one via. A_k's Q and its own load gate go to A_(k+1)'s P, B_k's likewise, A0's Q also to B0's P
+and A15's back to A0 on the wrap track, and B15's Q loads the end dummy's gate pair in place of
+the wrap. A0's own pair is tied off, because A0 drives B0, so every Q sees two gate pairs. The
+clock columns of each ring are a small cell of their own, placed with every stage of that ring.
+The dummies' inputs are on VSS, and their CK on VSS and CKN on VDD (the flip-flop's CK column
+runs on down to the VSS line and its CKN column up to the VDD line), so that their latches hold
+a full-swing state and load no spine.
 
 The end block, from x = -150 to -10 um, holds the rest in slots of the stage's width:
 
@@ -1004,26 +1028,65 @@ The end block, from x = -150 to -10 um, holds the rest in slots of the stage's w
    * - -30, -20
      - clock buffers of rings A and B, 3 um fingers, driving their spines from this end
 
+In each buffer slot the buffer whose spine lies in the upper band sits on top, so ring A's
+second buffer (cka_p) is above its first and ring B's first buffer (ckb_n) above its second.
+The input comes up from the block's lower edge on met4, 8.6 um into the slot, and enters the
+first buffer between the same two finger places in both slots, so that CKA and CKB carry equal
+wires (6.5 and 6.4 fF extracted).
+
 RUN and CLK125 are labelled at the block's left edge on their tracks, CKA and CKB at its lower
-edge under the buffers, and VDD and VSS on their lines. The nets that benches probe inside the
-block are labelled in the top cell as well: q0, q1, q0b and q1b of the divider, which the RUN
-sweep and the model's write bench set at start, and xa0_db, xa1_db, qa15 and cka_p, which the
-block's own bench times.
+edge on the buffers' met4 inputs, and VDD and VSS on their lines. The nets that benches probe
+inside the block are labelled in the top cell as well: q0, q1, q0b and q1b of the divider, which
+the RUN sweep and the model's write bench set at start, and xa0_db, xa1_db, qa15 and cka_p, which
+the block's own bench times.
 
 Clock spines
 ~~~~~~~~~~~~
 
+Each ring's clock pair comes from its own two buffers, and a flip-flop's clock gates spread
+over its whole height, so we run one spine of each ring just above the flip-flops and one just
+below. Above them lie ring A's CK and ring B's CKN, below them ring B's CK and ring A's CKN. The
+two spines of a band switch in the same direction, because ring B's CKN, like ring A's CK,
+follows CKA (one buffer earlier), so the 23 fF between them draws less charge than the same
+capacitance to ground would while their edges overlap. Spines that switch at the same instant in
+opposite directions (the two CK spines, and the two CKN spines) lie in different bands, the
+nearest two 8.2 um apart, outside the extractor's 8 um reach for sidewall coupling. The spines of
+a band are 4 um apart. At 1.6 um the four clock nets carried 617 fF in all against 577 fF at
+4 um (extractions of an earlier state of the drawing, 2026-12-21, not kept), because the coupling
+grows faster than the far columns shrink. In each band ring A's or ring B's spine is the near
+one, so each ring has one short and one long column:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Column from the flip-flop
+   * - cka_p
+     - met4 up from the slave keeper's CK gate, 2.6 um
+   * - cka_n
+     - met4 down from the master's CKN gate at the stage's left edge, 8.1 um, under ckb_p
+   * - ckb_p
+     - met3 down from the flip-flop's CK column, 2.1 um
+   * - ckb_n
+     - met4 up from the flip-flop's CKN column, 8.4 um, under cka_p
+
+The end block's flip-flops take their clocks by the same rule. To balance the two rings'
+extracted wiring (139.6 against 140.2 fF on CK, 161.7 against 161.6 fF on CKN), ring A's CK
+spine runs on past the divider to the block's left edge and 14 um further to the right than the
+others of its ring, and ring B's CKN spine 4 um further to the right.
+
 Extraction is capacitance only, so the spines' resistance is never simulated, and their width
 is set by hand. met5 has 29 mohm a square, and 36 mohm at the high-resistance corner (Magic's
-sky130A technology file). The longest spine is ring B's, 370 um from its buffer to the far end
-with its trim, which is 123 squares at 3 um, or 4.4 ohm at the high corner. Each spine carries
-at most 189 fF of extracted wiring and about 200 fF of gates and junctions (16 stages of about
-9.5 fF on CK or 8.4 fF on CKN, four flip-flops of the end block, the buffer's drains). With that
-load spread along the line, the delay from the buffer to the far end is RC/2 =
-4.4 ohm x 390 fF / 2 = 0.86 ps at the high corner and 0.70 ps at nominal, under the 1 ps asked
-for. Four stacked spines would have made every column cross the other three; as drawn, CK runs
-below the stages and CKN above them, so that a column crosses one foreign spine. The two spines
-of a phase belong to different rings and switch in antiphase, hence the 6 um between them.
+sky130A technology file), so a 2 um spine has r = 18 mohm per um at that corner. The delay from
+a buffer's strap to the last stage of its ring is, to first order, r times the sum of C_k d_k
+over the 16 stages, where d_k is a stage's distance along the spine from the strap. The stages
+lie 29 to 332 um from the straps (the sum of d_k is at most 2920 um), and each loads its spine
+with about 9.5 fF of gates on CK or 8.4 fF on CKN. Putting all of a net's extracted wiring on its
+16 stages (8.8 fF a stage on CK, 10.1 fF on CKN) gives 0.018 ohm/um x 18.5 fF x 2920 um =
+0.97 ps at the high corner and 0.78 ps at nominal, under the 1 ps asked for. The wiring in the
+row itself is about 6.2 (CK) and 7.3 fF (CKN) a stage (an extraction of stages 10 to 13 alone,
+2026-12-21, not kept), which gives 0.82 ps. The end block's flip-flops lie on the far side of
+the buffers and add nothing to this delay.
 
 The wrap
 ~~~~~~~~
@@ -1040,43 +1103,69 @@ an ordinary link from A0 to A1:
      - A0 to A1
    * - tt
      - 1.40 ns
-     - 1.63 ns
+     - 1.61 ns
    * - ss_cold
-     - 0.95 ns
-     - 1.41 ns
+     - 0.98 ns
+     - 1.40 ns
    * - ff_hot
      - 1.58 ns
-     - 1.74 ns
+     - 1.72 ns
 
-At ss_cold A15's Q rises 0.79 ns after its edge, and A0's master node settles 0.62 ns before the
-edge that takes the pointer (the run of the block bench's deck at ss_cold with A0's nodes saved,
-2026-12-21). The wrap's own resistance, 303 um of met2 0.3 um wide, is 147 ohm at the high
-corner with 46 fF, so its RC/2 adds 3.4 ps by hand.
+On the previous drawing, at ss_cold A15's Q rose 0.79 ns after its edge and A0's master node
+settled 0.62 ns before the edge that takes the pointer (the run of the block bench's deck at
+ss_cold with A0's nodes saved, 2026-12-21); the wrap has since kept its track and its set-up.
+The wrap's own resistance, 303 um of met2 0.3 um wide, is 147 ohm at the high corner with
+44.5 fF, so its RC/2 adds 3.3 ps by hand.
 
 Extraction
 ~~~~~~~~~~
 
 ``signoff run signoff/strobe_generator.toml`` (2026-12-21) passes DRC in both decks, LVS and
-extraction, and the strobe_count row at every corner. The block is 502 by 47 um (23,594 um2 by
-the figure), and extraction gives 2688 fF of wiring:
+extraction, and the strobe_count row at every corner. The block is 480 by 29.9 um (14,352 um2 by
+the figure), and extraction gives 2663 fF of wiring (``signoff extract
+signoff/strobe_generator.toml strobe_generator``, 2026-12-21, 9.6 CPU s):
 
 .. list-table::
    :header-rows: 1
 
    * - Net
      - Extracted wiring
-   * - a CK spine with its columns (cka_p, ckb_p)
-     - 178 fF each
-   * - a CKN spine with its columns (cka_n, ckb_n)
-     - 189 fF each
+     - Previous drawing
+   * - ring A's CK with its columns (cka_p)
+     - 139.6 fF
+     - 178 fF
+   * - ring B's CK with its columns (ckb_p)
+     - 140.2 fF
+     - 178 fF
+   * - ring A's CKN with its columns (cka_n)
+     - 161.7 fF
+     - 189 fF
+   * - ring B's CKN with its columns (ckb_n)
+     - 161.6 fF
+     - 188 fF
    * - a STROBE tap, a STROBEB tap
+     - 2.5 fF, 1.8 fF
      - 3.3 fF, 2.5 fF
    * - a link (qa3, qb3)
+     - 16.0 fF, 14.9 fF
      - 13 to 14 fF
    * - the wrap (qa15)
+     - 44.5 fF
      - 46 fF
    * - RUN_A, RUN_B lines
+     - 125, 127 fF
      - 115, 117 fF
+
+Of each clock net's wiring, the 20 flip-flops on it carry 51 fF (CK, 2.5 fF each) or 66 fF
+(CKN, 3.3 fF each) of their own clock wiring (an extraction of the flip-flop alone, 2026-12-21,
+not kept). A 2 um spine with no neighbour costs 91 aF per um (a 100 um extension, extracted
+2026-12-21, not kept), so the spines' 417 to 471 um cost 38 to 43 fF, and each carries about 23 fF
+of coupling to its partner in the band. The clock columns, the spine vias (each via4
+needs a met4 landing of 1.18 um, about 0.2 fF), the buffers' straps and the crossings with the
+stages' stubs make up the rest. The aim of 100 fF a net is therefore out of reach without a
+flip-flop whose own clock wiring is shorter: its CKN gates lie at both ends of its lowest row and
+in two rows above, and each via stack from poly to met4 is about 0.3 fF by Magic's capacitance
+tables.
 
 The block alone, its clocks from kit inverters and each tap on a track switch of the array's
 size (bench ``strobe`` of signoff/strobe_generator.toml, nominal):
@@ -1091,46 +1180,46 @@ size (bench ``strobe`` of signoff/strobe_generator.toml, nominal):
      - Supply current
    * - tt
      - 0
-     - 0.78 ps rms
-     - -0.46 ps
-     - 1.72 mA
+     - 1.11 ps rms
+     - +0.89 ps
+     - 1.45 mA
    * - ss_cold
      - 0
-     - 1.73 ps rms
-     - -1.46 ps
-     - 1.50 mA
+     - 0.79 ps rms
+     - +0.74 ps
+     - 1.26 mA
    * - ff_hot
      - 0
-     - 2.06 ps rms
-     - -1.91 ps
-     - 1.99 mA
+     - 1.74 ps rms
+     - +1.71 ps
+     - 1.69 mA
 
-The bench's 40 ps steps add a pattern of about 1 ps that repeats every CLK125 period. With 10 ps
-steps in a copy of the deck (2026-12-21, not kept in the project) the skew at ss_cold is -0.61 ps
-extracted against +0.17 ps as schematic, and A15 alone samples 0.8 ps early, because the wrap's
-load slows its Q and with it the Miller charge on its QB. As schematic the same block drew
-0.67 mA at ss_cold.
+SKEW10
 
-In the channel the clock wiring costs both time and power. At ss_cold cka_p now rises in 331 ps
-(10 to 90 %) and arrives 348 ps after CKA, against 172 and 209 ps with the schematic's wire
-estimates (runs of the block bench's deck, 2026-12-21). Mismatch in the buffers and in the
-receiver therefore moves the two rings further apart. ``signoff sim signoff/sumac_strobe.toml
-strobe --corner ss_cold --samples 8 -j 2`` (2026-12-21) gave a sample-interval spread of 2.91 to
-7.35 ps rms and an even/odd skew of -6.5 to +4.4 ps (sigma 3.8 ps), with no strobe lost or
-doubled. The row's 30 samples were not run here.
+In the channel the clock wiring costs both time and power. At ss_cold cka_p now rises in 247 ps
+(10 to 90 %) and arrives 293 ps after CKA, against 331 and 348 ps on the previous drawing and 172
+and 209 ps with the schematic's wire estimates (the block bench's deck at ss_cold with two more
+measures, 2026-12-21, not kept). ``signoff sim signoff/sumac_strobe.toml strobe --corner ss_cold
+--samples 8 -j 2`` (2026-12-21, 755 CPU s) gave a sample-interval spread of 2.81 to 8.19 ps rms
+and an even/odd skew of -2.3 to +2.9 ps (sigma 1.7 ps), with no strobe lost or doubled, against
+2.91 to 7.35 ps rms and -6.5 to +4.4 ps (sigma 3.8 ps) on the previous drawing. The skew has halved,
+but the worst sample's spread has not come down: in sample 3 the cells' own offsets reach +11.9
+and -8.5 ps, and the extracted netlists of the two drawings list their devices in another order,
+so the same seed draws other mismatch in the generator and the samples are not comparable one to
+one. The row's 30 samples were not run here.
 
-The power bench gives 8.36 mW at tt with the extracted generator (``signoff sim
-signoff/sumac_strobe.toml power --corner tt``, 2026-12-21), over the 8 mW limit. With the
-generator as schematic and no wire loads it gives 6.70 mW (a copy of the configuration without
-the generator's layout key), and with the former estimates it gave 7.13 mW (CI run of fcf5db8).
-The four clock nets' wiring accounts for about 1.2 mW at 500 MHz. The clock buffers keep their
-sizes, because larger buffers would buy the edges back with more power, so the edges stay slower
-than planned. The remaining room is in the flip-flop's own clock wiring (about 3 fF a phase) and
-in the receiver's and trigger's budgets. The row is listed as open.
+The power bench gives 7.89 mW at tt with the extracted generator (``signoff sim
+signoff/sumac_strobe.toml power --corner tt``, 2026-12-21, 193 CPU s), under the 8 mW limit,
+against 8.36 mW on the previous drawing. With the generator as schematic and no wire loads it gave
+6.70 mW. A clock net's wiring costs 0.89 uA at tt for each fF, which is C V f at 500 MHz and no
+more: 20 fF added to cka_n in a copy of the block bench's deck raised its supply current by
+17.9 uA (2026-12-21, not kept), so the slower edges cost no crowbar current in the second
+buffer. The 7.6 mW aimed at would need about 45 fF less on each clock net.
 
 Extraction also costs simulation time. On a shared machine, the channel's strobe bench at
-ss_cold took 307 CPU s for two samples with the extracted generator against 225 s as
-schematic (``--samples 2 -j 1``, side by side), and the power bench at tt 268 s against 202 s.
+ss_cold took 307 CPU s for two samples with the previous drawing against 225 s as schematic
+(``--samples 2 -j 1``, side by side), and 755 CPU s for eight samples with this one. The power
+bench at tt took 268 s with the previous drawing and 193 s now.
 
 Real-number model
 -----------------
@@ -1237,7 +1326,8 @@ The ENOB is set by the noise at every corner. The model's sampling instants are 
 nominal strobe run, so the mismatch of the strobe generator (the strobe_spread row) is not in it.
 The crossed-tap fault, tests/faults/strobe_taps_crossed.patch, lies in the drawing script, whose
 tap wires for ring A stages 3 and 4 it crosses over in the tap zone; its build redraws, because
-the channel simulates the extracted generator. In a patched scratch copy ``signoff sim
-signoff/sumac_strobe.toml model_enob --corner tt`` (2026-12-21) gave 2.55 bits for the model's
-timing alone and an ENOB of 2.43 bits, against 11.94 and 7.91 bits on the clean tree the same day,
-so the fault fails the row model_timing.
+the channel simulates the extracted generator. With the generator's clock spines in two bands
+and the shorter tap zone, in a patched scratch copy ``signoff sim signoff/sumac_strobe.toml
+model_enob --corner tt`` (2026-12-21, 107 CPU s) gave 2.55 bits for the model's timing alone and
+an ENOB of 2.43 bits, against 11.32 and 7.90 bits on the clean tree the same day (109 CPU s), so
+the fault fails the row model_timing.
