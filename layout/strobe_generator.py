@@ -325,7 +325,7 @@ def draw_flop(layout):
 
     # slave transmission gate, m2 below and QB above
     row = 3.75
-    pass_n = Device(cell, 1.00, row, 1.5, "n", [(0.30, "right")])
+    pass_n = Device(cell, 1.00, row, 1.5, "n", [(0.15, "right")])
     pass_p = Device(cell, 5.60, row, 3.0, "p", [(0.15, "left")])
     for lower, upper, x in ((inverter_n, pass_n, 1.62), (inverter_p, pass_p, 7.10)):
         lower.strip_contact(cell, 1, x)
@@ -454,7 +454,7 @@ def draw_stage(layout, flop, pins):
 
     row = 9.00
     upper_n = Device(cell, 0.75, row, 3.0, "n", [(0.15, "right")])
-    upper_p = Device(cell, 5.80, row, 2.5, "p", [(0.15, "left")])
+    upper_p = Device(cell, 5.80, row, 3.1, "p", [(0.15, "left")])
     rail(cell, upper_n, "n")
     rail(cell, upper_p, "p")
     for pad in (upper_n.pads[0], upper_p.pads[0]):

@@ -20,8 +20,8 @@ XMKN1 mk2 m2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * slave, opens on the rising edge of CK
 * sampling edge, 7 mV sigma
 XSTP m2 CKN QB VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* 8 mV sigma
-XSTN m2 CK QB VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* off the sampling edge, short for the strobe's rise at ss_cold
+XSTN m2 CK QB VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * off the sampling edge
 XSFP Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XSFN Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -49,8 +49,8 @@ xflop db CK CKN Q qb VDD VSS strobe_flop
 * tap driver, falls fast and rises slowly
 * sampling edge, 7 mV sigma
 XTN STROBE qb VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* high at least 1.83 ns at ss_cold
-XTP STROBE qb VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* high at least 1.8 ns at ss_cold, extracted
+XTP STROBE qb VDD VDD sky130_fd_pr__pfet_01v8 w=3.1 l=0.15 ad=0.899 as=0.899 pd=6.78 ps=6.78
 * fast rise
 XBP STROBEB Q VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * slow fall
