@@ -14,7 +14,7 @@ SIGNOFF_OUT ?= build/signoff
 RUN_NAME ?=
 CONTROLLER_RUN := build/signoff/sumac_strobe.sim.controller_flow
 
-.PHONY: all cosim python layout layout-image controller-image record crossings datasheet test pytest signoff clean
+.PHONY: all cosim python layout layout-image controller-image record duty crossings datasheet test pytest signoff clean
 
 all: cosim
 
@@ -30,6 +30,7 @@ help:
 	@echo "make layout-image      redraw doc/sample_array.png"
 	@echo "make controller-image  run the controller flow and redraw doc/controller_routed.png"
 	@echo "make datasheet         datasheet tables and plots in doc/ from SIGNOFF_OUT (build/signoff)"
+	@echo "make duty              the duty-cycle cases, 30 samples at ss_cold at +1% and -1%, into build/duty/"
 	@echo "make crossings         crossed corners outside CI, about an hour on eight cores, into doc/crossings.md"
 	@echo "make clean             remove build/"
 
@@ -75,6 +76,15 @@ record: cosim python layout
 # datasheet tables and plots in doc/ from the output of `signoff run`
 datasheet: python layout
 	$(PYTHON) scripts/datasheet.py $(SIGNOFF_OUT) $(if $(RUN_NAME),--run "$(RUN_NAME)")
+
+# Duty-cycle cases of the datasheet, outside CI: 30 samples at ss_cold with CKP high
+# 20 ps longer and 20 ps shorter than half the period, about 70 CPU minutes each
+DUTY_CASES ?= 20p -20p
+duty: cosim python layout
+	@status=0; for high in $(DUTY_CASES); do \
+	    $(SIGNOFF) sim $(MAIN) duty --corner ss_cold --samples 30 --at host_high=$$high \
+	        -j $(shell nproc) --out build/duty/$$high || status=1; \
+	done; exit $$status
 
 # Crossed corners, outside CI: about an hour on 8 cores, result in doc/crossings.md
 crossings: cosim python

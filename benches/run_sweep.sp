@@ -34,9 +34,10 @@ Vrun RUN 0 pwl(
 + {tc+184.6n+50p} 0 {tc+195.8n-50p} 0 {tc+195.8n+50p} {vddd} {tc+200.2n-50p} {vddd}
 + {tc+200.2n+50p} 0
 + )
-* The divider starts in state 00 in both runs, so that tc stays a CLK125 edge.
-* Nothing else is set: the rings must clear themselves before the first arm.
-.nodeset v(xsg.q0)=0 v(xsg.q1)=0 v(xsg.q0b)={vddd} v(xsg.q1b)={vddd}
+* The divider is held in state 00 through the operating point in both runs, so that
+* tc stays a CLK125 edge. Nothing else is set: the rings must clear themselves before
+* the first arm.
+.ic v(xsg.q0)=0 v(xsg.q1)=0 v(xsg.q0b)={vddd} v(xsg.q1b)={vddd}
 
 * controller clock pin and wire, estimate
 Cclk125 CLK125 0 20f

@@ -200,6 +200,15 @@ Failures and fixes
    * - Model write bench and the drawn generator
      - With the extracted generator the divider powered up in another phase, RUN rose at 17 ns instead of 21 ns, cell 0 sampled before the ramp began and model_enob stopped with "cell 0 tracked outside the ramp" (``signoff sim signoff/sumac_strobe.toml model_enob --corner tt``, 2026-12-21).
      - The write bench starts the divider in state 00 with a .nodeset on its labelled nets, as the RUN sweep does; ENOB 7.91 bits and model_timing 11.94 bits at tt.
+   * - Model write bench, divider phase
+     - With the strobe generator's two bands of clock spines the .nodeset no longer decided the divider's state. The operating point settled with q1 high, RUN rose at 15.0 ns instead of near 21 ns, and model_agreement stopped with "cell 0 tracked outside the ramp" (``signoff sim signoff/sumac_strobe.toml model_agreement --corner tt``, 2026-12-21).
+     - An .ic on the divider's four labelled nets holds state 00 through the operating point, so CLK125 rises at 4.7, 12.7 and 20.7 ns (the write deck run to 24 ns with the divider's nodes printed, 2026-12-21, not kept in the project). The RUN sweep uses the same .ic. model_agreement then gave 2.90 mV rms at tt.
+   * - Strobe width with the drawn generator
+     - The shortest strobe of the RUN sweep fell to 1.72 ns at ss_cold in the CI run of the first drawing and to 1.785 ns with the two bands of spines, under the goal of 1.8 ns. Every strobe was about 0.2 ns short, not only those that RUN cuts. QB falls through the master inverter's 0.84 um NMOS and the slave's 1.5/0.3 um pass NMOS and the STROBE driver's 2.5 um PMOS then lifts the tap, while QB rises through the 3 um pass PMOS and the 3 um NMOS pulls the tap down.
+     - The STROBE driver's PMOS at 3.1 um alone gave 1.791 ns. With the slave's pass NMOS at 0.15 um as well the shortest strobe is 1.835 ns at ss_cold (``signoff sim signoff/sumac_strobe.toml run_sweep --corner ss_cold``, 2026-12-21, 330 CPU seconds). Neither device is on the sampling edge, which QB's rise through the pass PMOS and the tap's fall through its NMOS set.
+   * - Host clock duty cycle, on-chip detector
+     - An averaging detector of the even/odd skew with a successive-approximation search on the trim was tried in several forms: charge pumps on CKA and CKB gated by a window, a track-and-hold on the pump output, correlated double sampling and two pumps that cancel. Each showed a systematic offset of 5 to 49 ps, from the window's edges, the pumps' lag and leakage, or the kickback of the pumps onto the chain inputs (decks of the receiver with the detector, run outside signoff on the kit's corner files, 2026-12-21, not kept in the project).
+     - The trim is a static code. The host loads it through the controller's calibration request, and the duty bench finds it by a search on the skew that it measures at CKA and CKB (Host clock duty cycle, below).
 
 Start-up of the clock receiver and the strobe generator
 -------------------------------------------------------

@@ -31,10 +31,11 @@ xrun CLK125 request reset_b 0 0 ctl ctl RUN sky130_fd_sc_hd__dfrtp_1
 * controller clock pin and wire, estimate
 Cclk125 CLK125 0 20f
 
-* The divider starts in state 00, as in the RUN sweep, so that RUN rises near 21 ns
-* and the ramp spans the first burst. Left to itself, the extracted generator
-* powers up in a phase that arms 4 ns earlier, before the ramp starts.
-.nodeset v(xsg.q0)=0 v(xsg.q1)=0 v(xsg.q0b)={vddd} v(xsg.q1b)={vddd}
+* The divider is held in state 00 through the operating point, as in the RUN sweep,
+* so that RUN rises near 21 ns and the ramp spans the first burst. A .nodeset alone
+* let the extracted generator settle in state 01, which arms 6 ns earlier, before
+* the ramp starts.
+.ic v(xsg.q0)=0 v(xsg.q1)=0 v(xsg.q0b)={vddd} v(xsg.q1b)={vddd}
 
 xsg CKA CKB RUN CLK125
 + STROBE0 STROBE1 STROBE2 STROBE3 STROBE4 STROBE5 STROBE6 STROBE7
