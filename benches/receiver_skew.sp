@@ -54,14 +54,14 @@ tran 10p 34n
 let half = 0.5*v(VDD)[0]
 
 * Skew over the four cycles from 24 ns, when the start-up transient of the
-* AC-coupled chains has fallen below 0.1 ps.
+* AC-coupled chains has fallen below 0.1 ps. Each measure gives the interval
+* itself, which keeps its full precision where a crossing time would not.
 let total = 0
 let cycle = 0
 while cycle < 4
   let from = 24n + 2n*cycle
-  meas tran rise_a when v(CKA)=$&half rise=1 td=$&from
-  meas tran rise_b when v(CKB)=$&half rise=1 td=$&rise_a
-  let total = total + rise_b - rise_a - 1n
+  meas tran interval trig v(CKA) val=$&half rise=1 td=$&from targ v(CKB) val=$&half rise=1 td=$&from
+  let total = total + interval - 1n
   let cycle = cycle + 1
 end
 let skew_ps = total/4*1e12
@@ -72,15 +72,11 @@ echo "skew_ps = $&skew_ps"
 let level = v(xrx.vbias)[length(v(xrx.vbias))-1]
 let low = level - 5m
 let high = level + 5m
-meas tran a_up_low when v(xrx.ina)=$&low rise=1 td=30n
-meas tran a_up_high when v(xrx.ina)=$&high rise=1 td=30n
-meas tran a_down_high when v(xrx.ina)=$&high fall=1 td=30n
-meas tran a_down_low when v(xrx.ina)=$&low fall=1 td=30n
-meas tran b_up_low when v(xrx.inb)=$&low rise=1 td=30n
-meas tran b_up_high when v(xrx.inb)=$&high rise=1 td=30n
-meas tran b_down_high when v(xrx.inb)=$&high fall=1 td=30n
-meas tran b_down_low when v(xrx.inb)=$&low fall=1 td=30n
-let slowest = max(max(a_up_high - a_up_low, a_down_low - a_down_high), max(b_up_high - b_up_low, b_down_low - b_down_high))
+meas tran a_up trig v(xrx.ina) val=$&low rise=1 td=30n targ v(xrx.ina) val=$&high rise=1 td=30n
+meas tran a_down trig v(xrx.ina) val=$&high fall=1 td=30n targ v(xrx.ina) val=$&low fall=1 td=30n
+meas tran b_up trig v(xrx.inb) val=$&low rise=1 td=30n targ v(xrx.inb) val=$&high rise=1 td=30n
+meas tran b_down trig v(xrx.inb) val=$&high fall=1 td=30n targ v(xrx.inb) val=$&low fall=1 td=30n
+let slowest = max(max(a_up, a_down), max(b_up, b_down))
 let slope_mv_ps = 10/(slowest*1e12)
 echo "slope_mv_ps = $&slope_mv_ps"
 

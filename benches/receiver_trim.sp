@@ -52,7 +52,8 @@ let half = 0.5*v(VDD)[0]
 
 * Skew of each code over the two cycles from 8 ns after it is applied. A code
 * that moves several bits swings their source nodes from one chain level to the
-* other, and the chains take about 6 ns to settle from that.
+* other, and the chains take about 6 ns to settle from that. Each measure gives
+* the interval itself: a crossing time near 700 ns keeps only 0.1 ps.
 let skew = vector(64)*0
 let code = 0
 while code < 64
@@ -60,11 +61,10 @@ while code < 64
   if code = 0
     let from = 20n
   end
-  meas tran rise_a when v(CKA)=$&half rise=1 td=$&from
-  meas tran rise_b when v(CKB)=$&half rise=1 td=$&rise_a
-  meas tran rise_a2 when v(CKA)=$&half rise=1 td=$&rise_b
-  meas tran rise_b2 when v(CKB)=$&half rise=1 td=$&rise_a2
-  let skew[code] = (rise_b - rise_a + rise_b2 - rise_a2 - 2n)*0.5e12
+  let next = from + 2n
+  meas tran interval trig v(CKA) val=$&half rise=1 td=$&from targ v(CKB) val=$&half rise=1 td=$&from
+  meas tran interval2 trig v(CKA) val=$&half rise=1 td=$&next targ v(CKB) val=$&half rise=1 td=$&next
+  let skew[code] = (interval + interval2 - 2n)*0.5e12
   let code = code + 1
 end
 

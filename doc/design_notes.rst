@@ -185,6 +185,345 @@ Failures and fixes
    * - Reset test
      - ``$isunknown`` on a bit of a net vector, inside an automatic task, reported every output of the controller as unknown in Icarus 13, although each read 0 or 1.
      - Each output bit is compared with 0 and 1 directly.
+   * - Clock receiver at fs, 1.62 V, 85 C
+     - The first cut's NMOS diode loads need their own gate voltage, and at fs, 1.62 V, 85 C (slow NMOS, fast PMOS) an 8/0.25 um lvt diode at 150 uA sits at 0.76 V while the lvt pair's sources sit at 0.68 to 0.73 V. The pair is then in triode and the chain inputs see 1.05 mV/ps (a deck of the receiver alone with the loads of benches/receiver_skew.sp, run outside signoff on the kit's corner files (not kept in the project), 2026-12-21). No run had covered the skewed process corners before.
+     - The second cut loads its input pair with res_high_po, whose drop (0.45 V) does not follow the NMOS threshold (section Second-cut clock receiver).
+   * - Clock receiver, second PMOS stage
+     - A second lvt PMOS pair (24/0.35 um, 700 uA) with resistor loads, DC-coupled to a resistor-loaded first stage, left the chain inputs at 1.1 to 2.0 mV/ps. At 350 uA a side the pair is strongly inverted and needs 0.5 V either side to switch, which the first stage never gives it, and its gate capacitance slowed the first stage (a deck of the receiver alone with the loads of benches/receiver_skew.sp, run outside signoff on the kit's corner files (not kept in the project), 2026-12-21).
+     - The second stage is a small lvt NMOS pair behind a coupling capacitor, which switches on the first stage's swing.
+   * - Clock receiver, one stage
+     - A single resistor-loaded lvt pair driving the chains directly reached only 2.4 to 3.3 mV/ps at 500 to 800 uA. The 120/0.5 um pair that its offset needs puts about 40 fF of its own on the output (70 fF in all from an .ac of the output node at tt), so the stage is limited by gm/C, and more current only lowered its gain (a deck of the receiver alone with the loads of benches/receiver_skew.sp, run outside signoff on the kit's corner files (not kept in the project), 2026-12-21). A PMOS cascode with its gate on VSS, to hide that capacitance, sat in triode at 85 C and gave 0.6 to 2.2 mV/ps.
+     - Two stages, the large input pair driving only the small second-stage gates.
+   * - Clock receiver, level-shifted diodes
+     - The first cut's current-mirror outputs with the diode loads lifted 0.3 V above the pair's drains (a res_high_po with a MIM across it and a 50 uA source) cured fs, 1.62 V, 85 C (3.5 mV/ps) but stayed at 3.0 to 3.8 mV/ps over the corners for 3.2 to 3.9 mW, because the lifted current is mirrored to every output branch (a deck of the receiver alone with the loads of benches/receiver_skew.sp, run outside signoff on the kit's corner files (not kept in the project), 2026-12-21).
+     - Not used.
+   * - Clock receiver, second-stage gate level
+     - The second stage's gates were first biased from a pair-density diode on top of a tail-density diode, 1.6 V at ss_cold, which left the PMOS source feeding that stack in triode and the tail with 0.7 V it did not need (a deck of the receiver alone with the loads of benches/receiver_skew.sp, run outside signoff on the kit's corner files (not kept in the project), 2026-12-21).
+     - The diode sits on 0.3 V of res_high_po, which gives the tail 0.3 V at every corner (headroom bench, clock_tail2_mv).
+   * - Clock receiver, chain back end at ss_cold
+     - At ss_cold a regular-threshold inverter carries 2 to 7 uA at its trip point, so the second chain inverter (2/4 um, 7 mV sigma) moved the skew by 0.15 ps/mV and gave 1.7 ps of the 2.8 ps sigma of the whole receiver there, more than the first inverter or the second stage. Its sigma was found by running 20 samples with mismatch on one group of devices at a time (the kit's mismatch_factor set per group through a wrapper subcircuit, a deck of the receiver alone with the loads of benches/receiver_skew.sp, run outside signoff on the kit's corner files (not kept in the project), 2026-12-21).
+     - The second chain inverter is 4/8 um (4.4 mV) and the first is 4/0.4 and 6/0.4 um instead of 0.5 um long, so that it drives it faster at ss_cold. The sigma at ss_cold fell to 2.3 ps.
+   * - Clock receiver, start-up transient
+     - With the chain coupling at 9.5 kohm and the trim's 7 kohm behind it into 200 fF, the even/odd skew after the clock starts decayed with about 5 ns and was still -1.0 ps at 20 ns at ss_cold, where the strobe bench records (a deck of the receiver alone with the loads of benches/receiver_skew.sp, run outside signoff on the kit's corner files (not kept in the project), 2026-12-21).
+     - 6.3 kohm to the trim node and 4.7 kohm on to the replica level, with 50 fF at the trim node: -0.23 ps at 20 ns at ss_cold, as the first cut.
+   * - Skew trim, injection node
+     - Injected 2.5 kohm from the chain input, the trim made the skew -1.0 ps at code 32 and the step from code 31 to 32 negative, because the switches and bit sources on each side load the chain input by an amount that depends on the code (a deck of the receiver alone with the loads of benches/receiver_skew.sp, run outside signoff on the kit's corner files (not kept in the project), 2026-12-21).
+     - The trim node has 50 fF to VSS and sits the whole coupling resistance away from the chain input.
+   * - Skew trim, binary weights
+     - With every bit built of 0.42/8 um fingers, the single-finger LSB and the extra unit carried 5.5% less current per finger than the wide bits, and the step from code 15 to 16 was 1.54 ps at ss_cold against 1.2 ps around it; with 2-finger units the LSB was still 2.5% weak (a deck of the receiver alone with the loads of benches/receiver_skew.sp, run outside signoff on the kit's corner files (not kept in the project), 2026-12-21).
+     - Units of four 0.42/4 um fingers: the LSB is 2.3% weak and the other bits within 1%, and the largest step at ss_cold is 1.40 ps (receiver_trim, below).
+
+Second-cut clock receiver
+-------------------------
+
+The first receiver lost its gain at low supply and high temperature (third review, finding 15),
+and at fs, 1.62 V, 85 C its input pair was in triode as well (Failures and fixes). The second
+cut puts two stages of gain before the split into the two inverter chains, so that every chain
+input crosses its trip point at 4.5 mV/ps or more, and it keeps the AC coupling of the first cut,
+which lets the chains take their level from a replica inverter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 32 50
+
+   * - Stage
+     - Devices
+     - Why
+   * - First stage
+     - lvt PMOS pair 80/0.5 um, 300 uA tail, res_high_po loads of 3 kohm
+     - The loads drop 0.45 V at balance whatever the NMOS threshold, so the pair keeps 0.33 V across
+       it at fs, 1.62 V, 85 C. The pair drives only the small second-stage gates and
+       stays nearly linear over the clock swing, so the coupling that follows removes most of its
+       offset: 1 mV at its input moves the skew by 0.12 to 0.16 ps, against 0.5 ps for a stage
+       that clips.
+   * - Level shift
+     - 128 fF MIM and 9.5 kohm to a gate level, a 0.8/0.15 um lvt diode at 20 uA over 0.3 V of
+       res_high_po
+     - The NMOS second stage needs its gates at 1.0 to 1.2 V. The diode has the pair's current
+       density, so the pair's tail keeps about 0.3 V at every corner.
+   * - Second stage
+     - lvt NMOS pair 12/0.15 um, 600 uA tail, res_high_po loads of 2.5 kohm to VDD
+     - Small NMOS devices switch fully on the first stage's swing and load it with about 15 fF.
+       The stage clips, so its offset (about 5 mV sigma) turns into time at 0.18 to 0.26 ps/mV and
+       is the largest term left before the chains. A larger pair has less offset but loads the first
+       stage in proportion to its area, so its share of the skew grows as the square root of the
+       area (16/0.3 um: half the offset, twice the ps/mV).
+   * - Chain coupling
+     - 200 fF MIM, 6.3 kohm to the trim node (50 fF to VSS), 4.7 kohm on to the replica level
+     - The coupling removes the DC offsets of both stages. The trim current enters behind the
+       filter, so its switches never load the chain input.
+   * - First chain inverter and replica
+     - nfet 4/0.4 um, lvt pfet 6/0.4 um, each
+     - 2.9 mV sigma of trip point at tt and 3.2 mV at ss_cold (100 instances in one deck). A chain
+       input offset moves the skew by 0.21 to 0.28 ps/mV, 1.3 to 2.0 times the inverse of the
+       slope, because the inverter swings its own input through its gate-drain capacitance and
+       is slow at ss_cold. The 0.4 um length is the shortest with 3 mV and a replica current of
+       114 uA at tt.
+   * - Second and third chain inverters
+     - 4/8 um, then 6/12 um
+     - At ss_cold a regular inverter is nearly off at its trip point, so the second inverter is
+       wide enough for 4.4 mV sigma (Failures and fixes, chain back end). The third drives about
+       120 fF.
+   * - Cross-coupled pair
+     - 2/4 um inverters between CKA and CKB
+     - A third of the final drivers. It cancels the delay mismatch of the chains; offsets, which
+       move a chain's rising and falling edges apart, pass it and only the slopes above reduce
+       them.
+
+An offset anywhere on the path moves the even/odd skew only if a stage after it clips before the
+next coupling capacitor. A linear stage passes its offset on as a DC level, which the coupling
+removes, while a clipping stage turns it into a shift of its duty cycle, and the even/odd skew is
+that duty cycle: CKA rises on one clock edge and CKB on the other. Runs with mismatch on one
+group of devices at a time put the sigma at ss_cold at 1.4 ps from the first chain inverters,
+1.2 ps from the second stage, 0.8 ps each from the second and third chain inverters, 0.4 ps from
+the first stage, 0.3 ps from the cross-coupled pair and 0.13 ps from the trim (20 samples a
+group, the deck of the Failures and fixes rows, 2026-12-21). The sensitivities above are skew
+shifts for a 3 mV source put in series with one input in the same deck, at tt, ss_cold and ff,
+1.62 V, 85 C.
+
+The receiver draws 1.393 mA at tt in the strobe bench (``receiver_ma`` of ``signoff sim
+signoff/sumac_strobe.toml strobe --corner tt --samples 0``, 2026-12-21), 2.51 mW against the
+first cut's 2.64 mW. The two stages take 900 uA, the replica 114 uA, the trim about 45 uA, the
+bias and the gate level 50 uA, and the chains the remaining 280 uA. The channel drew 7.08 mW at
+tt (``signoff sim signoff/sumac_strobe.toml power --corner tt``, 2026-12-21, 202 CPU seconds),
+against 7.13 mW with the first cut.
+
+Skew trim
+~~~~~~~~~
+
+TRIM0 to TRIM5 set a static offset-binary code, LSB first, on the analog supply's inverters.
+Code 32 (TRIM5 high) is the centre and every bench ties the code there. Each bit is a PMOS source
+and an NMOS sink of 2^n units (a unit is four 0.42/4 um fingers). A high bit sends its source to
+the CKB chain's trim node and its sink to the CKA chain's, a low bit the other way round, and one
+extra unit on each side centres code 32. The two chain levels therefore move apart by the same
+amount and their sum stays put. A higher code lowers the CKA chain's level and raises the CKB
+chain's, so CKA rises earlier and CKB later, and t(CKB rise) - t(CKA rise) grows.
+
+The unit current is (VDD - Vgs) / R from one res_high_po, and the level shift is that current in
+the 4.7 kohm to the replica, so the resistor corner cancels, and a code moves each chain's level
+by 2.2 mV at ss_cold, 2.8 mV at tt and 3.4 mV at ff_hot (an operating point of the receiver at
+codes 0 and 32). The step in time is smallest where the chain inputs are fastest, so the unit is
+set by the step at ss_cold and the range is then met at the other corners. The bench ``receiver_trim`` steps the code from 0 to 63, one code every 12 ns, and
+takes the skew of each code over two cycles from 8 ns after it is applied; the steps it reports
+are up to 0.1 ps larger than those of separate runs at single codes, which settle fully.
+
+.. list-table:: ``signoff sim signoff/sumac_strobe.toml receiver_trim``, nominal, 2026-12-21
+   :header-rows: 1
+
+   * - Corner
+     - Code 0 to 32
+     - Code 32 to 63
+     - Largest step
+     - Smallest step
+     - CPU seconds
+   * - tt
+     - 38.2 ps
+     - 37.1 ps
+     - 1.25 ps
+     - 1.05 ps
+     - 65
+   * - ss_cold
+     - 39.0 ps
+     - 37.5 ps
+     - 1.38 ps
+     - 1.00 ps
+     - 64
+   * - ff_hot
+     - 52.0 ps
+     - 50.5 ps
+     - 1.81 ps
+     - 1.18 ps
+     - 70
+   * - ss, 1.62 V, -40 C, low passives
+     - 43.5 ps
+     - 42.4 ps
+     - 1.44 ps
+     - 1.14 ps
+     - 70
+   * - fs, 1.62 V, -40 C, high passives
+     - 32.1 ps
+     - 30.7 ps
+     - 1.17 ps
+     - 0.77 ps
+     - 91
+   * - sf, 1.62 V, 85 C, low passives
+     - 51.4 ps
+     - 50.4 ps
+     - 1.76 ps
+     - 0.96 ps
+     - 90
+
+The last three rows are crossings, run in the scratch clone described below: the least range of
+those tried is 30.7 ps, at fs, -40 C with high passives, where a level shift moves the skew least. The
+goals are a range of 30 ps either way at every corner, a step of 1.5 ps or less at ss_cold and no
+step that fails to raise the skew (rows receiver_trim_range, receiver_trim_step and
+receiver_trim_reversals). A 51/49 % host clock gives about 16 ps of even/odd skew, so the range
+covers a duty error of about 1.5 % with the receiver's own skew on top. The code is found and
+set by a calibration mode of the controller, which is not built yet.
+
+Measured skew and slope
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench ``receiver_skew`` holds the receiver alone, loaded on each phase by the strobe
+generator's first clock buffer, the clocked gates behind it (twenty flops a ring, the dummies on
+ring B included, lumped by device type), the clock wire estimates of the strobe generator and the
+trigger latch's clock inverter. It prints the even/odd skew t(CKB rise) - t(CKA rise) - 1 ns,
+averaged over the four cycles from 24 ns, and the least slope of the four chain-input edges
+through 5 mV either side of the replica level. A sample takes 3.5 to 5 CPU seconds. The locked
+corners are in the configuration (rows receiver_skew and receiver_slope); the crossings and the
+skewed process corners were run in a scratch clone whose limits file had the extra corners, with
+30 samples each (``signoff sim signoff/sumac_strobe.toml receiver_skew --corner NAME -j 1``,
+2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process, supply, temperature, passives
+     - Skew sigma (ps)
+     - Largest sample (ps)
+     - Least slope (mV/ps)
+     - CPU seconds
+   * - tt
+     - tt, 1.8 V, 27 C, typical
+     - 1.85
+     - 4.10
+     - 5.49
+     - 131
+   * - ss_cold
+     - ss, 1.62 V, -40 C, high
+     - 2.31
+     - 4.47
+     - 7.35
+     - 132
+   * - ff_hot
+     - ff, 1.98 V, 85 C, low
+     - 1.54
+     - -3.29
+     - 5.08
+     - 123
+   * - ss_hot
+     - ss, 1.62 V, 85 C, high
+     - 2.18
+     - -4.79
+     - 5.65
+     - 145
+   * - ff_low
+     - ff, 1.62 V, 85 C, low
+     - 1.69
+     - -3.71
+     - 4.90
+     - 110
+   * - ff_low_rc_high
+     - ff, 1.62 V, 85 C, high
+     - 1.71
+     - -3.32
+     - 5.05
+     - 151
+   * - ss_cold_rc_low
+     - ss, 1.62 V, -40 C, low
+     - 2.51
+     - -5.66
+     - 5.81
+     - 129
+   * - ss_cold_high
+     - ss, 1.98 V, -40 C, high
+     - 1.70
+     - 3.50
+     - 6.25
+     - 155
+   * - sf_cold_rc_high
+     - sf, 1.62 V, -40 C, high
+     - 2.26
+     - 4.05
+     - 6.49
+     - 159
+   * - sf_cold_rc_low
+     - sf, 1.62 V, -40 C, low
+     - 2.25
+     - -5.25
+     - 5.38
+     - 132
+   * - sf_hot_rc_high
+     - sf, 1.62 V, 85 C, high
+     - 2.13
+     - 4.47
+     - 5.35
+     - 145
+   * - sf_hot_rc_low
+     - sf, 1.62 V, 85 C, low
+     - 2.12
+     - -5.18
+     - 4.72
+     - 150
+   * - fs_cold_rc_high
+     - fs, 1.62 V, -40 C, high
+     - 1.75
+     - 3.17
+     - 6.58
+     - 121
+   * - fs_cold_rc_low
+     - fs, 1.62 V, -40 C, low
+     - 2.07
+     - 4.32
+     - 5.81
+     - 137
+   * - fs_hot_rc_high
+     - fs, 1.62 V, 85 C, high
+     - 1.86
+     - -3.82
+     - 4.81
+     - 144
+   * - fs_hot_rc_low
+     - fs, 1.62 V, 85 C, low
+     - 1.97
+     - -4.05
+     - 5.15
+     - 154
+
+Every corner meets the 3 ps budget and the 4.5 mV/ps slope. The largest sigma is 2.51 ps at ss,
+1.62 V, -40 C with low passives, and the least slope 4.72 mV/ps at sf, 1.62 V, 85 C with low
+passives, where the smaller resistors give the second stage less swing. For the skewed process
+corners both passive settings were run: low passives are worse for slope at sf, 85 C, and for
+skew at fs, -40 C; the other two are within 0.1 ps either way. The first cut had a sigma of 9.3
+ps at ff, 1.62 V, 85 C and 2.6 ps at ss_cold (10 samples each) and 1.05 mV/ps at fs, 1.62 V, 85 C.
+
+The channel with the second cut
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every bench ties the trim to code 32 with the digital supply, and the channel's top level has
+TRIM0 to TRIM5 after IBIAS_RD. These runs were made with the second-cut receiver on 2026-12-21,
+each with ``signoff sim signoff/sumac_strobe.toml BENCH``, one simulation a job:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - Run
+     - Figures
+     - CPU seconds
+   * - strobe, ss_cold, 30 samples
+     - Sample-interval spread 1.49 to 8.05 ps rms (sample 14, whose even/odd skew is -6.84 ps),
+       even/odd skew sigma 2.74 ps, no strobe lost or doubled (rows strobe_spread and
+       strobe_count). The first cut's worst sample was 9.6 ps.
+     - 2546
+   * - strobe, ``--corner ff_hot --at vdd=1.62 --at vddd=1.62``, 10 samples
+     - 1.26 to 5.79 ps rms, even/odd skew sigma 3.15 ps, no strobe lost or doubled. The first cut
+       reached 21.9 ps here (Crossed corners).
+     - 716
+   * - strobe, tt, ``--samples 0``
+     - receiver_ma 1.393 mA (first cut 1.47 mA), 1.10 ps rms
+     - 86
+   * - power, tt
+     - 7.08 mW (row power, at most 8 mW)
+     - 202
+   * - headroom, tt, ss_cold, ff_hot
+     - least margin 137, 131 and 98 mV; the receiver's least is the second tail at ff_hot
+       (98 mV), then the first tail at ss_cold (175 mV)
+     - about 2 each
+   * - trigger_phase, tt
+     - no pulse missed, no quiet pulse fired, 2.91 ns above the decision level
+     - 196
 
 Start-up of the clock receiver and the strobe generator
 -------------------------------------------------------
@@ -199,7 +538,8 @@ supply within 0.1 %) or from the restart until CKA and CKB swing between 10 % an
 supply every 1 ns, and counts the strobes lost, doubled or stray in each first lap. The first
 lap's count runs on until the second arm, so a strobe while the clock is stopped counts too.
 
-``signoff sim signoff/sumac_strobe.toml startup`` at each corner, 2026-12-20:
+``signoff sim signoff/sumac_strobe.toml startup`` at each corner with the second-cut receiver,
+2026-12-21 (262, 199 and 235 CPU seconds):
 
 .. list-table::
    :header-rows: 1
@@ -211,14 +551,14 @@ lap's count runs on until the second arm, so a strobe while the clock is stopped
      - ff_hot
    * - after the ramp (``ramp_start_ns``)
      - at most 10 ns
-     - 0.46 ns
-     - 0.52 ns
-     - 0.41 ns
+     - 0.63 ns
+     - 4.03 ns
+     - 0.39 ns
    * - after the restart (``restart_start_ns``)
      - at most 10 ns
-     - 1.97 ns
-     - 2.20 ns
-     - 1.93 ns
+     - 1.84 ns
+     - 1.92 ns
+     - 0.71 ns
    * - strobe errors, first lap after the ramp
      - 0
      - 0
@@ -230,15 +570,19 @@ lap's count runs on until the second arm, so a strobe while the clock is stopped
      - 0
      - 0
 
-Both blocks started and recovered at every corner, and nothing had to be mended. The chains
-already toggle rail to rail when the supply passes 1.36 to 1.43 V, 12 to 30 ns before the ramp
-ends, so the figure after the ramp is only the wait for the next clock edge. While the clock is
-stopped, the coupling networks relax to the replica level within about 10 ns, and both CKA and
-CKB then settle high (about 40 mV below the rail, where the weak cross-coupled pair pulls
-against the chain drivers). The rings see a static clock with RUN low and stay clear. After the
-restart the first edge that reverses a phase's parked level makes a full swing, so recovery
-takes one to two edges. The 10 ns goals are five time constants of the 100 fF, 19 kohm coupling,
-and the record bench arms its controller 11.4 ns after it restarts the clock.
+Both blocks start and recover at every corner. At tt and ff_hot the chains already toggle rail to
+rail before the ramp ends, so the figure after the ramp is only the wait for the next clock
+edge. At ss_cold CKA and CKB stay low until the supply and the bias current reach their final
+values at the end of the ramp, and toggle from 2 ns later. The second stage needs nearly its full
+tail current there; with the full 10 uA the receiver still toggles at 1.50 V (a run of the
+receiver_skew deck at ss, 1.50 V, -40 C outside signoff, 2026-12-21). The first cut toggled from
+1.36 to 1.43 V on the ramp. While the clock is stopped, the coupling networks relax to their
+levels, the chain inputs sit at the replica's trip point, and CKA and CKB both settle about 0.22
+V below the rail, where the cross-coupled pair holds against the chain drivers. The rings see a
+static clock with RUN low and stay clear. After the restart the first edge that reverses a
+phase's parked level makes a full swing, so recovery takes one to two edges. The chain
+coupling (200 fF into 11 kohm) settles the even/odd skew to 0.3 ps within 20 ns of the clock's
+start, and the record bench arms its controller 11.4 ns after it restarts the clock.
 
 Trigger at the crossings of the ranges
 --------------------------------------
@@ -332,12 +676,19 @@ row except one:
   clone with the first receiver, 2026-12-21), so the wider loads halved it but did not close it.
   At 1.62 V and 85 C the receiver's outputs swing 0.38 V, so the chains' first inverters cross their
   trip points slowly and their mismatch becomes time. 16 um loads give 0.48 V in the stuck
-  sample's deck and were not run in mismatch. This case is listed in signoff/pending.
+  sample's deck and were not run in mismatch. The second-cut receiver closed it: the same 10
+  samples gave 1.26 to 5.79 ps rms (samples 8 and 6: 5.10 and 2.82 ps) with no lost or doubled
+  strobe, and an even/odd skew sigma of 3.15 ps (``signoff sim signoff/sumac_strobe.toml strobe
+  --corner ff_hot --at vdd=1.62 --at vddd=1.62 --samples 10 -j 1``, 2026-12-21, 716 CPU seconds).
 * At ff, 1.62 V, 85 C with high passives sample 2 reached 13.6 ps, and at ss, 1.62 V, 85 C
   sample 2 reached 12.5 ps, inside the limit.
 
 The trigger bench, start-up, RUN sweep, trigger phase, headroom, noise, bandwidth and the TRIG
 chain's MTBF met their rows and goals at every crossing.
+
+``make crossings`` now also runs the clock receiver's skew bench with 30 samples at the five
+crossings. Its figures there, and at sf and fs, are in Second-cut clock receiver above; the other
+benches have not been run at the crossings with the second-cut receiver.
 
 MTBF of the TRIG chain
 ----------------------
@@ -687,6 +1038,10 @@ but it also had the strobe bench's RUN one edge earlier, which failed 6 of its s
 and fixes, Strobe bench, earlier RUN). With that reverted, ``.ci/run`` on a clean clone of commit
 fcf5db8 (2026-12-21) took 328.2 CPU minutes in 48 minutes, and its spec stage ran 2650 s.
 The longest simulation was the pulse record at tt, 917 s, and the inl bench at tt took 871 s. The README lists each bench.
+
+The second-cut clock receiver adds two benches: receiver_skew, 30 samples at each of three
+corners at 3.5 to 5 CPU seconds a sample (about 6.5 CPU minutes), and receiver_trim, about 80 CPU
+seconds a corner (4 CPU minutes). They are not yet in a CI run.
 
 The drawn sample array
 ----------------------

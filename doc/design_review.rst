@@ -216,4 +216,19 @@ and the plan's own figures. The table keeps the plan's numbering.
        The trigger's crossing runs of 2026-12-20 found the clock receiver stuck in one sample at
        ff, 1.62 V, 85 C (mended: wider loads; the run of 2026-12-21 passed every trigger sample),
        and the run of 2026-12-21 found the sample-interval spread over 15 ps in 2 of 10 samples
-       there (listed in signoff/pending; design notes, Crossed corners).
+       there (design notes, Crossed corners). The second-cut clock receiver closed that case:
+       1.26 to 5.79 ps in the same 10 samples (row 15).
+   * - 15
+     - The clock receiver loses its gain at low supply and high temperature: at ff, 1.62 V,
+       85 C its input pair is in triode, the chain inputs see 1.86 mV/ps and ten samples give
+       9.3 ps of even/odd skew sigma.
+     - blocker
+     - Gain before the split, chain inverters of 3 mV sigma, a cross-coupled pair of a third of
+       the drivers' strength; 3 ps sigma or less at every corner, crossing and skewed process
+       corner, untrimmed (design notes, Second-cut clock receiver).
+     - Bench ``receiver_skew``, the receiver alone with its real clock loads: rows
+       receiver_skew (sigma of 30 samples, at most 3 ps) and receiver_slope (every sample at
+       least 4.5 mV/ps) at tt, ss_cold and ff_hot, each held by a goal. ``make crossings``
+       runs it with 30 samples at the five crossings. sf and fs at 1.62 V, -40 C and 85 C, with
+       both passive settings, were run by hand in a scratch copy of the limits file (design
+       notes, Measured skew and slope).

@@ -23,9 +23,10 @@ CROSSINGS = [
 NOMINAL = ["bandwidth", "noise", "headroom", "trigger_phase", "run_sweep", "startup", "trig_mtbf"]
 
 # benches whose rows take mismatch samples, each with its own sample count
-# (options --strobe-samples and --trigger-samples): the trigger's 30 as in CI,
-# the strobe bench's fewer, at about 3 CPU minutes a sample
-SAMPLED = ["strobe", "trigger"]
+# (options --strobe-samples, --trigger-samples and --receiver-samples): the
+# trigger's and the clock receiver's 30 as in CI, the strobe bench's fewer, at
+# about 3 CPU minutes a sample
+SAMPLED = ["strobe", "trigger", "receiver_skew"]
 
 CONFIG = "signoff/sumac_strobe.toml"
 LIMITS = "signoff/sumac_strobe.limits.toml"
@@ -77,6 +78,7 @@ def main(argv):
     parser.add_argument("--jobs", type=int, default=8)
     parser.add_argument("--strobe-samples", type=int, default=10)
     parser.add_argument("--trigger-samples", type=int, default=30)
+    parser.add_argument("--receiver-samples", type=int, default=30)
     parser.add_argument("--out", default="doc/crossings.md")
     args = parser.parse_args(argv)
 
@@ -97,7 +99,8 @@ def main(argv):
 
     corners = ",".join(name for name, *_ in CROSSINGS)
     groups = [("nominal", NOMINAL, 0)]
-    counts = {"strobe": args.strobe_samples, "trigger": args.trigger_samples}
+    counts = {"strobe": args.strobe_samples, "trigger": args.trigger_samples,
+              "receiver_skew": args.receiver_samples}
     groups += [(bench, [bench], counts[bench]) for bench in SAMPLED]
     sections = []
     status = 0

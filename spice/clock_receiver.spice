@@ -17,7 +17,7 @@ XMLEVSRC vlev pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 
 
 * first stage
 * The pair drives only the small second-stage gates, so it stays linear over the
-* clock swing and the coupling below removes most of its offset (0.1 ps/mV).
+* clock swing, and the coupling below removes most of its offset (0.15 ps/mV).
 XMIN1P s1n CKP tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 XMIN1N s1p CKN tail1 VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
 * 3 kohm, 0.45 V at balance, which keeps the pair saturated at fs, 1.62 V, 85 C
@@ -48,7 +48,7 @@ XMRN vbias vbias VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.
 XMRP vbias vbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * CKA chain, rising on the falling edge of outb
-* 200 fF into 5.7 kohm, then 4.7 kohm to the replica behind 50 fF, settles
+* 200 fF into 6.3 kohm, then 4.7 kohm to the replica behind 50 fF, settles
 * within 0.3 ps of skew 20 ns after the clock starts
 XCA outb ina sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XRCA ina ta VSS sky130_fd_pr__res_high_po w=0.35 l=5.1
@@ -59,7 +59,7 @@ XCTA ta VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * 3 mV sigma of trip point, lvt PMOS so that it is well on at ss_cold
 XMA1N a1 ina VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMA1P a1 ina VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* 4.4 mV sigma, and fast enough at ss_cold that its offset costs 0.1 ps/mV
+* 4.4 mV sigma, driven fast enough at ss_cold that its offset costs 0.13 ps/mV
 XMA2N a2 a1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMA2P a2 a1 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * drives about 120 fF
@@ -86,7 +86,7 @@ XMXBP CKA CKB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 
 * trim reference, (VDD - Vgs) / R
 * The unit current follows the supply and the level shift is a ratio of
-* res_high_po, so a code step is 1.0 to 1.3 ps at ss_cold and the range still
+* res_high_po, so a code step is 1.0 to 1.4 ps at ss_cold and the range still
 * reaches 30 ps at the faster corners.
 XRTREF VDD trn VSS sky130_fd_pr__res_high_po w=0.35 l=115
 * 32 units of 4 fingers
@@ -98,8 +98,8 @@ XMTRP trp trp VDD VDD sky130_fd_pr__pfet_01v8 w=53.76 l=4 nf=128 ad=7.795 as=7.9
 * Each bit's source feeds one chain level and its sink drains the other, so the
 * two levels move apart by the same amount and their sum stays put. A high bit
 * lowers the CKA chain and raises the CKB chain, which delays CKB against CKA.
-* The extra unit on each side centres code 32. Every bit is built of 4-finger units
-* of 0.42/4 um, so the binary weights hold to 1% (a 2-finger unit was 2.5% weak).
+* The extra unit on each side centres code 32. Every bit is built of units of four
+* 0.42/4 um fingers, so the binary weights hold within 2.3%.
 XMTPX ta trp VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=4 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26
 XMTNX tb trn VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=4 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26
 * bit 0
