@@ -33,16 +33,19 @@ xrx CKP CKN ibias trim0 trim1 trim2 trim3 trim4 trim5 CKA CKB VDD 0 clock_receiv
 set num_threads=1
 option klu
 
-* Trim search: the even/odd skew at CKA and CKB over the last two periods before the
-* rings would start, at the centre code and eight codes towards the correction, then
-* the nearest code to the one that cancels it. The second code is on the correction's
-* side because the step is least even across the centre, where every bit changes.
+* Trim search: the even/odd skew at CKA and CKB over two periods from 24 ns, with the
+* rings idle, at the centre code and eight codes towards the correction, then the
+* nearest code to the one that cancels it. The receiver's coupling networks are still
+* settling before 20 ns, where the record's strobes run. The second code is on the
+* correction's side because the step is least even across the centre, where every bit
+* changes.
+alterparam run_request = 100n
 alterparam code = 32
 reset
 save v(VDD) v(CKA) v(CKB)
-tran 20p 12n
+tran 20p 28n
 let half = 0.5*v(VDD)[0]
-meas tran cka_first when v(CKA)=$&half rise=1 td=8n
+meas tran cka_first when v(CKA)=$&half rise=1 td=24n
 meas tran ckb_first when v(CKB)=$&half rise=1 td=$&cka_first
 meas tran cka_second when v(CKA)=$&half rise=1 td=$&ckb_first
 meas tran ckb_second when v(CKB)=$&half rise=1 td=$&cka_second
@@ -56,9 +59,9 @@ set probe_code = "$&probe"
 alterparam code = $probe_code
 reset
 save v(VDD) v(CKA) v(CKB)
-tran 20p 12n
+tran 20p 28n
 let half = 0.5*v(VDD)[0]
-meas tran cka_first when v(CKA)=$&half rise=1 td=8n
+meas tran cka_first when v(CKA)=$&half rise=1 td=24n
 meas tran ckb_first when v(CKB)=$&half rise=1 td=$&cka_first
 meas tran cka_second when v(CKA)=$&half rise=1 td=$&ckb_first
 meas tran ckb_second when v(CKB)=$&half rise=1 td=$&cka_second
@@ -78,6 +81,7 @@ echo "trim_code = $&found"
 set found_code = "$&found"
 
 * the record with the trim found
+alterparam run_request = 13n
 alterparam code = $found_code
 reset
 save v(CLK125) v(RUN) v(VDDD) v(STROBE0) v(STROBE1) v(STROBE2) v(STROBE3) v(STROBE4) v(STROBE5) v(STROBE6) v(STROBE7) v(STROBE8) v(STROBE9) v(STROBE10) v(STROBE11) v(STROBE12) v(STROBE13) v(STROBE14) v(STROBE15) v(STROBE16) v(STROBE17) v(STROBE18) v(STROBE19) v(STROBE20) v(STROBE21) v(STROBE22) v(STROBE23) v(STROBE24) v(STROBE25) v(STROBE26) v(STROBE27) v(STROBE28) v(STROBE29) v(STROBE30) v(STROBE31)

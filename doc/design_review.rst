@@ -216,7 +216,8 @@ and the plan's own figures. Its findings are numbered on from the first table.
        The trigger's crossing runs of 2026-12-20 found the clock receiver stuck in one sample at
        ff, 1.62 V, 85 C (mended: wider loads; the run of 2026-12-21 passed every trigger sample),
        and the run of 2026-12-21 found the sample-interval spread over 15 ps in 2 of 10 samples
-       there (listed in signoff/pending; design notes, Crossed corners).
+       there (design notes, Crossed corners). The second-cut clock receiver closed that case:
+       1.26 to 5.79 ps in the same 10 samples (finding 15, below).
 
 Review of the second release
 ----------------------------
@@ -233,6 +234,20 @@ that review stand in the plan. The table lists those that this repository covers
      - Severity
      - Fix
      - Covered by
+   * - 15
+     - The clock receiver loses its gain at low supply and high temperature: at ff, 1.62 V,
+       85 C its input pair is in triode, the chain inputs see 1.86 mV/ps and ten samples give
+       9.3 ps of even/odd skew sigma.
+     - blocker
+     - Gain before the split, chain inverters of 3 mV sigma, a cross-coupled pair of a third of
+       the drivers' strength; 3 ps sigma or less at every corner, crossing and skewed process
+       corner, untrimmed (design notes, Second-cut clock receiver).
+     - Bench ``receiver_skew``, the receiver alone with its real clock loads: rows
+       receiver_skew (sigma of 30 samples, at most 3 ps) and receiver_slope (every sample at
+       least 4.5 mV/ps) at tt, ss_cold and ff_hot, each held by a goal. ``make crossings``
+       runs it with 30 samples at the five crossings. sf and fs at 1.62 V, -40 C and 85 C, with
+       both passive settings, were run by hand in a scratch copy of the limits file (design
+       notes, Measured skew and slope).
    * - 20
      - Once the strobe generator has its layout key, a crossed-tap fault patched into
        spice/strobe_generator.spice no longer reaches the simulation, which reads the
@@ -243,3 +258,32 @@ that review stand in the plan. The table lists those that this repository covers
        ``make layout``) crosses the tap wires of ring A stages 3 and 4 in the tap zone. The row
        model_timing catches it: 2.55 bits in a patched copy against 11.94 bits on the clean tree
        (``signoff sim signoff/sumac_strobe.toml model_enob --corner tt``, 2026-12-21).
+   * - 16
+     - The host clock's duty cycle goes into the even/odd skew: a 51/49 % clock gave about
+       16 ps at tt, ss_cold and ff, 1.62 V, 85 C, every bench clock was exactly complementary
+       and the datasheet stated no duty, swing or crossing requirement.
+     - serious
+     - A static six-bit trim of the two chain levels in the receiver (design notes, Skew trim),
+       loaded by the controller's calibration request from a code that the host gives; the
+       datasheet states the clock input and the tolerated duty cycle.
+     - Bench ``duty``: a host clock whose CKP is high 20 ps longer, a search on the skew at
+       CKA and CKB for the code, then the strobe record with that code; rows duty_spread and
+       duty_count at ss_cold with 10 samples, each held by a goal, and ``make duty`` with 30
+       samples at +1% and -1% for the datasheet. Bench ``receiver_trim`` (rows
+       receiver_trim_range, receiver_trim_step and receiver_trim_reversals). The calibration
+       load is covered by the controller's testbench (its trim-load cases) and the reset test
+       (the trim outputs after reset).
+   * - 21
+     - An averaging duty loop would start at its rail in every bench, because the benches
+       start with a static clock and park it during readout, and settling it would cost about
+       210 CPU seconds on every strobe sample.
+     - blocker
+     - No loop: the trim is static, and every bench but the duty bench ties it to code 32, the
+       centre, because every bench clock is complementary.
+     - Every deck that holds the receiver ties TRIM0 to TRIM5 to code 32; the start-up bench
+       (rows startup_ramp, startup_restart and their strobe counts) runs at code 32; the duty
+       bench applies its found code before its record. The CPU time of every bench is in the
+       README.
+
+Findings 17, 18, 19, 22, 23 and 24 concern the signal path and its power and are not covered
+yet; each is listed in signoff/pending.

@@ -8,10 +8,13 @@ Ctrig_b CKB 0 20f
 * RUN from a controller flop on CLK125, high for exactly 5 CLK125 periods: one
 * lap and eight samples more, so that the wrap from cell 31 to cell 0 is timed
 * too. RUN stays low for 13 ns, so that the clock has started and the rings have
-* cleared from whatever state power-up left.
+* cleared from whatever state power-up left. A deck may set run_request later to
+* keep the rings idle.
+.param run_request=13n
 Vctl ctl 0 {vddd}
 Vreset reset_b 0 pwl(0 0 0.5n 0 0.55n {vddd})
-Vrequest request 0 pwl(0 0 13n 0 13.05n {vddd} 53n {vddd} 53.05n 0)
+Vrequest request 0 pwl(0 0 {run_request} 0 {run_request+50p} {vddd} {run_request+40n} {vddd}
++ {run_request+40.05n} 0)
 xrun CLK125 request reset_b 0 0 ctl ctl RUN sky130_fd_sc_hd__dfrtp_1
 * controller clock pin and wire, estimate
 Cclk125 CLK125 0 20f
