@@ -80,10 +80,11 @@ datasheet: python layout
 # Duty-cycle cases of the datasheet, outside CI: 30 samples at ss_cold with CKP high
 # 20 ps longer and 20 ps shorter than half the period, about 70 CPU minutes each
 DUTY_CASES ?= 20p -20p
+DUTY_JOBS ?= $(shell nproc)
 duty: cosim python layout
 	@status=0; for high in $(DUTY_CASES); do \
 	    $(SIGNOFF) sim $(MAIN) duty --corner ss_cold --samples 30 --at host_high=$$high \
-	        -j $(shell nproc) --out build/duty/$$high || status=1; \
+	        -j $(DUTY_JOBS) --out build/duty/$$high || status=1; \
 	done; exit $$status
 
 # Crossed corners, outside CI: about an hour on 8 cores, result in doc/crossings.md
