@@ -88,8 +88,9 @@ duty: cosim python layout
 	done; exit $$status
 
 # Crossed corners, outside CI: about an hour on 8 cores, result in doc/crossings.md
+CROSSINGS_JOBS ?= $(shell nproc)
 crossings: cosim python
-	$(PYTHON) scripts/crossings.py --jobs $(shell nproc)
+	$(PYTHON) scripts/crossings.py --jobs $(CROSSINGS_JOBS)
 
 # the project's tests: measurement scripts, then sign-off of every configuration
 test: pytest signoff
