@@ -56,6 +56,11 @@ Pins
      - input
      - clock, VDD
      - 500 MHz differential clock into the clock receiver.
+   * - TRIM[5:0]
+     - input
+     - VDD, static
+     - Skew trim of the clock receiver, offset binary with code 32 at the centre, from the
+       controller's ``trim`` output (Clock input).
    * - VTH
      - input
      - analog, VDD
@@ -167,6 +172,12 @@ of the host ADC's input that every read bench uses.
      -
      - V peak-to-peak
      - 50 ohm a leg, 100 ps edges
+   * - Clock duty cycle (CKP high)
+     - 49
+     - 50
+     - 51
+     - %
+     - with the trim code found for the clock (Clock input)
    * - IBIAS_CK, IBIAS_TRIG, IBIAS_RD
      -
      - 10
@@ -392,6 +403,18 @@ so TRIG arrives already registered on CLK125.
      - output
      - 1
      - High from the arm until the last read.
+   * - cal
+     - input
+     - 1
+     - Calibration request. While the controller is idle it loads ``trim_in`` into ``trim``.
+   * - trim_in
+     - input
+     - 6
+     - Skew trim code from the host.
+   * - trim
+     - output
+     - 6
+     - TRIM[5:0] to the channel, 32 after reset.
 
 The controller goes through three states, IDLE, ACQUIRE and READ. The table follows one record
 from the arm to the end of its readout. Edges are rising CLK125 edges unless stated.

@@ -209,6 +209,9 @@ Failures and fixes
    * - Host clock duty cycle, on-chip detector
      - An averaging detector of the even/odd skew with a successive-approximation search on the trim was tried in several forms: charge pumps on CKA and CKB gated by a window, a track-and-hold on the pump output, correlated double sampling and two pumps that cancel. Each showed a systematic offset of 5 to 49 ps, from the window's edges, the pumps' lag and leakage, or the kickback of the pumps onto the chain inputs (decks of the receiver with the detector, run outside signoff on the kit's corner files, 2026-12-21, not kept in the project).
      - The trim is a static code. The host loads it through the controller's calibration request, and the duty bench finds it by a search on the skew that it measures at CKA and CKB (Host clock duty cycle, below).
+   * - Duty bench, early search
+     - The first duty bench measured the skew at CKA and CKB over the two periods before 12 ns, while the receiver's coupling networks were still settling. At ss_cold with a 51/49 % clock it read 10.8 to 11.6 ps at code 32, chose codes 22 and 23, and the record then still had 4.8 to 7.2 ps of even/odd skew and a spread of 5.6 to 7.4 ps (``signoff sim signoff/sumac_strobe.toml duty --corner ss_cold --samples 2``, 2026-12-21, 272 CPU seconds).
+     - The search runs keep the rings idle (RUN requested after the run ends) and measure from 24 ns, as the receiver's skew bench does: 15.5 to 16.5 ps at code 32, codes 17 to 19, even/odd skew 2.5 to 3.6 ps and a spread of 4.0 to 4.4 ps in the same two samples (332 CPU seconds).
    * - Clock receiver at fs, 1.62 V, 85 C
      - The first cut's NMOS diode loads need their own gate voltage, and at fs, 1.62 V, 85 C (slow NMOS, fast PMOS) an 8/0.25 um lvt diode at 150 uA sits at 0.76 V while the lvt pair's sources sit at 0.68 to 0.73 V. The pair is then in triode and the chain inputs see 1.05 mV/ps (a deck of the receiver alone with the loads of benches/receiver_skew.sp, run outside signoff on the kit's corner files (not kept in the project), 2026-12-21). No run had covered the skewed process corners before.
      - The second cut loads its input pair with res_high_po, whose drop (0.45 V) does not follow the NMOS threshold (section Second-cut clock receiver).
@@ -548,6 +551,32 @@ each with ``signoff sim signoff/sumac_strobe.toml BENCH``, one simulation a job:
    * - trigger_phase, tt
      - no pulse missed, no quiet pulse fired, 2.91 ns above the decision level
      - 196
+
+Host clock duty cycle
+---------------------
+
+CKA rises with CKP and CKB with CKN, so a host clock whose high time is off by d moves every
+odd sampling instant by about 0.8 d against the even ones. We correct it with the receiver's
+static trim (Skew trim, above) and not with a loop. The benches start with a static clock and
+park it during readout, and an averaging loop would start at its rail in each of them (third
+review, finding 21). An on-chip detector was tried and dropped (Failures and fixes, Host clock
+duty cycle, on-chip detector).
+
+The controller holds the code. A calibration request (``cal``) while the controller is idle
+loads ``trim_in`` into ``trim``, so the code changes only between records, and reset restores
+code 32. The controller's testbench loads codes at both ends of the range and checks that a
+request outside IDLE is ignored, and the reset test checks the trim outputs after reset.
+
+The duty bench (benches/duty.sp) holds the receiver, the strobe generator and the array, as the
+strobe bench does, with a host clock whose CKP is high 20 ps longer than half the period. It
+runs the receiver with the rings idle at code 32 and at a code eight steps towards the
+correction (24 for a positive skew, 40 for a negative one), measures the skew at CKA and CKB
+over two periods from 24 ns in each, and applies the nearest code to the one that cancels it.
+The record that follows is scored by scripts/strobe_timing.py as in the strobe bench. The rows
+duty_spread and duty_count hold the record at ss_cold with 6 samples in CI, and ``make duty``
+runs 30 samples at +20 ps and at -20 ps for the datasheet. The bench prints the skew at code
+32, the step and the code that it found. What is left after the trim is the strobe generator's
+own even/odd skew and half a code.
 
 Start-up of the clock receiver and the strobe generator
 -------------------------------------------------------

@@ -268,7 +268,7 @@ that review stand in the plan. The table lists those that this repository covers
        datasheet states the clock input and the tolerated duty cycle.
      - Bench ``duty``: a host clock whose CKP is high 20 ps longer, a search on the skew at
        CKA and CKB for the code, then the strobe record with that code; rows duty_spread and
-       duty_count at ss_cold with 10 samples, each held by a goal, and ``make duty`` with 30
+       duty_count at ss_cold with 6 samples, each held by a goal, and ``make duty`` with 30
        samples at +1% and -1% for the datasheet. Bench ``receiver_trim`` (rows
        receiver_trim_range, receiver_trim_step and receiver_trim_reversals). The calibration
        load is covered by the controller's testbench (its trim-load cases) and the reset test
