@@ -108,7 +108,7 @@ def mos(layout, name, kind, finger, length, fingers, drain, gate, source, bulk, 
         centres = row_positions(x0, x1, CONTACT, array.CONTACT_PITCH, 0.06)
         for cx in centres:
             square(cell, LICON, cx, y, CONTACT)
-        box(cell, LI, column - 0.085, y - 0.085, centres[-1] + 0.085, y + 0.085)
+        box(cell, LI, column - 0.085, y - 0.085, centres[-1] + 0.165, y + 0.085)
         square(cell, MCON, column, y, CONTACT)
         via1(cell, column, y, False)
         box(cell, MET1, column - 0.16, y - 0.115, column + 0.16, y + 0.115)
@@ -181,7 +181,7 @@ def resistor(layout, name, width, length, ends, segments=1):
             for sx in slots:
                 for cy in row_positions(y0 + 0.08, y0 + 2.08, CONTACT, 0.36, 0.0):
                     square(cell, MCON, sx, cy, CONTACT)
-            box(cell, MET1, min(slots[0] - 0.095, sx - 0.145), y0 + 0.03, max(slots[-1] + 0.095, sx + 0.145), y0 + head - 0.03)
+            box(cell, MET1, slots[0] - 0.145, y0 + 0.03, slots[-1] + 0.145, y0 + head - 0.03)
     right = bars[-1] + width + margin
     top = body + 2 * head
     box(cell, RPM, bars[0] - 0.2 - 0.3, -0.2, right - 0.1, top + 0.2)
@@ -230,8 +230,8 @@ def capacitor(layout, name, side, top_net, bottom_net):
     height = y0 + side + 3.6
     # top plate up and down to met2 at the right end, over the bottom plate's reach
     tx = x0 + side - 0.6
-    box(cell, MET4, tx - 0.25, y0 + side - 0.5, tx + 0.25, y0 + side + 2.6)
-    ty = y0 + side + 2.3
+    box(cell, MET4, tx - 0.25, y0 + side - 0.5, tx + 0.25, y0 + side + 2.75)
+    ty = y0 + side + 2.45
     box(cell, MET3, tx - 0.25, ty - 0.25, tx + 0.25, ty + 0.25)
     square(cell, VIA3, tx, ty, 0.2)
     via2(cell, tx, ty)
@@ -450,7 +450,9 @@ def draw():
         spans = {}
         for net, points in channel["lines"].items():
             xs = [x for x, _ in points] + trunks.get(net, [])
-            spans[net] = (min(xs) - 0.2, max(xs) + 0.2)
+            middle = (min(xs) + max(xs)) / 2
+            half = max((max(xs) - min(xs)) / 2 + 0.2, 0.4)
+            spans[net] = (middle - half, middle + half)
         channel["tracks"] = pack(spans)
 
     # rows, lines, tracks
