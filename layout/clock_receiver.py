@@ -220,25 +220,27 @@ def capacitor(layout, name, side, top_net, bottom_net):
     element = Element(layout, name)
     cell = element.cell
     element.kind = "c"
-    x0, y0 = 0.5, 0.5
-    box(cell, MET3, x0 - 0.14, y0 - 0.14, x0 + side + 0.14, y0 + side + 0.14 + 1.6)
+    x0, y0 = 0.5, 0.8
+    box(cell, MET3, x0 - 0.14, y0 - 0.14, x0 + side + 0.14, y0 + side + 1.05)
     box(cell, CAPM, x0, y0, x0 + side, y0 + side)
     box(cell, MET4, x0, y0, x0 + side, y0 + side)
     for x in row_positions(x0, x0 + side, 0.2, 1.6, 0.2):
         for y in row_positions(y0, y0 + side, 0.2, 1.6, 0.2):
             square(cell, VIA3, x, y, 0.2)
-    height = y0 + side + 3.6
-    # top plate up and down to met2 at the right end, over the bottom plate's reach
+    height = y0 + side + 3.8
+
+    # The top plate's landing on met3 keeps 1.35 um from the bottom plate (capm.11).
     tx = x0 + side - 0.6
-    box(cell, MET4, tx - 0.25, y0 + side - 0.5, tx + 0.25, y0 + side + 2.75)
-    ty = y0 + side + 2.45
+    ty = y0 + side + 2.65
+    box(cell, MET4, tx - 0.25, y0 + side - 0.5, tx + 0.25, ty + 0.3)
     box(cell, MET3, tx - 0.25, ty - 0.25, tx + 0.25, ty + 0.25)
     square(cell, VIA3, tx, ty, 0.2)
     via2(cell, tx, ty)
     vertical(cell, MET2, tx, ty, height, 0.14)
+
     # bottom plate at the left end
     bx = x0 + 0.6
-    by = y0 + side + 1.0
+    by = y0 + side + 0.7
     via2(cell, bx, by)
     vertical(cell, MET2, bx, by, height, 0.14)
     element.lines = [(bottom_net, bx), (top_net, tx)]
@@ -250,8 +252,9 @@ def capacitor(layout, name, side, top_net, bottom_net):
 class Row:
     """Elements side by side on one base line, each (element, mirrored, x of its left edge)."""
 
-    def __init__(self):
+    def __init__(self, down=False):
         self.items = []
+        self.down = down
 
     def width(self):
         return max(x + element.width for element, _, x in self.items) - min(x for _, _, x in self.items)
@@ -261,9 +264,9 @@ def gap(first, second):
     return 0.6 if first.kind == second.kind and first.kind in "np" else 1.2
 
 
-def mirrored_row(left, right, centre=1.2):
+def mirrored_row(left, right, centre=1.2, down=False):
     """Two lists placed outward from the axis at x = 0, the left one mirrored."""
-    row = Row()
+    row = Row(down)
     x = centre / 2
     previous = None
     for element in right:
@@ -283,9 +286,9 @@ def mirrored_row(left, right, centre=1.2):
     return row
 
 
-def plain_row(elements):
+def plain_row(elements, down=False):
     """A list placed left to right, centred on the axis."""
-    row = Row()
+    row = Row(down)
     x = 0.0
     previous = None
     for element in elements:
@@ -309,29 +312,12 @@ def split(total, most):
 
 
 def build_rows(layout):
+    """The rows from the bottom."""
     def m(name, kind, finger, length, fingers, drain, gate, source, lvt=False):
         bulk = "VSS" if kind == "n" else "VDD"
         return mos(layout, name, kind, finger, length, fingers, drain, gate, source, bulk, lvt)
 
     rows = []
-
-    # coupling, level-shift and trim node capacitors
-    rows.append(mirrored_row(
-        [capacitor(layout, "xc1b", 8, "s1p", "g2b"), capacitor(layout, "xca", 10, "outb", "ina"),
-         capacitor(layout, "xcta", 5, "ta", "VSS")],
-        [capacitor(layout, "xc1a", 8, "s1n", "g2a"), capacitor(layout, "xcb", 10, "outa", "inb"),
-         capacitor(layout, "xctb", 5, "tb", "VSS")]))
-
-    # resistors, the two stray ones at the ends
-    rows.append(mirrored_row(
-        [resistor(layout, "xr1p", 1, 7.13, ("s1p", "VSS")), resistor(layout, "xrgb", 0.35, 8.48, ("g2b", "vlev")),
-         resistor(layout, "xr2b", 1, 5.6, ("VDD", "outb")), resistor(layout, "xrca", 0.35, 5.1, ("ina", "ta")),
-         resistor(layout, "xrba", 0.35, 3.35, ("ta", "vbias")),
-         resistor(layout, "xrlev", 1, 44.02, ("vlevs", "VSS"), 2)],
-        [resistor(layout, "xr1n", 1, 7.13, ("s1n", "VSS")), resistor(layout, "xrga", 0.35, 8.48, ("g2a", "vlev")),
-         resistor(layout, "xr2a", 1, 5.6, ("VDD", "outa")), resistor(layout, "xrcb", 0.35, 5.1, ("inb", "tb")),
-         resistor(layout, "xrbb", 0.35, 3.35, ("tb", "vbias")),
-         resistor(layout, "xrtref", 0.35, 115, ("VDD", "trn"), 5)]))
 
     # chains, mirrored, with the cross-coupled pair on the axis
     def chain(side, other):
@@ -346,18 +332,32 @@ def build_rows(layout):
                 m(f"xm{side}1n", "n", 4, 0.4, 1, stage1, f"in{side}", "VSS")]
     rows.append(mirrored_row(chain("a", "b"), chain("b", "a")))
 
-    # Input pairs as two common-centroid quads: each device's halves sit on a diagonal
-    # across these two rows, the first pair inside, the second outside.
+    # Each side's signal path in the order of its nets, from the first-stage load
+    # outwards to the chain's coupling network, so that s1, g2, out and in each join
+    # neighbours. The second pair is not split into a quad: its halves would carry
+    # g2 and out across the axis.
+    def path(side, other, pair):
+        load, stage2, out, chain = f"s1{pair}", f"g2{other}", f"out{other}", f"in{side}"
+        level = f"t{side}"
+        return [resistor(layout, f"xr1{pair}", 1, 7.13, (load, "VSS")),
+                capacitor(layout, f"xc1{other}", 8, load, stage2),
+                resistor(layout, f"xrg{other}", 0.35, 8.48, (stage2, "vlev")),
+                m(f"xmin2{other}", "n", 6, 0.15, 2, out, stage2, "tail2", True),
+                resistor(layout, f"xr2{other}", 1, 5.6, ("VDD", out)),
+                capacitor(layout, f"xc{side}", 10, out, chain),
+                resistor(layout, f"xrc{side}", 0.35, 5.1, (chain, level)),
+                resistor(layout, f"xrb{side}", 0.35, 3.35, (level, "vbias")),
+                capacitor(layout, f"xct{side}", 5, level, "VSS")]
+    rows.append(mirrored_row(path("a", "b", "p"), path("b", "a", "n")))
+
+    # The input pair as a common-centroid quad: each device's halves sit on a
+    # diagonal across these two rows.
     def half(pair, index):
         if pair == "1p":
             return m(f"xmin1p_{index}", "p", 10, 0.5, 4, "s1n", "CKP", "tail1", True)
-        if pair == "1n":
-            return m(f"xmin1n_{index}", "p", 10, 0.5, 4, "s1p", "CKN", "tail1", True)
-        if pair == "2a":
-            return m(f"xmin2a_{index}", "n", 6, 0.15, 1, "outa", "g2a", "tail2", True)
-        return m(f"xmin2b_{index}", "n", 6, 0.15, 1, "outb", "g2b", "tail2", True)
-    rows.append(mirrored_row([half("1n", 2), half("2b", 2)], [half("1p", 2), half("2a", 2)]))
-    rows.append(mirrored_row([half("1p", 1), half("2a", 1)], [half("1n", 1), half("2b", 1)]))
+        return m(f"xmin1n_{index}", "p", 10, 0.5, 4, "s1p", "CKN", "tail1", True)
+    rows.append(mirrored_row([half("1n", 2)], [half("1p", 2)]))
+    rows.append(mirrored_row([half("1p", 1)], [half("1n", 1)]))
 
     # tails and bias
     rows.append(mirrored_row(
@@ -387,6 +387,10 @@ def build_rows(layout):
                      m(f"xmspb{bit}", "p", 0.42, 0.15, 1, "tb", inverse, f"tp{bit}")]
     rows.append(plain_row(switches))
 
+    # the two long resistors
+    rows.append(plain_row([resistor(layout, "xrlev", 1, 44.02, ("vlevs", "VSS"), 2),
+                           resistor(layout, "xrtref", 0.35, 115, ("VDD", "trn"), 5)]))
+
     # Trim current sources as plain rows of 0.42/4 um fingers, 16 to a stack
     def sources(name, kind, units, drain, gate, supply):
         return [m(f"{name}_{index}", kind, 0.42, 4, count, drain, gate, supply)
@@ -406,8 +410,8 @@ PORTS = ["CKP", "CKN", "IBIAS"] + [f"TRIM{bit}" for bit in range(6)] + ["CKA", "
 # inner nets that the benches probe
 PROBED = ["ina", "inb", "vbias", "tail1", "tail2", "s1p", "s1n", "outa", "outb", "ta", "tb"]
 # Nets that must share a track on the two sides, so that they see equal neighbours
-PAIRS = [("ina", "inb"), ("ta", "tb"), ("a1", "b1"), ("a2", "b2"), ("s1p", "s1n"), ("g2a", "g2b"),
-         ("outa", "outb")]
+PAIRS = [("ina", "inb"), ("ta", "tb"), ("a1", "b1"), ("a2", "b2"), ("s1p", "s1n"), ("g2b", "g2a"),
+         ("outb", "outa")]
 
 
 def draw():
@@ -418,63 +422,89 @@ def draw():
     left_edge = min(x for row in rows for _, _, x in row.items) - 4.0
     right_edge = max(x + element.width for row in rows for element, _, x in row.items) + 4.0
 
-    # the lines that leave each row into the channel above it
-    channels = []
-    for row in rows:
-        lines = {}
+    # Channel k lies above row k; a row's lines go up into its own channel or down
+    # into the one below. Each line is (x, distance from the row's edge).
+    channels = [dict(lines={}) for _ in rows]
+    keepouts = []
+    for index, row in enumerate(rows):
+        channel = channels[index - 1 if row.down else index]
+        row.height = max(element.height for element, _, _ in row.items)
         for element, mirrored, x in row.items:
             for net, local in element.lines:
                 gx = x + element.width - local if mirrored else x + local
-                lines.setdefault(net, []).append((round(gx, 3), element.height))
-        channels.append(dict(lines=lines, height=max(element.height for element, _, _ in row.items)))
+                start = 0.0 if row.down else element.height
+                channel["lines"].setdefault(net, []).append((round(gx, 3), index, start))
+            if element.kind == "c":
+                keepouts.append((index, x - 0.5, x + element.width + 0.5))
 
-    # Nets in more than one channel are joined by met4 trunks; the supplies have one
-    # at each edge of the block.
+    # Nets in more than one channel are joined by met4 trunks, clear of the MIM top
+    # plates; the supplies have one at each edge of the block.
     used = {}
     for index, channel in enumerate(channels):
         for net in channel["lines"]:
             used.setdefault(net, []).append(index)
     trunks = {}
     placed = []
+    mirror = {a: b for a, b in PAIRS}
     for net in sorted(used, key=lambda name: (-len(used[name]), name)):
         if net in ("VDD", "VSS"):
             offset = 2.0 if net == "VDD" else 3.2
             trunks[net] = [left_edge + 4.0 - offset, right_edge - 4.0 + offset]
-        elif len(used[net]) > 1:
-            x = trunk_place(net, used[net], channels, placed)
+        elif len(used[net]) > 1 and net not in trunks:
+            partner = mirror.get(net)
+            x = trunk_place(net, used[net], channels, placed, keepouts, partner)
             trunks[net] = [x]
             placed.append((x, used[net][0], used[net][-1]))
+            if partner in used:
+                trunks[partner] = [-x]
+                placed.append((-x, used[partner][0], used[partner][-1]))
 
     # tracks, each net's as long as its lines and trunks reach
     for index, channel in enumerate(channels):
         spans = {}
         for net, points in channel["lines"].items():
-            xs = [x for x, _ in points] + trunks.get(net, [])
+            xs = [x for x, _, _ in points] + trunks.get(net, [])
             middle = (min(xs) + max(xs)) / 2
             half = max((max(xs) - min(xs)) / 2 + 0.2, 0.4)
             spans[net] = (middle - half, middle + half)
-        channel["tracks"] = pack(spans)
+        channel["tracks"] = pack(spans) if spans else {}
 
-    # rows, lines, tracks
-    base = 0.0
-    for row, channel in zip(rows, channels):
+    # rows and channels from the bottom
+    y = 0.0
+    for index, (row, channel) in enumerate(zip(rows, channels)):
+        row.base = y
+        y += row.height
+        if channel["tracks"]:
+            count = max(track for track, _, _ in channel["tracks"].values()) + 1
+            first = y + CHANNEL_MARGIN + TRACK_WIDTH / 2
+            channel["y"] = {net: first + track * TRACK_PITCH for net, (track, _, _) in channel["tracks"].items()}
+            y = first + (count - 1) * TRACK_PITCH + TRACK_WIDTH / 2 + CHANNEL_MARGIN
+        else:
+            y += 2.0
+
+    for row in rows:
         for element, mirrored, x in row.items:
-            if mirrored:
-                trans = db.DTrans(db.DTrans.M90, db.DVector(x + element.width, base))
+            if row.down:
+                rotation = db.DTrans.R180 if mirrored else db.DTrans.M0
+                trans = db.DTrans(rotation, db.DVector(x + element.width if mirrored else x, row.base + element.height))
+            elif mirrored:
+                trans = db.DTrans(db.DTrans.M90, db.DVector(x + element.width, row.base))
             else:
-                trans = db.DTrans(db.DVector(x, base))
+                trans = db.DTrans(db.DVector(x, row.base))
             top.insert(db.DCellInstArray(element.cell.cell_index(), trans))
-        first = base + channel["height"] + CHANNEL_MARGIN + TRACK_WIDTH / 2
-        count = max(index for index, _, _ in channel["tracks"].values()) + 1
-        channel["y"] = {net: first + index * TRACK_PITCH for net, (index, _, _) in channel["tracks"].items()}
+
+    for channel in channels:
         for net, points in channel["lines"].items():
             y = channel["y"][net]
-            for x, start in points:
-                vertical(top, MET2, x, base + start - 0.2, y, 0.14)
+            for x, index, start in points:
+                row = rows[index]
+                if row.down:
+                    vertical(top, MET2, x, row.base + 0.2, y, 0.14)
+                else:
+                    vertical(top, MET2, x, row.base + start - 0.2, y, 0.14)
                 via2(top, x, y)
             _, x0, x1 = channel["tracks"][net]
             horizontal(top, MET3, y, x0, x1, TRACK_WIDTH)
-        base = first + (count - 1) * TRACK_PITCH + TRACK_WIDTH / 2 + CHANNEL_MARGIN
 
     for net, places in trunks.items():
         ys = [channels[index]["y"][net] for index in used[net]]
@@ -553,18 +583,32 @@ def overlaps(group, spans):
     return len(group) == 2 and not free(spans[group[0]], [spans[group[1]]])
 
 
-def trunk_place(net, used, channels, placed):
+def trunk_place(net, used, channels, placed, keepouts, partner=None):
     """x of a net's trunk: near the middle of its lines, clear of the trunks already
-    placed over the same channels."""
-    candidates = sorted(x for index in used for x, _ in channels[index]["lines"][net])
+    placed over the same channels, of the capacitors in the rows that it crosses and
+    of other nets' lines, which it would otherwise run over. A paired net's partner
+    takes the mirror image."""
+    candidates = sorted(x for index in used for x, _, _ in channels[index]["lines"][net])
     middle = candidates[len(candidates) // 2]
     low, high = used[0], used[-1]
-    step = 0.0
-    while True:
-        for x in (middle + step, middle - step):
-            if all(abs(x - other) >= 0.8 or last < low or first > high for other, first, last in placed):
-                return round(x, 3)
-        step += 0.4
+    others = [x for index in range(low, high + 1) for name, points in channels[index]["lines"].items()
+              if name not in (net, partner) for x, _, _ in points]
+
+    def clear(x):
+        return all(abs(x - other) >= 0.8 or last < low or first > high for other, first, last in placed) and \
+            not any(low < row <= high and x0 < x < x1 for row, x0, x1 in keepouts)
+
+    for strict in (True, False):
+        step = 0.0
+        while step < 40.0:
+            for x in (middle + step, middle - step):
+                if partner and abs(x) < 0.8:
+                    continue
+                if clear(x) and (not partner or clear(-x)) and \
+                        (not strict or all(abs(x - other) >= 0.45 and abs(-x - other) >= 0.45 for other in others)):
+                    return round(x, 3)
+            step += 0.1
+    raise RuntimeError(f"no place for the trunk of {net}")
 
 
 def main(argv):
