@@ -26,8 +26,8 @@ help:
 	@echo "make signoff           signoff run of every configuration in signoff/"
 	@echo "make cosim             the controller compiled for the co-simulation in the whole-channel benches"
 	@echo "make python            the Python environment of the scripts in build/venv"
-	@echo "make layout            draw the sample array (build/layout/sample_array.gds)"
-	@echo "make layout-image      redraw doc/sample_array.png"
+	@echo "make layout            draw the sample array, strobe generator and clock receiver (build/layout/)"
+	@echo "make layout-image      redraw the layout pictures in doc/"
 	@echo "make controller-image  run the controller flow and redraw doc/controller_routed.png"
 	@echo "make datasheet         datasheet tables and plots in doc/ from SIGNOFF_OUT (build/signoff)"
 	@echo "make crossings         crossed corners outside CI, about an hour on eight cores, into doc/crossings.md"
@@ -50,15 +50,17 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-# the drawn sample array and strobe generator (build/layout/*.gds), redrawn every time
+# the drawn sample array, strobe generator and clock receiver (build/layout/*.gds), redrawn every time
 layout: python
 	$(PYTHON) layout/sample_array.py
 	$(PYTHON) layout/strobe_generator.py
+	$(PYTHON) layout/clock_receiver.py
 
-# the layout pictures of the design notes (doc/sample_array.png, doc/strobe_generator.png)
+# the layout pictures of the design notes (doc/sample_array.png, doc/strobe_generator.png, doc/clock_receiver.png)
 layout-image: layout
 	$(PYTHON) layout/plot.py build/layout/sample_array.gds doc/sample_array.png
 	$(PYTHON) layout/plot.py build/layout/strobe_generator.gds doc/strobe_generator.png
+	$(PYTHON) layout/plot.py build/layout/clock_receiver.gds doc/clock_receiver.png
 
 # the routed controller of the design notes (doc/controller_routed.png), from the flow bench
 controller-image: python

@@ -61,7 +61,7 @@ TOP_MARGIN = 0.5                # room above a stack for the line vias
 
 # channels
 TRACK_WIDTH = 0.4
-TRACK_PITCH = 0.8
+TRACK_PITCH = 1.2
 CHANNEL_MARGIN = 0.7
 SPAN_GAP = 1.2                  # between two nets that share a track
 
