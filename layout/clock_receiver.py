@@ -334,18 +334,18 @@ def build_rows(layout):
 
     # Each side's signal path in the order of its nets, from the first-stage load
     # outwards to the chain's coupling network, so that s1, g2, out and in each join
-    # neighbours. The second pair is not split into a quad: its halves would carry
+    # neighbours. The resistors turn their signal end up, where the lines are short. The second pair is not split into a quad: its halves would carry
     # g2 and out across the axis.
     def path(side, other, pair):
         load, stage2, out, chain = f"s1{pair}", f"g2{other}", f"out{other}", f"in{side}"
         level = f"t{side}"
-        return [resistor(layout, f"xr1{pair}", 1, 7.13, (load, "VSS")),
+        return [resistor(layout, f"xr1{pair}", 1, 7.13, ("VSS", load)),
                 capacitor(layout, f"xc1{other}", 8, load, stage2),
-                resistor(layout, f"xrg{other}", 0.35, 8.48, (stage2, "vlev")),
+                resistor(layout, f"xrg{other}", 0.35, 8.48, ("vlev", stage2)),
                 m(f"xmin2{other}", "n", 6, 0.15, 2, out, stage2, "tail2", True),
                 resistor(layout, f"xr2{other}", 1, 5.6, ("VDD", out)),
                 capacitor(layout, f"xc{side}", 10, out, chain),
-                resistor(layout, f"xrc{side}", 0.35, 5.1, (chain, level)),
+                resistor(layout, f"xrc{side}", 0.35, 5.1, (level, chain)),
                 resistor(layout, f"xrb{side}", 0.35, 3.35, (level, "vbias")),
                 capacitor(layout, f"xct{side}", 5, level, "VSS")]
     rows.append(mirrored_row(path("a", "b", "p"), path("b", "a", "n")))
@@ -410,8 +410,8 @@ PORTS = ["CKP", "CKN", "IBIAS"] + [f"TRIM{bit}" for bit in range(6)] + ["CKA", "
 # inner nets that the benches probe
 PROBED = ["ina", "inb", "vbias", "tail1", "tail2", "s1p", "s1n", "outa", "outb", "ta", "tb"]
 # Nets that must share a track on the two sides, so that they see equal neighbours
-PAIRS = [("ina", "inb"), ("ta", "tb"), ("a1", "b1"), ("a2", "b2"), ("s1p", "s1n"), ("g2b", "g2a"),
-         ("outb", "outa")]
+PAIRS = [("ina", "inb"), ("outb", "outa"), ("g2b", "g2a"), ("s1p", "s1n"), ("a1", "b1"), ("a2", "b2"),
+         ("ta", "tb")]
 
 
 def draw():
