@@ -76,6 +76,7 @@ class Element:
         self.width = 0.0
         self.height = 0.0
         self.kind = None
+        self.turned = False     # gates towards the axis in a mirrored row
 
 
 def mos(layout, name, kind, finger, length, fingers, drain, gate, source, bulk, lvt=False):
@@ -272,7 +273,7 @@ def mirrored_row(left, right, centre=1.2, down=False):
     for element in right:
         if previous is not None:
             x += gap(previous, element)
-        row.items.append((element, False, x))
+        row.items.append((element, element.turned, x))
         x += element.width
         previous = element
     x = -centre / 2
@@ -281,7 +282,7 @@ def mirrored_row(left, right, centre=1.2, down=False):
         if previous is not None:
             x -= gap(previous, element)
         x -= element.width
-        row.items.append((element, True, x))
+        row.items.append((element, not element.turned, x))
         previous = element
     return row
 
@@ -319,17 +320,22 @@ def build_rows(layout):
 
     rows = []
 
-    # chains, mirrored, with the cross-coupled pair on the axis
+    # Chains, mirrored, with the cross-coupled pair on the axis. The pair's gates face
+    # the axis, so that each output's track ends just past it, and the wider devices
+    # are folded into two or four fingers to keep the chain short.
     def chain(side, other):
         out, stage1, stage2 = f"CK{side.upper()}", f"{side}1", f"{side}2"
-        return [m(f"xmx{other}n", "n", 2, 0.15, 1, out, f"CK{other.upper()}", "VSS"),
-                m(f"xmx{other}p", "p", 4, 0.15, 1, out, f"CK{other.upper()}", "VDD"),
-                m(f"xm{side}3p", "p", 6, 0.15, 2, out, stage2, "VDD"),
-                m(f"xm{side}3n", "n", 6, 0.15, 1, out, stage2, "VSS"),
-                m(f"xm{side}2p", "p", 8, 0.15, 1, stage2, stage1, "VDD"),
-                m(f"xm{side}2n", "n", 4, 0.15, 1, stage2, stage1, "VSS"),
-                m(f"xm{side}1p", "p", 6, 0.4, 1, stage1, f"in{side}", "VDD", True),
-                m(f"xm{side}1n", "n", 4, 0.4, 1, stage1, f"in{side}", "VSS")]
+        cross = [m(f"xmx{other}n", "n", 2, 0.15, 1, out, f"CK{other.upper()}", "VSS"),
+                 m(f"xmx{other}p", "p", 2, 0.15, 2, out, f"CK{other.upper()}", "VDD")]
+        for element in cross:
+            element.turned = True
+        return cross + [
+                m(f"xm{side}3p", "p", 3, 0.15, 4, out, stage2, "VDD"),
+                m(f"xm{side}3n", "n", 3, 0.15, 2, out, stage2, "VSS"),
+                m(f"xm{side}2p", "p", 4, 0.15, 2, stage2, stage1, "VDD"),
+                m(f"xm{side}2n", "n", 2, 0.15, 2, stage2, stage1, "VSS"),
+                m(f"xm{side}1p", "p", 3, 0.4, 2, stage1, f"in{side}", "VDD", True),
+                m(f"xm{side}1n", "n", 2, 0.4, 2, stage1, f"in{side}", "VSS")]
     rows.append(mirrored_row(chain("a", "b"), chain("b", "a")))
 
     # Each side's signal path in the order of its nets, from the first-stage load
@@ -342,7 +348,7 @@ def build_rows(layout):
         return [resistor(layout, f"xr1{pair}", 1, 7.13, ("VSS", load)),
                 capacitor(layout, f"xc1{other}", 8, load, stage2),
                 resistor(layout, f"xrg{other}", 0.35, 8.48, ("vlev", stage2)),
-                m(f"xmin2{other}", "n", 6, 0.15, 2, out, stage2, "tail2", True),
+                m(f"xmin2{other}", "n", 3, 0.15, 4, out, stage2, "tail2", True),
                 resistor(layout, f"xr2{other}", 1, 5.6, ("VDD", out)),
                 capacitor(layout, f"xc{side}", 10, out, chain),
                 resistor(layout, f"xrc{side}", 0.35, 5.1, (level, chain)),
