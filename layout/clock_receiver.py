@@ -253,9 +253,8 @@ def capacitor(layout, name, side, top_net, bottom_net):
 class Row:
     """Elements side by side on one base line, each (element, mirrored, x of its left edge)."""
 
-    def __init__(self, down=False):
+    def __init__(self):
         self.items = []
-        self.down = down
 
     def width(self):
         return max(x + element.width for element, _, x in self.items) - min(x for _, _, x in self.items)
@@ -265,9 +264,9 @@ def gap(first, second):
     return 0.6 if first.kind == second.kind and first.kind in "np" else 1.2
 
 
-def mirrored_row(left, right, centre=1.2, down=False):
+def mirrored_row(left, right, centre=1.2):
     """Two lists placed outward from the axis at x = 0, the left one mirrored."""
-    row = Row(down)
+    row = Row()
     x = centre / 2
     previous = None
     for element in right:
@@ -287,9 +286,9 @@ def mirrored_row(left, right, centre=1.2, down=False):
     return row
 
 
-def plain_row(elements, down=False):
+def plain_row(elements):
     """A list placed left to right, centred on the axis."""
-    row = Row(down)
+    row = Row()
     x = 0.0
     previous = None
     for element in elements:
@@ -333,14 +332,13 @@ def build_rows(layout):
                 m(f"xm{side}3p", "p", 3, 0.15, 4, out, stage2, "VDD"),
                 m(f"xm{side}3n", "n", 3, 0.15, 2, out, stage2, "VSS"),
                 m(f"xm{side}2p", "p", 4, 0.15, 2, stage2, stage1, "VDD"),
-                m(f"xm{side}2n", "n", 2, 0.15, 2, stage2, stage1, "VSS"),
-                m(f"xm{side}1p", "p", 3, 0.4, 2, stage1, f"in{side}", "VDD", True),
-                m(f"xm{side}1n", "n", 2, 0.4, 2, stage1, f"in{side}", "VSS")]
+                m(f"xm{side}2n", "n", 2, 0.15, 2, stage2, stage1, "VSS")]
     rows.append(mirrored_row(chain("a", "b"), chain("b", "a")))
 
     # Each side's signal path in the order of its nets, from the first-stage load
-    # outwards to the chain's coupling network, so that s1, g2, out and in each join
-    # neighbours. The resistors turn their signal end up, where the lines are short. The second pair is not split into a quad: its halves would carry
+    # outwards to the chain's coupling network and the chain's first inverter, so
+    # that s1, g2, out and in each join neighbours. The resistors turn their signal
+    # end up, where the lines are short. The second pair is not split into a quad: its halves would carry
     # g2 and out across the axis.
     def path(side, other, pair):
         load, stage2, out, chain = f"s1{pair}", f"g2{other}", f"out{other}", f"in{side}"
@@ -352,6 +350,8 @@ def build_rows(layout):
                 resistor(layout, f"xr2{other}", 1, 5.6, ("VDD", out)),
                 capacitor(layout, f"xc{side}", 10, out, chain),
                 resistor(layout, f"xrc{side}", 0.35, 5.1, (level, chain)),
+                m(f"xm{side}1n", "n", 2, 0.4, 2, f"{side}1", chain, "VSS"),
+                m(f"xm{side}1p", "p", 3, 0.4, 2, f"{side}1", chain, "VDD", True),
                 resistor(layout, f"xrb{side}", 0.35, 3.35, (level, "vbias")),
                 capacitor(layout, f"xct{side}", 5, level, "VSS")]
     rows.append(mirrored_row(path("a", "b", "p"), path("b", "a", "n")))
@@ -428,18 +428,16 @@ def draw():
     left_edge = min(x for row in rows for _, _, x in row.items) - 4.0
     right_edge = max(x + element.width for row in rows for element, _, x in row.items) + 4.0
 
-    # Channel k lies above row k; a row's lines go up into its own channel or down
-    # into the one below. Each line is (x, distance from the row's edge).
+    # Channel k lies above row k and takes its lines, each (x, row).
     channels = [dict(lines={}) for _ in rows]
     keepouts = []
     for index, row in enumerate(rows):
-        channel = channels[index - 1 if row.down else index]
+        channel = channels[index]
         row.height = max(element.height for element, _, _ in row.items)
         for element, mirrored, x in row.items:
             for net, local in element.lines:
                 gx = x + element.width - local if mirrored else x + local
-                start = 0.0 if row.down else element.height
-                channel["lines"].setdefault(net, []).append((round(gx, 3), index, start))
+                channel["lines"].setdefault(net, []).append((round(gx, 3), index))
             if element.kind == "c":
                 keepouts.append((index, x - 0.5, x + element.width + 0.5))
 
@@ -469,7 +467,7 @@ def draw():
     for index, channel in enumerate(channels):
         spans = {}
         for net, points in channel["lines"].items():
-            xs = [x for x, _, _ in points] + trunks.get(net, [])
+            xs = [x for x, _ in points] + trunks.get(net, [])
             middle = (min(xs) + max(xs)) / 2
             half = max((max(xs) - min(xs)) / 2 + 0.2, 0.4)
             spans[net] = (middle - half, middle + half)
@@ -488,26 +486,22 @@ def draw():
         else:
             y += 2.0
 
+    # Elements stand against the top of their row, so that their lines are short.
     for row in rows:
         for element, mirrored, x in row.items:
-            if row.down:
-                rotation = db.DTrans.R180 if mirrored else db.DTrans.M0
-                trans = db.DTrans(rotation, db.DVector(x + element.width if mirrored else x, row.base + element.height))
-            elif mirrored:
-                trans = db.DTrans(db.DTrans.M90, db.DVector(x + element.width, row.base))
+            bottom = row.base + row.height - element.height
+            if mirrored:
+                trans = db.DTrans(db.DTrans.M90, db.DVector(x + element.width, bottom))
             else:
-                trans = db.DTrans(db.DVector(x, row.base))
+                trans = db.DTrans(db.DVector(x, bottom))
             top.insert(db.DCellInstArray(element.cell.cell_index(), trans))
 
     for channel in channels:
         for net, points in channel["lines"].items():
             y = channel["y"][net]
-            for x, index, start in points:
+            for x, index in points:
                 row = rows[index]
-                if row.down:
-                    vertical(top, MET2, x, row.base + 0.2, y, 0.14)
-                else:
-                    vertical(top, MET2, x, row.base + start - 0.2, y, 0.14)
+                vertical(top, MET2, x, row.base + row.height - 0.2, y, 0.14)
                 via2(top, x, y)
             _, x0, x1 = channel["tracks"][net]
             horizontal(top, MET3, y, x0, x1, TRACK_WIDTH)
@@ -594,11 +588,11 @@ def trunk_place(net, used, channels, placed, keepouts, partner=None):
     placed over the same channels, of the capacitors in the rows that it crosses and
     of other nets' lines, which it would otherwise run over. A paired net's partner
     takes the mirror image."""
-    candidates = sorted(x for index in used for x, _, _ in channels[index]["lines"][net])
+    candidates = sorted(x for index in used for x, _ in channels[index]["lines"][net])
     middle = candidates[len(candidates) // 2]
     low, high = used[0], used[-1]
     others = [x for index in range(low, high + 1) for name, points in channels[index]["lines"].items()
-              if name not in (net, partner) for x, _, _ in points]
+              if name not in (net, partner) for x, _ in points]
 
     def clear(x):
         return all(abs(x - other) >= 0.8 or last < low or first > high for other, first, last in placed) and \
