@@ -60,7 +60,7 @@ COMB_WIDTH = 0.33
 TOP_MARGIN = 0.5                # room above a stack for the line vias
 
 # channels
-TRACK_WIDTH = 0.4
+TRACK_WIDTH = 0.37
 TRACK_PITCH = 1.2
 CHANNEL_MARGIN = 0.7
 SPAN_GAP = 1.2                  # between two nets that share a track
@@ -469,7 +469,7 @@ def draw():
         for net, points in channel["lines"].items():
             xs = [x for x, _ in points] + trunks.get(net, [])
             middle = (min(xs) + max(xs)) / 2
-            half = max((max(xs) - min(xs)) / 2 + 0.2, 0.4)
+            half = max((max(xs) - min(xs)) / 2 + 0.2, 0.45)
             spans[net] = (middle - half, middle + half)
         channel["tracks"] = pack(spans) if spans else {}
 
@@ -509,7 +509,7 @@ def draw():
     for net, places in trunks.items():
         ys = [channels[index]["y"][net] for index in used[net]]
         for x in places:
-            vertical(top, MET4, x, min(ys) - 0.2, max(ys) + 0.2, 0.4)
+            vertical(top, MET4, x, min(ys) - 0.2, max(ys) + 0.2, 0.3)
             for y in ys:
                 via3(top, x, y)
 
@@ -518,7 +518,7 @@ def draw():
         channel = channels[used[net][0]]
         y = channel["y"][net]
         _, x0, _ = channel["tracks"][net]
-        label(top, MET3, net, x0, y - 0.2, x0 + 0.4, y + 0.2)
+        label(top, MET3, net, x0, y - TRACK_WIDTH / 2, x0 + 0.4, y + TRACK_WIDTH / 2)
     for net in PROBED:
         channel = channels[used[net][0]]
         y = channel["y"][net]
