@@ -200,6 +200,24 @@ Failures and fixes
    * - Model write bench and the drawn generator
      - With the extracted generator the divider powered up in another phase, RUN rose at 17 ns instead of 21 ns, cell 0 sampled before the ramp began and model_enob stopped with "cell 0 tracked outside the ramp" (``signoff sim signoff/sumac_strobe.toml model_enob --corner tt``, 2026-12-21).
      - The write bench starts the divider in state 00 with a .nodeset on its labelled nets, as the RUN sweep does; ENOB 7.91 bits and model_timing 11.94 bits at tt.
+   * - Clock receiver drawing, signal wiring
+     - The first drawing had one row for each kind of element (capacitors, resistors, chains, the two quad rows with both pairs split, bias), with the two long resistors among the others, so the resistor row was 30 um tall and every signal net crossed it on a met4 trunk. Extraction gave 30 to 39 fF on s1, g2, out and in, and the chain-input slope fell from 6.06 mV/ps (schematic) to 2.41 mV/ps at tt (``signoff sim signoff/clock_receiver.toml receiver_skew --corner tt``, 2026-12-21). The same deck with the extracted netlist's capacitors removed gave 6.02 mV/ps, so the wiring alone made the loss.
+     - Each side's signal path in one row in the order of its nets, from the first-stage load to the chain's first inverter, the second pair whole on its own side, the long resistors in a row of their own beside the trim sources, the resistors' signal ends up, elements against the top of their rows, the chain devices folded and a 1.2 um track pitch. The same nets carry 14 to 21 fF and the slope is 4.10 mV/ps at tt, still under the 4.5 mV/ps goal (The drawn clock receiver).
+   * - Clock receiver drawing, shared channels
+     - A try at letting the resistor and capacitor row hang its lines down into the chains' channel shorted CKA, CKB, VDD and VSS in LVS: a line coming down from above and a line going up from below met wherever they had one x and the upper net's track lay below the lower net's.
+     - Every row's lines go up into its own channel. Nets that cross the capacitor row take trunks outside the MIM plates.
+   * - Clock receiver drawing, MIM landings
+     - KLayout (capm.2b, 1.2 um) and Magic (capm.11, 1.34 um) flagged the top plate's met3 landing 0.46 um above the bottom plate's extension.
+     - The bottom plate ends 1.05 um above the capacitor and the landing sits 1.35 um above that.
+   * - Clock receiver drawing, skew
+     - Each net's trunk took the first free place near the middle of its lines, so ina's trunk ran over a1's line and inb's did not: 2.42 against 0.73 fF between a chain input and its inverter's output, and -2.04 ps of even/odd skew at tt on the block alone.
+     - The trunks of a pair are placed as mirror images, clear of other nets' lines. a1 and b1 then carried 6.8 fF each and the skew was +0.12 ps at tt; on the final drawing it is +0.44 ps at tt, +0.26 ps at ss_cold and +0.14 ps at ff_hot.
+   * - Clock receiver drawing, skew sigma in the channel
+     - With the drawn receiver, ``signoff sim signoff/sumac_strobe.toml receiver_skew --corner ss_cold --samples 10 -j 2`` gave a skew sigma of 4.34 ps (2026-12-21), over the 3 ps limit, against 2.31 ps over 30 samples as schematic. The chain inputs cross the trip level at about 4.9 mV/ps instead of 7.75 mV/ps at ss_cold, so the chains' offsets cost more time.
+     - Not fixed. The wiring of s1, g2, out and in must come down by about half (The drawn clock receiver, Results).
+   * - Headroom bench and the drawn receiver
+     - With the receiver's layout key the bench stopped with "no such device or model name m.xclock.xmtail1", because the extracted devices are renumbered.
+     - The bench reads the receiver's current sources from replicas of the schematic's size whose gate and drain follow copies of the receiver's node voltages through unity-gain sources. With the schematic the figures equal those of the devices themselves at tt. With the drawn receiver they move by up to 7 mV (level source 177.4 against 184.7 mV at tt), since the extracted netlist, whose sources are single fingers, sets those nodes slightly differently. The least margin is 110.0 mV at ff_hot (``signoff sim signoff/sumac_strobe.toml headroom -j 1``, 2026-12-21, 24 CPU s).
 
 Start-up of the clock receiver and the strobe generator
 -------------------------------------------------------
@@ -1220,6 +1238,203 @@ Extraction also costs simulation time. On a shared machine, the channel's strobe
 ss_cold took 307 CPU s for two samples with the previous drawing against 225 s as schematic
 (``--samples 2 -j 1``, side by side), and 755 CPU s for eight samples with this one. The power
 bench at tt took 268 s with the previous drawing and 193 s now.
+
+The drawn clock receiver
+------------------------
+
+The clock receiver is drawn by layout/clock_receiver.py with klayout.db (``make layout``
+writes build/layout/clock_receiver.gds). Every device is a stack of horizontal gates on one
+diffusion, with its source and drain strips led out on li to two columns at its left, its
+gates joined by a poly comb at its right and its bulk tap along its left edge. Each element
+(device, resistor or MIM capacitor) is a cell of its own, and its terminals leave its top
+edge as met2 lines. The elements stand against the top of their row, and above each row lies
+a channel of met3 tracks (0.37 um wide at a 1.2 um pitch), one for each net of the row, so that
+every line ends with a via on its own net's track. Nets that share no stretch of a channel
+share a track. A net that appears in more than one channel is joined by a met4 trunk, and VDD
+and VSS have a trunk at each side of the block. The signal nets' trunks stay clear of the MIM
+top plates and of other nets' lines, and the trunks of a pair (ina and inb, for example) are
+mirror images. The block is 142.6 by 280.5 um (39,993 um2 by the area figure).
+spice/clock_receiver.spice is unchanged: a device drawn as several stacks or folded into more
+fingers is a set of parallel fingers, which LVS merges, so the schematic keeps one instance for
+each device.
+
+.. image:: clock_receiver.png
+
+From the bottom the rows hold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Contents
+   * - 1
+     - the chains' second and third inverters, mirrored about the axis, with the cross-coupled
+       pair on the axis: from the axis outwards XMXBN, XMXBP, XMA3P, XMA3N, XMA2P, XMA2N on the
+       left and their mirror images of the CKB chain on the right. The wider devices are folded
+       into two or four fingers and the pair's gates face the axis.
+   * - 2
+     - each side's signal path in the order of its nets, from the axis outwards: first-stage
+       load, C1, level-shift resistor, second-stage device (four 3 um fingers), its load,
+       coupling capacitor, chain resistor, the chain's first inverter, bias resistor and trim
+       node capacitor
+   * - 3 and 4
+     - the input pair as a common-centroid quad, described below
+   * - 5
+     - tails, bias diode, sink, level source and the chain level replica
+   * - 6
+     - the trim bits' inverters and steering switches
+   * - 7
+     - the level diode's resistor (two bars) and the trim reference resistor (five bars)
+   * - 8 and 9
+     - the trim sources, p row (XMTRP, XMTPX, XMTP0 to XMTP5) and n row (XMTRN, XMTRM, XMTNX,
+       XMTN0 to XMTN5), as plain rows of 0.42/4 um fingers, 16 to a stack
+
+The input pair is split into four halves of four 10/0.5 um fingers. In row 3 XMIN1N's half
+sits left of the axis and XMIN1P's right of it, in row 4 the other way round, so each device
+has one half on each diagonal and the two share a centroid. The left half of each row is the
+mirror image of the right half. The second pair was not made a quad as well, because its
+halves would have carried g2 and out across the axis, and the wiring of those nets is what
+costs the chain-input slope (Results, below).
+
+The two chains, their coupling networks and their trim capacitors are mirror images. CKA and
+CKB each run 26.5 um of met3 track in the chains' channel, with spans that are mirror images
+(-19.6 to +6.9 um and -6.9 to +19.6 um), and the ports are labelled on those tracks. The two
+tracks cross at the axis, so they cannot share one: CKA lies on the track next to VSS and CKB
+on the one next to VDD, which leaves CKB 1.1 fF more (below). The chain inputs stay in the
+channel above row 2, each on 25.0 um of track.
+
+Extraction
+~~~~~~~~~~
+
+``signoff run signoff/clock_receiver.toml`` passes DRC in both decks, LVS and extraction, and
+extraction gives 3460 fF of wiring (``signoff extract signoff/clock_receiver.toml``,
+2026-12-21, about 6 CPU s). Most of it is on the trim sources' gate lines (trn 896 fF, trp 766
+fF), which are static. The nets of the signal path:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted wiring
+     - Of which across its coupling capacitor
+   * - CKA, CKB
+     - 9.2 fF, 10.3 fF
+     -
+   * - chain inputs ina, inb
+     - 20.1 fF each
+     - 10.0 fF (to outb, outa)
+   * - first inverter outputs a1, b1
+     - 8.8 fF each
+     -
+   * - second inverter outputs a2, b2
+     - 6.4 fF each
+     -
+   * - second-stage outputs outb, outa
+     - 17.6 fF each
+     - 10.0 fF (to ina, inb)
+   * - second-stage gates g2b, g2a
+     - 13.9 fF each
+     - 6.8 fF (to s1p, s1n)
+   * - first-stage outputs s1p, s1n
+     - 20.7 fF, 21.1 fF
+     - 6.8 fF (to g2b, g2a)
+
+The part across a coupling capacitor only adds to that capacitor. The rest loads the node:
+6.9 fF to VSS on each chain input and 5.5 fF on each g2 (about 3 fF of the former is the
+coupling capacitor's bottom plate), 4.2 fF between s1p and tail1, 1.4 fF between each chain
+input and its first inverter's output, and the tracks, trunks and via stacks.
+
+Results
+~~~~~~~
+
+The receiver alone with its real loads, that is the strobe generator's two clock buffers, the
+clocked gates of its flip-flops and the trigger's clock inverter on each phase (bench
+``receiver_skew`` of signoff/clock_receiver.toml, which runs benches/receiver_skew.sp,
+nominal, trim at code 32; ``signoff run signoff/clock_receiver.toml -j 2``, 2026-12-21, 343 CPU
+s for the whole run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Even/odd skew
+     - Chain-input slope
+     - Supply current
+     - Slope as schematic
+   * - tt
+     - +0.44 ps
+     - 4.10 mV/ps
+     - 1.436 mA
+     - 6.06 mV/ps
+   * - ss_cold
+     - +0.26 ps
+     - 4.88 mV/ps
+     - 1.226 mA
+     - 7.75 mV/ps
+   * - ff_hot
+     - +0.14 ps
+     - 3.57 mV/ps
+     - 1.760 mA
+     - 5.56 mV/ps
+
+The schematic's slopes are from ``signoff sim signoff/clock_receiver.toml receiver_skew
+--schematic`` at each corner (2026-12-21). The block's row, the even/odd skew within 3 ps,
+holds at every corner, and the crossed-quad fault (tests/faults/receiver_quad_crossed.patch,
+build ``make layout``) is caught by LVS. The slope does not hold: the wiring listed above
+slows the second stage's outputs and loads the chain inputs, so the slope is 4.10 mV/ps at tt
+and 3.57 mV/ps at ff_hot against the goal of 4.5 mV/ps. The channel's receiver_slope row, a
+stretch row at every corner, would therefore miss at tt and ff_hot; at ss_cold the ten
+samples of the channel's bench (below) held it. Runs of the deck on edited copies of extracted
+netlists (2026-12-21, not kept) showed where the slope goes. On an earlier drawing with 3.62
+mV/ps at tt, removing the capacitors on out and in gave 4.83 mV/ps and removing those on s1
+and g2 gave 4.42 mV/ps, and on the first drawing removing every extracted capacitor gave 6.02
+mV/ps, the schematic's figure. Turning the coupling capacitors over (top plate on the chain
+input, which the schematic would have to follow) gave 4.20 mV/ps at tt on a variant of this
+drawing with every device at the schematic's finger count, and turning the level-shift
+capacitors over as well 4.22 mV/ps, so neither was kept. To meet the goal the signal path must shed about half of
+its remaining wiring. The steps tried on this floorplan, in which every terminal reaches its
+net through a line, a track and often a trunk, gave no more than the figures above (Failures
+and fixes); a hand-placed path with abutted devices and shared diffusions is the next step, or
+a circuit with more slope in hand.
+
+Extraction is capacitance only, so wire resistance is not simulated. By hand, with about
+0.05 ohm per square on met3 and met4 and 0.13 on met2, a CKA or CKB track (26.5 um of 0.37 um
+met3) is about 3.6 ohm, which with its 140 fF of load is 0.5 ps, and the two are equal. The
+signal nets' longest runs (a 25 um track and a 20 um trunk) add under 10 ohm to nodes of 2.5
+kohm or more.
+
+The even/odd skew of the receiver is not the only thing that its wiring moves: the supply
+current is 1.436 mA at tt against 1.390 mA as schematic (46 uA more), which is the wiring of
+CKA, CKB and the chain nets switched at 500 MHz.
+
+In the channel every bench that holds the receiver now simulates its extracted layout (its
+layout key in signoff/sumac_strobe.toml). The runs of 2026-12-21:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - Result
+     - CPU
+   * - ``signoff sim signoff/sumac_strobe.toml receiver_skew --corner ss_cold --samples 10 -j 2``
+     - skew sigma 4.34 ps (-5.47 to +8.03 ps), over the 3 ps limit; slope 4.55 to 5.18 mV/ps,
+       every sample at 4.5 mV/ps or more
+     - 860 s
+   * - ``signoff sim signoff/sumac_strobe.toml power --corner tt``
+     - 7.90 mW, under the 8 mW limit (7.89 mW with the receiver as schematic)
+     - 312 s
+   * - ``signoff sim signoff/sumac_strobe.toml headroom -j 1``
+     - least margin 110.0 mV at ff_hot
+     - 24 s
+
+The skew sigma was 2.31 ps over 30 samples with the receiver as schematic. The cause is the
+slope: at ss_cold the schematic's chain inputs cross the trip level at 7.75 mV/ps and the drawn
+receiver's at about 4.9 mV/ps, so each mV of offset in a chain costs about 1.6 times as many
+picoseconds, and 2.31 ps becomes about 3.7 ps. Ten samples do not pin the figure down (an
+earlier drawing gave 2.82 ps with the same seeds, and a drawing with every device at the
+schematic's finger count 4.93 ps; the extracted netlists list their devices in other orders,
+so the same seed draws other mismatch). The skew budget therefore needs the slope back, which
+is the same work as the slope goal above. The 30-sample rows were not run here.
 
 Real-number model
 -----------------

@@ -233,6 +233,20 @@ that review stand in the plan. The table lists those that this repository covers
      - Severity
      - Fix
      - Covered by
+   * - 15
+     - At ff, 1.62 V, 85 C the receiver's input pair sits in triode, the chain inputs see
+       1.86 mV/ps, and ten seeds of the receiver alone give a skew sigma of 9.3 ps there.
+     - blocker
+     - Gain before the split (the second-cut receiver), and the receiver drawn with its input
+       pair as a common-centroid quad and its two chains mirrored about one axis.
+     - Rows receiver_skew and receiver_slope of signoff/sumac_strobe.toml (30 samples, three
+       corners), which simulate the extracted receiver once it has its layout key. The drawn
+       receiver has its own configuration, signoff/clock_receiver.toml: DRC, LVS, extraction
+       and the row receiver_skew_alone (even/odd skew of the block alone within 3 ps, nominal,
+       at tt, ss_cold and ff_hot). Its layout fault tests/faults/receiver_quad_crossed.patch
+       (build ``make layout``) lands the drain column of one half of the CKP device on the
+       other first-stage load, and LVS catches it. The extracted receiver's chain-input slope
+       is below the 4.5 mV/ps goal (design notes, The drawn clock receiver).
    * - 20
      - Once the strobe generator has its layout key, a crossed-tap fault patched into
        spice/strobe_generator.spice no longer reaches the simulation, which reads the
