@@ -27,6 +27,7 @@ MISSING_ARGUMENT = {
     "scripts/startup.py": [],
     "scripts/strobe_timing.py": [],
     "layout/plot.py": ["one.gds", "two.png", "three"],
+    "layout/clock_receiver.py": ["one.gds", "two"],
     "layout/sample_array.py": ["one.gds", "two"],
     "layout/strobe_generator.py": ["one.gds", "two"],
 }
@@ -71,6 +72,7 @@ BAD_INPUT = {
     "scripts/startup.py": lambda folder: [str(CASES / "startup_garbled")],
     "scripts/strobe_timing.py": lambda folder: [str(CASES / "strobe_garbled")],
     "layout/plot.py": lambda folder: [str(garbled_gds(folder)), str(folder / "x.png")],
+    "layout/clock_receiver.py": blocked_output,
     "layout/sample_array.py": blocked_output,
     "layout/strobe_generator.py": blocked_output,
 }
