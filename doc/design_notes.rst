@@ -1391,8 +1391,11 @@ and g2 gave 4.42 mV/ps, and on the first drawing removing every extracted capaci
 mV/ps, the schematic's figure. Turning the coupling capacitors over (top plate on the chain
 input, which the schematic would have to follow) gave 4.20 mV/ps at tt on a variant of this
 drawing with every device at the schematic's finger count, and turning the level-shift
-capacitors over as well 4.22 mV/ps, so neither was kept. To meet the goal the signal path must shed about half of
-its remaining wiring. The steps tried on this floorplan, in which every terminal reaches its
+capacitors over as well 4.22 mV/ps, so neither was kept. On this drawing, removing only the eight signal nets'
+capacitance to VDD and VSS gave 5.18 mV/ps at tt, and removing only their coupling to other
+nets (the couplings across the coupling and level-shift capacitors kept) gave 4.65 mV/ps, so
+the capacitance to the supplies is the larger share. To meet the goal the signal path must
+shed about half of its remaining wiring. The steps tried on this floorplan, in which every terminal reaches its
 net through a line, a track and often a trunk, gave no more than the figures above (Failures
 and fixes); a hand-placed path with abutted devices and shared diffusions is the next step, or
 a circuit with more slope in hand.
