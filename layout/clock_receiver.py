@@ -118,8 +118,6 @@ def mos(layout, name, kind, finger, length, fingers, drain, gate, source, bulk, 
     comb_x = x1 + COMB_GAP + COMB_WIDTH / 2
     comb_y0 = STRIP
     comb_y1 = max(top - STRIP, comb_y0 + 0.27)
-    if comb_y1 - comb_y0 < 0.27:
-        comb_y1 = comb_y0 + 0.27
     middle = (comb_y0 + comb_y1) / 2
     if comb_y1 - comb_y0 < 0.34:
         comb_y0, comb_y1 = middle - 0.17, middle + 0.17
@@ -256,9 +254,6 @@ class Row:
     def __init__(self):
         self.items = []
 
-    def width(self):
-        return max(x + element.width for element, _, x in self.items) - min(x for _, _, x in self.items)
-
 
 def gap(first, second):
     return 0.6 if first.kind == second.kind and first.kind in "np" else 1.2
@@ -338,8 +333,8 @@ def build_rows(layout):
     # Each side's signal path in the order of its nets, from the first-stage load
     # outwards to the chain's coupling network and the chain's first inverter, so
     # that s1, g2, out and in each join neighbours. The resistors turn their signal
-    # end up, where the lines are short. The second pair is not split into a quad: its halves would carry
-    # g2 and out across the axis.
+    # end up, where the lines are short. The second pair is not split into a quad:
+    # its halves would carry g2 and out across the axis.
     def path(side, other, pair):
         load, stage2, out, chain = f"s1{pair}", f"g2{other}", f"out{other}", f"in{side}"
         level = f"t{side}"
