@@ -409,7 +409,8 @@ def build_rows(layout):
 
 PORTS = ["CKP", "CKN", "IBIAS"] + [f"TRIM{bit}" for bit in range(6)] + ["CKA", "CKB", "VDD", "VSS"]
 # inner nets that the benches probe
-PROBED = ["ina", "inb", "vbias", "tail1", "tail2", "s1p", "s1n", "outa", "outb", "ta", "tb"]
+PROBED = (["ina", "inb", "vbias", "tail1", "tail2", "s1p", "s1n", "outa", "outb", "ta", "tb", "pbias", "vlev",
+           "trn", "trp"] + [f"tp{bit}" for bit in range(6)] + [f"tn{bit}" for bit in range(6)])
 # Nets that must share a track on the two sides, so that they see equal neighbours
 PAIRS = [("ina", "inb"), ("outb", "outa"), ("g2b", "g2a"), ("s1p", "s1n"), ("a1", "b1"), ("a2", "b2"),
          ("ta", "tb")]
