@@ -1350,8 +1350,8 @@ Results
 The receiver alone with its real loads, that is the strobe generator's two clock buffers, the
 clocked gates of its flip-flops and the trigger's clock inverter on each phase (bench
 ``receiver_skew`` of signoff/clock_receiver.toml, which runs benches/receiver_skew.sp,
-nominal, trim at code 32; ``signoff run signoff/clock_receiver.toml -j 2``, 2026-12-21, 343 CPU
-s for the whole run):
+nominal, trim at code 32; ``signoff run signoff/clock_receiver.toml -j 2``, 2026-12-21, 271 CPU
+s for the whole run, which ends SIGNOFF PASS with the layout fault caught):
 
 .. list-table::
    :header-rows: 1
