@@ -241,13 +241,19 @@ that review stand in the plan. The table lists those that this repository covers
      - blocker
      - Gain before the split, chain inverters of 3 mV sigma, a cross-coupled pair of a third of
        the drivers' strength; 3 ps sigma or less at every corner, crossing and skewed process
-       corner, untrimmed (design notes, Second-cut clock receiver).
+       corner, untrimmed (design notes, Second-cut clock receiver). The receiver is drawn with
+       its input pair as a common-centroid quad and its two chains mirrored about one axis.
      - Bench ``receiver_skew``, the receiver alone with its real clock loads: rows
        receiver_skew (sigma of 30 samples, at most 3 ps) and receiver_slope (every sample at
-       least 4.5 mV/ps) at tt, ss_cold and ff_hot, each held by a goal. ``make crossings``
-       runs it with 30 samples at the five crossings. sf and fs at 1.62 V, -40 C and 85 C, with
-       both passive settings, were run by hand in a scratch copy of the limits file (design
-       notes, Measured skew and slope).
+       least 4.5 mV/ps) at tt, ss_cold and ff_hot, each held by a goal, which simulate the
+       extracted receiver. ``make crossings`` runs the bench with 30 samples at the nine
+       crossings. The drawn receiver has its own configuration, signoff/clock_receiver.toml:
+       DRC, LVS, extraction and the row receiver_skew_alone (even/odd skew of the block alone
+       within 3 ps, nominal, at tt, ss_cold and ff_hot). Its layout fault
+       tests/faults/receiver_quad_crossed.patch (build ``make layout``) lands the drain column
+       of one half of the CKP device on the other first-stage load, and LVS catches it. With
+       the extracted wiring the receiver misses both of its rows, which stay in
+       signoff/pending (design notes, The drawn clock receiver).
    * - 20
      - Once the strobe generator has its layout key, a crossed-tap fault patched into
        spice/strobe_generator.spice no longer reaches the simulation, which reads the

@@ -23,7 +23,7 @@ signoff/) are run by:
 
 `make help` lists every target. Both commands make the Python environment in build/venv from
 requirements.txt first (and install python3-venv with apt if the system Python lacks it), and
-both draw the sample array. They need these tools on the PATH (the versions are those of the
+both draw the three drawn blocks. They need these tools on the PATH (the versions are those of the
 machine that ran the results below):
 
 | Tool | Used for | `make record` | `make test` |
@@ -31,9 +31,9 @@ machine that ran the results below):
 | signoff | running the benches and judging every check | yes | yes |
 | ngspice (ngspice-45) | every analog bench | yes | yes |
 | Icarus Verilog (13.0) | the controller in the whole-channel benches, the model, the controller's testbench and reset test | yes | yes |
-| KLayout (0.30) | drawing the sample array (klayout.db) and the layout pictures | yes | yes |
-| Magic (8.3) | extraction and DRC of the drawn array, through signoff | yes | yes |
-| Netgen (1.5) | LVS of the drawn array, through signoff | | yes |
+| KLayout (0.30) | drawing the sample array, the strobe generator and the clock receiver (klayout.db) and the layout pictures | yes | yes |
+| Magic (8.3) | extraction and DRC of the drawn blocks, through signoff | yes | yes |
+| Netgen (1.5) | LVS of the drawn blocks, through signoff | | yes |
 | Yosys (0.69) | the reset test's netlist of kit cells and the controller's synthesis | | yes |
 | OpenROAD (the stock flow in $FLOW_HOME) | the controller's place and route and its timing | | yes |
 
@@ -41,12 +41,15 @@ The record bench runs the 500 MHz clock only while the channel acquires. During 
 rings and the trigger are idle, so the clock is parked and a bench 125 MHz clock takes over the
 controller; a running clock costs several CPU seconds a nanosecond of simulation.
 
-Longer runs are make targets outside CI: `make crossings` runs each block's shortest bench at the
-five crossed corners (about 80 minutes on five cores) and rewrites doc/crossings.md, and `make
-layout-image` redraws doc/sample_array.png. `make controller-image` takes the controller through
-the OpenROAD flow (the bench controller_flow, about 4 CPU minutes on two cores) and redraws
-doc/controller_routed.png from its final GDS. `make datasheet SIGNOFF_OUT=build/signoff` writes
-the datasheet's tables (doc/datasheet_results.rst) and plots from what `signoff run` left there.
+Longer runs are make targets outside CI. `make crossings` runs each block's shortest bench, the
+strobe bench with 10 samples, the trigger and the clock receiver's skew bench with 30, at the nine
+crossed corners and rewrites doc/crossings.md (about three hours on four cores). `make duty` runs
+the duty bench with 30 samples at ss_cold for a clock 1% long and 1% short (about 85 CPU minutes
+each). `make layout-image` redraws the pictures of the drawn blocks. `make controller-image` takes
+the controller through the OpenROAD flow (the bench controller_flow, about 4 CPU minutes on two
+cores) and redraws doc/controller_routed.png from its final GDS. `make datasheet
+SIGNOFF_OUT=build/signoff` writes the datasheet's tables (doc/datasheet_results.rst) and plots
+from what `signoff run` left there.
 
 CI runs `.ci/run`, which installs what the tests need, runs `make test` and prints signoff/pending.
 
@@ -190,5 +193,5 @@ measured figure and its reason.
 | scripts/ | measurement scripts run after the benches and the module that they share (channel_bench.py: the cell count, the ngspice runner and the ADC value), the record bench's runner, the model benches and their parameter extraction, the controller's flow script, the datasheet's tables and plots, the record and routed-controller plots and the crossed-corner run |
 | tests/ | pytest tests of the measurement scripts and of every script's usage and input errors, the planted faults (tests/faults/) and test inputs (tests/cases/) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| layout/ | the drawing script of the sample array and its picture script |
+| layout/ | the drawing scripts of the sample array, the strobe generator and the clock receiver, and their picture script |
 | doc/ | datasheet, design review table, design notes, crossed corners, plots |
