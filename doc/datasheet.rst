@@ -516,15 +516,39 @@ Each is a goal rather than a limit of the specification.
 Layout
 ------
 
-Only the sample array is drawn. One cell is drawn once and placed in a row in the same
-orientation, with a dummy cell at each end, so every cell sees the same neighbours. The input
-bus and the read bus run along the row on either side of the hold capacitors, whose grounded
-bottom plate shields one from the other. The design notes give the cell's floorplan and its
-extracted wiring.
+Three blocks are drawn: the sample array, the strobe generator under it and the clock receiver.
+The trigger, the readout and the TRIG register are schematics with estimated wire loads. Every
+bench that holds a drawn block simulates its extracted layout, with wire capacitance but no wire
+resistance, and the design notes give the hand calculation of each long wire's RC.
+
+In the sample array one cell is drawn once and placed in a row in the same orientation, with a
+dummy cell at each end, so every cell sees the same neighbours. The input bus and the read bus
+run along the row on either side of the hold capacitors, whose grounded bottom plate shields one
+from the other.
+
+The strobe generator's stage is drawn once and placed at the array's 10 um pitch directly under
+the cells, ring A under the even cells and ring B under the odd ones, with a dummy stage at each
+end. Every tap is a straight wire of one length up to its cell's switch. The four clock spines
+run on met5 in two bands, each band holding two spines that switch in the same direction.
+
+The clock receiver's input pair is a common-centroid quad, and its two chains are mirror images
+about one axis, with the cross-coupled pair on the axis and CKA and CKB on mirrored tracks of
+equal length. Its extracted wiring lowers the slope at the chain inputs, so its even/odd skew
+sigma is above the 3 ps budget (Design checks, and signoff/pending in the repository).
 
 .. include:: datasheet_results.rst
    :start-after: .. part: figure array
    :end-before: .. end: figure array
+
+.. figure:: strobe_generator.png
+
+   The cell 0 end of the drawn strobe generator, rendered by layout/plot.py from
+   build/layout/strobe_generator.gds (``make layout-image``).
+
+.. figure:: clock_receiver.png
+
+   The drawn clock receiver, rendered by layout/plot.py from build/layout/clock_receiver.gds
+   (``make layout-image``).
 
 Making this datasheet
 ---------------------
