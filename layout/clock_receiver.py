@@ -392,10 +392,10 @@ def build_rows(layout):
     rows.append(plain_row([resistor(layout, "xrlev", 1, 44.02, ("vlevs", "VSS"), 2),
                            resistor(layout, "xrtref", 0.35, 115, ("VDD", "trn"), 5)]))
 
-    # Trim current sources as plain rows of 0.42/4 um fingers, 16 to a stack
+    # Trim current sources as plain rows of 1.68/4 um fingers, one a unit, 16 to a stack
     def sources(name, kind, units, drain, gate, supply):
-        return [m(f"{name}_{index}", kind, 0.42, 4, count, drain, gate, supply)
-                for index, count in enumerate(split(4 * units, 16))]
+        return [m(f"{name}_{index}", kind, 1.68, 4, count, drain, gate, supply)
+                for index, count in enumerate(split(units, 16))]
     sources_p = sources("xmtrp", "p", 32, "trp", "trp", "VDD") + sources("xmtpx", "p", 1, "ta", "trp", "VDD")
     sources_n = (sources("xmtrn", "n", 32, "trn", "trn", "VSS") + sources("xmtrm", "n", 32, "trp", "trn", "VSS")
                  + sources("xmtnx", "n", 1, "tb", "trn", "VSS"))

@@ -89,71 +89,71 @@ XMXBP CKA CKB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 * res_high_po, so a code step is 1.0 to 1.4 ps at ss_cold and the range still
 * reaches 30 ps at the faster corners.
 XRTREF VDD trn VSS sky130_fd_pr__res_high_po w=0.35 l=115
-* 32 units of 4 fingers
-XMTRN trn trn VSS VSS sky130_fd_pr__nfet_01v8 w=53.76 l=4 nf=128 ad=7.795 as=7.917 pd=90.88 ps=92.3
-XMTRM trp trn VSS VSS sky130_fd_pr__nfet_01v8 w=53.76 l=4 nf=128 ad=7.795 as=7.917 pd=90.88 ps=92.3
-XMTRP trp trp VDD VDD sky130_fd_pr__pfet_01v8 w=53.76 l=4 nf=128 ad=7.795 as=7.917 pd=90.88 ps=92.3
+* 32 units, one 1.68/4 um finger each
+XMTRN trn trn VSS VSS sky130_fd_pr__nfet_01v8 w=53.76 l=4 nf=32 ad=7.795 as=8.282 pd=63.04 ps=66.98
+XMTRM trp trn VSS VSS sky130_fd_pr__nfet_01v8 w=53.76 l=4 nf=32 ad=7.795 as=8.282 pd=63.04 ps=66.98
+XMTRP trp trp VDD VDD sky130_fd_pr__pfet_01v8 w=53.76 l=4 nf=32 ad=7.795 as=8.282 pd=63.04 ps=66.98
 
 * trim bits, offset binary
 * Each bit's source feeds one chain level and its sink drains the other, so the
 * two levels move apart by the same amount and their sum stays put. A high bit
 * lowers the CKA chain and raises the CKB chain, which delays CKB against CKA.
-* The extra unit on each side centres code 32. Every bit is built of units of four
-* 0.42/4 um fingers, so the binary weights hold within 2.3%.
-XMTPX ta trp VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=4 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26
-XMTNX tb trn VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=4 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26
+* The extra unit on each side centres code 32. Every bit is built of units of one
+* 1.68/4 um finger, so that the drawn sources stay at 226 fingers.
+XMTPX ta trp VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=4 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMTNX tb trn VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=4 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * bit 0
 XMI0N trimb0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI0P trimb0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMTP0 tp0 trp VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=4 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26
+XMTP0 tp0 trp VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=4 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMSPA0 ta TRIM0 tp0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSPB0 tb trimb0 tp0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTN0 tn0 trn VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=4 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26
+XMTN0 tn0 trn VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=4 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMSNA0 ta TRIM0 tn0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSNB0 tb trimb0 tn0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 1
 XMI1N trimb1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI1P trimb1 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMTP1 tp1 trp VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=4 nf=8 ad=0.4872 as=0.609 pd=5.68 ps=7.1
+XMTP1 tp1 trp VDD VDD sky130_fd_pr__pfet_01v8 w=3.36 l=4 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88
 XMSPA1 ta TRIM1 tp1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSPB1 tb trimb1 tp1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTN1 tn1 trn VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=4 nf=8 ad=0.4872 as=0.609 pd=5.68 ps=7.1
+XMTN1 tn1 trn VSS VSS sky130_fd_pr__nfet_01v8 w=3.36 l=4 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88
 XMSNA1 ta TRIM1 tn1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSNB1 tb trimb1 tn1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 2
 XMI2N trimb2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI2P trimb2 TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMTP2 tp2 trp VDD VDD sky130_fd_pr__pfet_01v8 w=6.72 l=4 nf=16 ad=0.9744 as=1.096 pd=11.36 ps=12.78
+XMTP2 tp2 trp VDD VDD sky130_fd_pr__pfet_01v8 w=6.72 l=4 nf=4 ad=0.9744 as=1.462 pd=7.88 ps=11.82
 XMSPA2 ta TRIM2 tp2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSPB2 tb trimb2 tp2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTN2 tn2 trn VSS VSS sky130_fd_pr__nfet_01v8 w=6.72 l=4 nf=16 ad=0.9744 as=1.096 pd=11.36 ps=12.78
+XMTN2 tn2 trn VSS VSS sky130_fd_pr__nfet_01v8 w=6.72 l=4 nf=4 ad=0.9744 as=1.462 pd=7.88 ps=11.82
 XMSNA2 ta TRIM2 tn2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSNB2 tb trimb2 tn2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 3
 XMI3N trimb3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI3P trimb3 TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMTP3 tp3 trp VDD VDD sky130_fd_pr__pfet_01v8 w=13.44 l=4 nf=32 ad=1.949 as=2.071 pd=22.72 ps=24.14
+XMTP3 tp3 trp VDD VDD sky130_fd_pr__pfet_01v8 w=13.44 l=4 nf=8 ad=1.949 as=2.436 pd=15.76 ps=19.7
 XMSPA3 ta TRIM3 tp3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSPB3 tb trimb3 tp3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTN3 tn3 trn VSS VSS sky130_fd_pr__nfet_01v8 w=13.44 l=4 nf=32 ad=1.949 as=2.071 pd=22.72 ps=24.14
+XMTN3 tn3 trn VSS VSS sky130_fd_pr__nfet_01v8 w=13.44 l=4 nf=8 ad=1.949 as=2.436 pd=15.76 ps=19.7
 XMSNA3 ta TRIM3 tn3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSNB3 tb trimb3 tn3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 4
 XMI4N trimb4 TRIM4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI4P trimb4 TRIM4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMTP4 tp4 trp VDD VDD sky130_fd_pr__pfet_01v8 w=26.88 l=4 nf=64 ad=3.898 as=4.019 pd=45.44 ps=46.86
+XMTP4 tp4 trp VDD VDD sky130_fd_pr__pfet_01v8 w=26.88 l=4 nf=16 ad=3.898 as=4.385 pd=31.52 ps=35.46
 XMSPA4 ta TRIM4 tp4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSPB4 tb trimb4 tp4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTN4 tn4 trn VSS VSS sky130_fd_pr__nfet_01v8 w=26.88 l=4 nf=64 ad=3.898 as=4.019 pd=45.44 ps=46.86
+XMTN4 tn4 trn VSS VSS sky130_fd_pr__nfet_01v8 w=26.88 l=4 nf=16 ad=3.898 as=4.385 pd=31.52 ps=35.46
 XMSNA4 ta TRIM4 tn4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSNB4 tb trimb4 tn4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bit 5
 XMI5N trimb5 TRIM5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMI5P trimb5 TRIM5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMTP5 tp5 trp VDD VDD sky130_fd_pr__pfet_01v8 w=53.76 l=4 nf=128 ad=7.795 as=7.917 pd=90.88 ps=92.3
+XMTP5 tp5 trp VDD VDD sky130_fd_pr__pfet_01v8 w=53.76 l=4 nf=32 ad=7.795 as=8.282 pd=63.04 ps=66.98
 XMSPA5 ta TRIM5 tp5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSPB5 tb trimb5 tp5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMTN5 tn5 trn VSS VSS sky130_fd_pr__nfet_01v8 w=53.76 l=4 nf=128 ad=7.795 as=7.917 pd=90.88 ps=92.3
+XMTN5 tn5 trn VSS VSS sky130_fd_pr__nfet_01v8 w=53.76 l=4 nf=32 ad=7.795 as=8.282 pd=63.04 ps=66.98
 XMSNA5 ta TRIM5 tn5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSNB5 tb trimb5 tn5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
