@@ -41,33 +41,33 @@ XRTAIL1 rtail1_d rpbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=15 ad=9.
 XRTAIL2 rtail2_d ibias_ck 0 0 sky130_fd_pr__nfet_01v8 w=120 l=1 nf=60 ad=17.4 as=17.98 pd=137.4 ps=142
 XRSINK rpbias ibias_ck 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XRLEVSRC rlev_d rpbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRTRM rtrp rtrn 0 0 sky130_fd_pr__nfet_01v8 w=53.76 l=4 nf=128 ad=7.795 as=7.917 pd=90.88 ps=92.3
-XRTPX rta rtrp vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=4 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26
-XRTNX rtb rtrn 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=4 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26
+XRTRM rtrp rtrn 0 0 sky130_fd_pr__nfet_01v8 w=53.76 l=4 nf=32 ad=7.795 as=8.282 pd=63.04 ps=66.98
+XRTPX rta rtrp vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=4 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XRTNX rtb rtrn 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=4 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xtp0 rtp0 xclock.tp0 copy
-XRTP0 rtp0 rtrp vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=4 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26
+XRTP0 rtp0 rtrp vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=4 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xtn0 rtn0 xclock.tn0 copy
-XRTN0 rtn0 rtrn 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=4 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26
+XRTN0 rtn0 rtrn 0 0 sky130_fd_pr__nfet_01v8 w=1.68 l=4 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xtp1 rtp1 xclock.tp1 copy
-XRTP1 rtp1 rtrp vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=4 nf=8 ad=0.4872 as=0.609 pd=5.68 ps=7.1
+XRTP1 rtp1 rtrp vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=4 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88
 xtn1 rtn1 xclock.tn1 copy
-XRTN1 rtn1 rtrn 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=4 nf=8 ad=0.4872 as=0.609 pd=5.68 ps=7.1
+XRTN1 rtn1 rtrn 0 0 sky130_fd_pr__nfet_01v8 w=3.36 l=4 nf=2 ad=0.4872 as=0.9744 pd=3.94 ps=7.88
 xtp2 rtp2 xclock.tp2 copy
-XRTP2 rtp2 rtrp vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=4 nf=16 ad=0.9744 as=1.096 pd=11.36 ps=12.78
+XRTP2 rtp2 rtrp vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=4 nf=4 ad=0.9744 as=1.462 pd=7.88 ps=11.82
 xtn2 rtn2 xclock.tn2 copy
-XRTN2 rtn2 rtrn 0 0 sky130_fd_pr__nfet_01v8 w=6.72 l=4 nf=16 ad=0.9744 as=1.096 pd=11.36 ps=12.78
+XRTN2 rtn2 rtrn 0 0 sky130_fd_pr__nfet_01v8 w=6.72 l=4 nf=4 ad=0.9744 as=1.462 pd=7.88 ps=11.82
 xtp3 rtp3 xclock.tp3 copy
-XRTP3 rtp3 rtrp vdd vdd sky130_fd_pr__pfet_01v8 w=13.44 l=4 nf=32 ad=1.949 as=2.071 pd=22.72 ps=24.14
+XRTP3 rtp3 rtrp vdd vdd sky130_fd_pr__pfet_01v8 w=13.44 l=4 nf=8 ad=1.949 as=2.436 pd=15.76 ps=19.7
 xtn3 rtn3 xclock.tn3 copy
-XRTN3 rtn3 rtrn 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=4 nf=32 ad=1.949 as=2.071 pd=22.72 ps=24.14
+XRTN3 rtn3 rtrn 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=4 nf=8 ad=1.949 as=2.436 pd=15.76 ps=19.7
 xtp4 rtp4 xclock.tp4 copy
-XRTP4 rtp4 rtrp vdd vdd sky130_fd_pr__pfet_01v8 w=26.88 l=4 nf=64 ad=3.898 as=4.019 pd=45.44 ps=46.86
+XRTP4 rtp4 rtrp vdd vdd sky130_fd_pr__pfet_01v8 w=26.88 l=4 nf=16 ad=3.898 as=4.385 pd=31.52 ps=35.46
 xtn4 rtn4 xclock.tn4 copy
-XRTN4 rtn4 rtrn 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=4 nf=64 ad=3.898 as=4.019 pd=45.44 ps=46.86
+XRTN4 rtn4 rtrn 0 0 sky130_fd_pr__nfet_01v8 w=26.88 l=4 nf=16 ad=3.898 as=4.385 pd=31.52 ps=35.46
 xtp5 rtp5 xclock.tp5 copy
-XRTP5 rtp5 rtrp vdd vdd sky130_fd_pr__pfet_01v8 w=53.76 l=4 nf=128 ad=7.795 as=7.917 pd=90.88 ps=92.3
+XRTP5 rtp5 rtrp vdd vdd sky130_fd_pr__pfet_01v8 w=53.76 l=4 nf=32 ad=7.795 as=8.282 pd=63.04 ps=66.98
 xtn5 rtn5 xclock.tn5 copy
-XRTN5 rtn5 rtrn 0 0 sky130_fd_pr__nfet_01v8 w=53.76 l=4 nf=128 ad=7.795 as=7.917 pd=90.88 ps=92.3
+XRTN5 rtn5 rtrn 0 0 sky130_fd_pr__nfet_01v8 w=53.76 l=4 nf=32 ad=7.795 as=8.282 pd=63.04 ps=66.98
 xtrigger vin vth cka ckb clr ibias_trig trig vdd 0 trigger
 xread bus vpre pre rden raddr raddr raddr raddr raddr
 + RSEL0 RSEL1 RSEL2 RSEL3 RSEL4 RSEL5 RSEL6 RSEL7 RSEL8 RSEL9 RSEL10 RSEL11 RSEL12 RSEL13 RSEL14 RSEL15 RSEL16 RSEL17 RSEL18 RSEL19 RSEL20 RSEL21 RSEL22 RSEL23 RSEL24 RSEL25 RSEL26 RSEL27 RSEL28 RSEL29 RSEL30 RSEL31

@@ -254,6 +254,12 @@ Failures and fixes
    * - Clock receiver drawing, skew sigma in the channel
      - With the drawn receiver, ``signoff sim signoff/sumac_strobe.toml receiver_skew --corner ss_cold --samples 10 -j 2`` gave a skew sigma of 4.34 ps (2026-12-21), over the 3 ps limit, against 2.31 ps over 30 samples as schematic. The chain inputs cross the trip level at about 4.9 mV/ps instead of 7.75 mV/ps at ss_cold, so the chains' offsets cost more time.
      - Not fixed. The wiring of s1, g2, out and in must come down by about half (The drawn clock receiver, Results).
+   * - Drawn receiver, simulation time
+     - With every trim unit drawn as four 0.42/4 um fingers the extracted receiver held 1096 devices against about 110 in the schematic, and the receiver_skew bench took 93 CPU seconds nominal at ss_cold instead of 4.4, which would have made its 90 samples in CI about two CPU hours (``signoff sim signoff/sumac_strobe.toml receiver_skew receiver_trim --corner ss_cold --samples 0``, 2026-12-21).
+     - A unit is one 1.68/4 um finger, in the schematic and the drawing: 424 devices, 37 CPU seconds for the same run. In the extracted netlist every finger is a device of its own, so the narrow-finger weights of the Skew trim rows above no longer arise. The receiver_trim bench of the drawn receiver took 444 CPU seconds at ss_cold.
+   * - Drawn receiver, trim step
+     - The drawn receiver's slower chain inputs turn each code's level shift into more time: at ss_cold the trim's range is 61 ps and its largest step 2.58 ps, over the 1.5 ps goal, and its least 1.51 ps (same run).
+     - Not fixed. A smaller unit current would bring the step under 1.5 ps but, with the same spread of steps, leave the range near the 30 ps goal at tt; both follow the slope, which the drawing must give back (The drawn clock receiver).
    * - Headroom bench and the drawn receiver
      - With the receiver's layout key the bench stopped with "no such device or model name m.xclock.xmtail1", because the extracted devices are renumbered.
      - The bench reads the receiver's current sources from replicas of the schematic's size whose gate and drain follow copies of the receiver's node voltages through unity-gain sources. With the schematic the figures equal those of the devices themselves at tt. With the drawn receiver they move by up to 7 mV (level source 177.4 against 184.7 mV at tt), since the extracted netlist, whose sources are single fingers, sets those nodes slightly differently. The least margin is 110.0 mV at ff_hot (``signoff sim signoff/sumac_strobe.toml headroom -j 1``, 2026-12-21, 24 CPU s).
@@ -338,7 +344,7 @@ Skew trim
 
 TRIM0 to TRIM5 set a static offset-binary code, LSB first, on the analog supply's inverters.
 Code 32 (TRIM5 high) is the centre and every bench ties the code there. Each bit is a PMOS source
-and an NMOS sink of 2^n units (a unit is four 0.42/4 um fingers). A high bit sends its source to
+and an NMOS sink of 2^n units (a unit is one 1.68/4 um finger, four 0.42/4 um fingers in the runs of this section). A high bit sends its source to
 the CKB chain's trim node and its sink to the CKA chain's, a low bit the other way round, and one
 extra unit on each side centres code 32. The two chain levels therefore move apart by the same
 amount and their sum stays put. A higher code lowers the CKA chain's level and raises the CKB
@@ -1679,7 +1685,7 @@ From the bottom the rows hold:
      - the level diode's resistor (two bars) and the trim reference resistor (five bars)
    * - 8 and 9
      - the trim sources, p row (XMTRP, XMTPX, XMTP0 to XMTP5) and n row (XMTRN, XMTRM, XMTNX,
-       XMTN0 to XMTN5), as plain rows of 0.42/4 um fingers, 16 to a stack
+       XMTN0 to XMTN5), as plain rows of 1.68/4 um fingers, one a unit, 16 to a stack
 
 The input pair is split into four halves of four 10/0.5 um fingers. In row 3 XMIN1N's half
 sits left of the axis and XMIN1P's right of it, in row 4 the other way round, so each device
