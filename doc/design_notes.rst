@@ -1835,7 +1835,11 @@ picoseconds, and 2.31 ps becomes about 3.7 ps. Ten samples do not pin the figure
 earlier drawing gave 2.82 ps with the same seeds, and a drawing with every device at the
 schematic's finger count 4.93 ps; the extracted netlists list their devices in other orders,
 so the same seed draws other mismatch). The skew budget therefore needs the slope back, which
-is the same work as the slope goal above. The 30-sample rows were not run here.
+is the same work as the slope goal above. With the trim sources at one finger a unit, 30
+samples at ss_cold gave a sigma of 3.81 ps, samples from -7.3 to +8.9 ps, and a least slope of
+4.19 mV/ps, two samples under 4.5 (``signoff sim signoff/sumac_strobe.toml receiver_skew
+--corner ss_cold --samples 30 -j 2``, 2026-12-21, 624 CPU seconds). Both rows stay in
+signoff/pending.
 
 Real-number model
 -----------------
