@@ -333,6 +333,58 @@ sample, because the cell's charge is shared with the bus.
 SAMPLE is the controller's ``adc_sample`` output, which goes to the host ADC and not to the
 channel.
 
+Clock input
+-----------
+
+CKP and CKN drive the clock receiver's lvt PMOS input pair through 50 ohm each. Every figure of
+this datasheet was simulated with each leg swinging from 0.2 to 0.4 V (0.4 V peak-to-peak
+differential, common mode 0.3 V) and with linear edges of 100 ps. The receiver turns the clock
+into CKA, which rises with CKP, and CKB, which rises with CKN. Ring A samples on CKA and ring B on
+CKB, so a clock whose high time is not exactly half the period moves every odd sample against
+the even ones. A 51/49 % clock (CKP high 20 ps longer) gives about 16 ps of even/odd skew at
+ss_cold before it is trimmed (the duty bench's ``skew_centre_ps``), and the spread of the
+sample intervals is then about the skew itself.
+
+The receiver cancels that skew with a static six-bit trim, which moves the levels of its two
+inverter chains apart. With the receiver as schematic a code moves the skew by 1.0 to 1.8 ps
+depending on the corner and the range is at least 30 ps either way from code 32. The drawn
+receiver's slower chain inputs make the largest step 2.58 ps at ss_cold, over the 1.5 ps aimed
+at, with a range of 61 ps there (rows receiver_trim_step and receiver_trim_range). The controller holds the code: ``cal`` while it is idle loads
+``trim_in``, and reset restores code 32, which suits a clock of exactly 50 %. Every bench but
+the duty bench runs at code 32 with a complementary clock.
+
+The duty bench finds the code for a skewed clock by a search. It measures the skew at CKA and
+CKB at code 32 and at a code eight steps towards the correction, applies the nearest code to
+the one that cancels it, and then records the strobes. A host cannot see CKA and CKB. It can
+take the code from records of a sine instead, where the even/odd skew puts an image at 500 MHz
+less the input frequency, but that procedure has not been simulated here.
+
+.. list-table:: Duty-cycle cases at ss_cold, 30 mismatch samples each (``make duty`` on commit a5c8820, 2026-12-21, with the clock receiver as schematic)
+   :header-rows: 1
+
+   * - CKP high time
+     - Skew at code 32
+     - Code found
+     - Sample-interval spread, least to worst
+     - Strobes lost or doubled
+   * - 1.02 ns (51 %)
+     - 7.9 to 16.5 ps
+     - 17 to 25
+     - 2.67 to 8.32 ps rms
+     - 0
+   * - 0.98 ns (49 %)
+     - -17.7 to -8.3 ps
+     - 38 to 47
+     - 1.61 to 6.65 ps rms
+     - 0
+
+Both cases keep the spread within the specification's 15 ps in every sample, so the datasheet
+states 49 to 51 % as the tolerated duty cycle with the code found for the clock. What is left
+after the trim is mostly the strobe generator's own even/odd skew. These runs used the clock
+receiver's schematic. The drawn receiver has slower chain inputs, a larger trim step (2.58 ps
+at ss_cold) and a wider range, and the CI row duty_spread holds the +1 % case with it in 6
+samples.
+
 Acquisition controller
 ----------------------
 
