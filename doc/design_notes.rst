@@ -1841,6 +1841,58 @@ samples at ss_cold gave a sigma of 3.81 ps, samples from -7.3 to +8.9 ps, and a 
 --corner ss_cold --samples 30 -j 2``, 2026-12-21, 624 CPU seconds). Both rows stay in
 signoff/pending.
 
+At the nine crossings of ``make crossings`` the drawn receiver was run with 10 samples each, in
+a scratch clone whose limits copy had those corners (``signoff sim signoff/sumac_strobe.toml
+receiver_skew --corner CROSSINGS --samples 10 -j 2`` on commit a27e421, 2026-12-21, 2294 CPU
+seconds). The crossings run of doc/crossings.md was made on the receiver's schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Skew sigma (ps)
+     - Samples (ps)
+     - Least slope (mV/ps)
+   * - ss_hot
+     - 3.47
+     - -7.46 to +5.20
+     - 3.58
+   * - ff_low
+     - 2.71
+     - -5.54 to +4.32
+     - 3.35
+   * - ff_low_rc_high
+     - 2.71
+     - -5.44 to +4.46
+     - 3.37
+   * - ss_cold_rc_low
+     - 4.16
+     - -9.98 to +4.69
+     - 4.02
+   * - ss_cold_high
+     - 2.61
+     - -5.73 to +3.87
+     - 4.12
+   * - sf_cold
+     - 3.22
+     - -5.72 to +4.92
+     - 4.70
+   * - sf_hot
+     - 3.26
+     - -7.14 to +4.25
+     - 3.57
+   * - fs_cold
+     - 2.78
+     - -5.15 to +4.84
+     - 4.25
+   * - fs_hot
+     - 3.16
+     - -5.72 to +6.08
+     - 3.30
+
+Five crossings are over the 3 ps budget and seven under the 4.5 mV/ps slope; as schematic every
+crossing met both (Measured skew and slope).
+
 Real-number model
 -----------------
 
