@@ -75,15 +75,19 @@ controller RTL unchanged; it gives the ENOB and the controller's testbench. doc/
 datasheet (doc/datasheet.rst), the design review table, the design notes and the crossed-corner
 results.
 
-The channel holds at every corner and in mismatch: the trigger fires and stays quiet in 30
-untrimmed samples at tt, ss_cold and ff_hot, TRIG is retimed in the channel by its own register
-with an MTBF far beyond any lifetime, and the blocks' shortest benches were run at the crossings
-of the supply, temperature and passive ranges (doc/crossings.md). The sample array is drawn
-(layout/sample_array.py, `make layout`) and every bench that holds it simulates its extracted
-layout; the other four blocks are schematics with wire estimates. The controller passes its
+The channel meets every row of the specification at its locked corners: the trigger fires and
+stays quiet in 30 untrimmed samples at tt, ss_cold and ff_hot, TRIG is retimed in the channel by
+its own register with an MTBF far beyond any lifetime, and the blocks' shortest benches were run
+at the crossings of the supply, temperature and passive ranges and at the skewed process corners
+(doc/crossings.md). Three blocks are drawn (layout/, `make layout`): the sample array, the strobe
+generator under it and the clock receiver, and every bench that holds one of them simulates its
+extracted layout. The trigger, the TRIG register and the readout are schematics with wire
+estimates. The clock receiver's six-bit skew trim, which the controller loads on a calibration
+request, lets the channel take a host clock of 49 to 51 % duty cycle. The controller passes its
 testbench around the model and its reset test, and goes through the stock OpenROAD flow on
-sky130_fd_sc_hd with no violation and no negative slack. What is open is listed, with its figure,
-in signoff/pending.
+sky130_fd_sc_hd with no violation and no negative slack. What is open is listed, with its
+figure, in signoff/pending: above all the drawn clock receiver, whose extracted wiring slows its
+chain inputs so that its skew sigma, slope and trim step miss their goals.
 
 ![The whole-channel record at typical: a 100 MHz sine and a self-triggered pulse, read back](doc/record_typical.png)
 
