@@ -115,7 +115,7 @@ destroy all
 * 2. CKA StrongARM with driven inputs, because the front end cannot set
 * microvolts at the held node. The level sits at its resting value and
 * the held node at level plus the overdrive, both set well before the CKA edge
-* near 12.3 ns. The delay runs from CKA through half the supply to fire_a_b
+* at 12.3 to 12.6 ns. The delay runs from CKA through half the supply to fire_a_b
 * through half the supply. The balance point is found first by bisection,
 * because the latch's systematic offset is far above 1 uV; overdrives are
 * counted from it.
@@ -130,7 +130,7 @@ while step < 28
   let middle = (low + high)/2
   let held_value = level_rest + middle
   alter vheld_drive dc = held_value
-  tran 2p 13.4n 0 10p
+  tran 2p 13.6n 0 10p
   let t_edge = sentinel
   meas tran t_edge when v(cka)=$&half rise=1 td=11.8n
   if t_edge < 0
@@ -160,7 +160,7 @@ let index = 0
 while index < length(overdrives)
   let held_value = level_rest + balance + overdrives[index]
   alter vheld_drive dc = held_value
-  tran 2p 13.4n 0 10p
+  tran 2p 13.6n 0 10p
   let t_edge = sentinel
   let t_fire = sentinel
   meas tran t_edge when v(cka)=$&half rise=1 td=11.8n
