@@ -91,90 +91,94 @@ chain inputs so that its skew sigma, slope and trim step miss their goals.
 
 ![The whole-channel record at typical: a 100 MHz sine and a self-triggered pulse, read back](doc/record_typical.png)
 
-The plot is from the record bench at tt in the CI run of commit fcf5db8 described below, drawn
+The plot is from the record bench at tt in the CI run of commit a27e421 described below, drawn
 by scripts/plot_record.py from that run's record_sine.txt and record_pulse.txt.
 
 ## Results
 
-Every figure below is from one run of `.ci/run` on a clean clone of commit fcf5db8 with an empty
-HOME, on 2026-12-21 on this machine (eight cores), whose `signoff run
-signoff/sumac_strobe.toml` and `signoff run signoff/sample_array.toml` both ended SIGNOFF PASS.
-doc/datasheet.rst gives the same run's figures with minimum, typical and maximum. Benches that
-hold the sample array simulate its extracted layout ("extracted array"); the clock receiver,
-strobe generator, trigger, TRIG register and readout are schematics with wire estimates. Rows
-with mismatch give the worst of their 30 samples.
+Every figure below is from one run of `.ci/run` on a clean clone of commit a27e421 with an empty
+HOME, on 2026-12-21 on this machine (eight cores). Its `signoff run` of the sample array, the
+strobe generator and the clock receiver ended SIGNOFF PASS. The channel's ended SIGNOFF FAIL,
+because two goals that were not yet on the pending list missed (startup_ramp, 13.0 ns at ss_cold
+against 10 ns, now listed) or gave no figure (trig_mtbf, whose measuring window ended 20 ps too
+early with the drawn receiver, since mended: 19.1 log10 years at ss_cold in a `signoff sim` run of
+the mended bench). Every row of the specification that was measured was met; the stretch row
+enob gave no figure at ss_cold (listed in signoff/pending).
+doc/datasheet.rst gives the same run's figures with minimum, typical and maximum. The sample
+array, the strobe generator and the clock receiver are simulated from their extracted layouts;
+the trigger, the TRIG register and the readout are schematics with wire estimates. Rows with
+mismatch give the worst of their samples.
 
-| Row | Limit | tt | ss_cold | ff_hot | Netlist | Status |
-|---|---|---|---|---|---|---|
-| bandwidth (-40 C / 85 C) | at least 500 MHz | 1298 / 950 MHz | 743 / 565 MHz | 1916 / 1418 MHz | extracted array alone | met |
-| inl | at most 3 mV | 0.439 mV | 0.477 mV | 0.704 mV | extracted array | met |
-| strobe_spread | at most 15 ps rms | | 9.61 ps (30 samples, sigma 1.89 ps) | | extracted array | met |
-| strobe_count | 0 | | 0 (30 samples) | | extracted array | met |
-| trigger_fires | 0 missed | 0 (30 samples) | 0 (30 samples) | 0 (30 samples) | schematic | met |
-| trigger_quiet | 0 false fires | 0 (30 samples) | 0 (30 samples) | 0 (30 samples) | schematic | met |
-| noise (85 C, estimate: .noise plus kT/C) | at most 0.6 mV rms | 0.366 mV | 0.326 mV | 0.421 mV | extracted array | met |
-| power | at most 8 mW | 7.13 mW | | | extracted array | met |
-| record_typical | at most 5 mV rms | 0.749 mV | | | extracted array | met |
-| record_corners | at most 10 mV rms | 0.749 mV | 1.021 mV | 0.605 mV | extracted array | met |
-| model_agreement | at most 3 mV rms | 1.261 mV | | | model against extracted array | met |
-| enob (stretch) | at least 6 bits | 7.89 bits | 8.23 bits | 7.55 bits | model | met |
-| controller_bench | 0 failures | 0 (404 records at each end of the trigger's timing) | | | logic around the model | met |
-| controller_reset | 0 unknown outputs | 0 (RTL and kit-cell netlist) | | | logic | met |
-| controller_route | 0 violations | 0 | | | sky130_fd_sc_hd, routed | met |
-| controller_setup, controller_hold (slow and fast, 5% derate) | at least 0 ns | 0.041 ns, 0.120 ns | | | sky130_fd_sc_hd, routed | met |
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| bandwidth (-40 C / 85 C) | at least 500 MHz | 1298 / 950 MHz | 743 / 565 MHz | 1916 / 1418 MHz | met |
+| inl | at most 3 mV | 0.466 mV | 0.472 mV | 0.874 mV | met |
+| strobe_spread | at most 15 ps rms | | 11.61 ps (30 samples) | | met |
+| strobe_count | 0 | | 0 (30 samples) | | met |
+| trigger_fires | 0 missed | 0 (30 samples) | 0 (30 samples) | 0 (30 samples) | met |
+| trigger_quiet | 0 false fires | 0 (30 samples) | 0 (30 samples) | 0 (30 samples) | met |
+| noise (85 C) | at most 0.6 mV rms | 0.366 mV | 0.326 mV | 0.421 mV | met |
+| power | at most 8 mW | 7.86 mW | | | met |
+| record_typical | at most 5 mV rms | 1.573 mV | | | met |
+| record_corners | at most 10 mV rms | 1.573 mV | 2.644 mV | 0.545 mV | met |
+| model_agreement | at most 3 mV rms | 2.221 mV | | | met |
+| enob (stretch) | at least 6 bits | 7.91 bits | not measured | 7.56 bits | open at ss_cold |
+| controller_bench, controller_reset, controller_route | 0 | 0 | | | met |
+| controller_setup, controller_hold | at least 0 ns | 0.032 ns, 0.123 ns | | | met |
+| receiver_skew (goal) | sigma at most 3 ps | 2.86 ps | 3.81 ps | 2.32 ps | open |
+| receiver_slope (goal) | at least 4.5 mV/ps | 3.58 mV/ps | 4.19 mV/ps | 3.17 mV/ps | open |
+| receiver_trim_step (goal) | at most 1.5 ps | | 2.58 ps | | open |
+| duty_spread (goal, 51/49 % clock, trimmed) | at most 15 ps rms | | 10.60 ps (6 samples) | | met |
 
-The project's own checks from the design review (headroom, ADC settling, the RUN sweep, the
+The project's own checks from the design reviews (headroom, ADC settling, the RUN sweep, the
 trigger's phase, offset and time above the level, the TRIG chain's MTBF, latency, the live input,
-start-up and the model's timing), each held by a goal, are in the datasheet (doc/datasheet.rst,
-Design checks) with the same run's figures, and so are every row's minimum, typical and maximum,
-the plots and the pins.
+start-up, the receiver's trim range and the model's timing), each held by a goal, are in the
+datasheet (Design checks) with the same run's figures. The planted faults were all caught in that
+run: the track switch drawn too narrow (bandwidth row) and the missing via (LVS) in the sample
+array's configuration, the crossed quad half (LVS) in the clock receiver's, and the crossed ring
+taps of the strobe generator, drawn in its layout script (model_timing row), and the controller's
+stop position one period late (controller_bench row) in the channel's.
 
-The planted faults are all caught in that run: the track switch drawn too narrow (bandwidth row)
-and the missing via (LVS) in the sample array's configuration, and the crossed ring taps of the
-strobe generator (model_timing row) and the controller's stop position one period late
-(controller_bench row) in the channel's.
-
-At the five crossed corners every row that `make crossings` runs was met except the
-sample-interval spread at ff, 1.62 V, 85 C (21.9 ps in one of 10 samples), which is
-listed in signoff/pending (doc/crossings.md, from commit 36b6639).
+`make crossings` on commit 3b20a02 (2026-12-21, with the clock receiver as schematic) ran the
+nine crossed corners, the skewed process corners sf and fs among them (doc/crossings.md). It
+found the clock receiver's level source in triode at fs, 1.62 V, 85 C, strobes lost after the
+supply ramp at sf, 1.62 V, -40 C, a strobe-bench sample without a RUN edge there, and missed
+trigger pulses at fs, 1.62 V, 85 C; each is listed in signoff/pending. The drawn receiver was run
+at the same crossings with 10 samples (design notes, The drawn clock receiver), and misses its
+skew budget at five of them.
 
 ## CI time
 
-Time of each bench in the CI run of commit fcf5db8: one ngspice thread a simulation, eight runs
-at a time, so these are wall times of one-thread runs on a machine that was at times busier than
-its eight cores. The record bench runs its two simulations side by side, model_agreement its four
-block runs beside the transistor record, and model_enob its three block runs side by side before
-the model, so their times are those of the whole run.
+`.ci/run` on the clean clone of commit a27e421 took 458 CPU minutes (user and system time of the
+whole job) in 86 minutes of wall time, over the 360 CPU minutes allowed; this is listed in
+signoff/pending. During its first hour the machine also ran `make crossings` on four cores.
+The drawn clock receiver made its own two benches about eight times slower and slowed every
+bench that holds it. The table gives the CPU time of one `signoff sim` run of each bench at one
+corner (the user time of the command), from runs of 2026-12-21 named in the last column; record,
+model_agreement and model_enob run several simulations at once, and their times are those of
+the whole command.
 
-| Bench | Corners | Runs | Seconds a run (tt / ss_cold / ff_hot) | Minutes in all |
-|---|---|---|---|---|
-| bandwidth (-40 and 85 C) | tt, ss_cold, ff_hot | 2 each | 1 / 1 / 1 | 0.1 |
-| headroom | tt, ss_cold, ff_hot | 1 each | 3 / 3 / 3 | 0.1 |
-| noise (85 C) | tt, ss_cold, ff_hot | 1 each | 4 / 4 / 4 | 0.2 |
-| inl | tt, ss_cold, ff_hot | 1 each | 871 / 763 / 846 | 41.3 |
-| strobe | ss_cold | 30 samples | 104 (largest 122) | 52.0 |
-| run_sweep | tt, ss_cold, ff_hot | 1 each | 594 / 598 / 591 | 29.7 |
-| trigger | tt, ss_cold, ff_hot | 30 samples each | 33 / 42 / 40 (largest 58) | 58.0 |
-| trigger_phase | tt, ss_cold, ff_hot | 1 each | 367 / 265 / 255 | 14.8 |
-| power | tt | 1 | 365 | 6.1 |
-| record (two simulations side by side) | tt, ss_cold, ff_hot | 1 each | 919 / 899 / 889 | 45.1 |
-| latency | tt, ss_cold, ff_hot | 1 each | 362 / 356 / 344 | 17.7 |
-| live_input | tt, ss_cold, ff_hot | 1 each | 94 / 97 / 106 | 4.9 |
-| startup | tt, ss_cold, ff_hot | 1 each | 360 / 322 / 337 | 17.0 |
-| trig_mtbf | ss_cold | 1 | 391 | 6.5 |
-| model_agreement (four block runs and the transistor record side by side) | tt | 1 | 908 | 15.1 |
-| model_enob (three block runs, then the model) | tt, ss_cold, ff_hot | 1 each | 232 / 227 / 250 | 11.8 |
-| controller_bench | tt | 1 | 85 | 1.4 |
-| controller_reset | tt | 1 | 2 | 0.0 |
-| controller_flow (two cores) | tt | 1 | 268 | 4.5 |
-
-The CPU time that the whole `.ci/run` used (the user time of all its processes, with the Python
-environment, the tests and the sample array's own configuration) was 328.2 minutes, in 48
-minutes of wall time, so `signoff run signoff/sumac_strobe.toml` stayed within the 360 CPU
-minutes, though above the 240 aimed at. Its spec stage ran 2650 s and its two faults 157 s. The
-longest single simulation was the pulse record at tt (917 s); the inl bench at tt took 871 s.
-The sample array's configuration (DRC, LVS, extraction, its bandwidth row and its two faults)
-took under a minute.
+| Bench | Corners and samples in CI | CPU seconds a run | Run |
+|---|---|---|---|
+| bandwidth, headroom, noise | three corners, nominal | under 5 | CI run of fcf5db8 |
+| inl | three corners | 760 to 870 | CI run of fcf5db8 |
+| strobe | ss_cold, 30 samples | 90 nominal at tt, about 100 a sample | this tree, receiver as schematic |
+| duty | ss_cold, 6 samples | 166 a sample | this tree, receiver as schematic |
+| run_sweep | three corners | 297 to 302 | this tree, receiver as schematic |
+| trigger | three corners, 30 samples each | 33 to 42 a sample | CI run of fcf5db8 |
+| trigger_phase | three corners | 255 to 367 | CI run of fcf5db8 |
+| power | tt | 188 (312 with the drawn receiver before its trim change) | this tree |
+| record | three corners | 660 at tt | commit 3b38bcf |
+| latency | three corners | 344 to 362 | CI run of fcf5db8 |
+| live_input | three corners | 94 to 106 | CI run of fcf5db8 |
+| startup | three corners | 203 to 226 | this tree, receiver as schematic |
+| trig_mtbf | ss_cold | 727 | this tree, drawn receiver |
+| receiver_skew | three corners, 30 samples each | about 21 a sample | this tree, drawn receiver |
+| receiver_trim | three corners | about 420 | this tree, drawn receiver |
+| model_agreement | tt | 593 | this tree, receiver as schematic |
+| model_enob | three corners | 227 to 250 | CI run of fcf5db8 |
+| controller_bench, controller_reset, controller_flow | once | 85, 2, 268 | CI run of fcf5db8 |
+| signoff/clock_receiver.toml, whole | three corners and its fault | 74 | this tree |
 
 ## Sign-off
 
