@@ -1225,6 +1225,14 @@ The second-cut clock receiver adds two benches: receiver_skew, 30 samples at eac
 corners at 3.5 to 5 CPU seconds a sample (about 6.5 CPU minutes), and receiver_trim, about 80 CPU
 seconds a corner (4 CPU minutes). They are not yet in a CI run.
 
+``.ci/run`` on a clean clone of commit a27e421 (2026-12-21), with the strobe generator and the
+clock receiver drawn and extracted, took 458 CPU minutes in 86 minutes, over the 360 allowed,
+while ``make crossings`` ran on four cores of the same machine for its first hour. The receiver's
+two benches, which took about 7 CPU minutes as schematic, took about 50 with the drawn receiver
+even after its trim sources went to one finger a unit (Failures and fixes, Drawn receiver,
+simulation time), and the benches that hold the receiver ran longer too (the power bench at tt
+312 CPU seconds against 188 as schematic). The CPU time is listed in signoff/pending.
+
 The drawn sample array
 ----------------------
 
