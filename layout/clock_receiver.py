@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """SUMAC-STROBE clock receiver: rows of devices under met3 channels, drawn with klayout.db."""
 
-import argparse
 import os
 import sys
 
@@ -608,17 +607,7 @@ def trunk_place(net, used, channels, placed, keepouts, partner=None):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("output", nargs="?", default=OUTPUT, metavar="GDS")
-    output = parser.parse_args(argv[1:]).output
-    try:
-        os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
-        draw().write(output)
-    except (OSError, RuntimeError) as error:
-        print(f"clock_receiver: cannot write {output}: {error}", file=sys.stderr)
-        return 1
-    print(f"wrote {output}")
-    return 0
+    return array.write_block(argv, "clock_receiver", __doc__, draw, OUTPUT)
 
 
 if __name__ == "__main__":

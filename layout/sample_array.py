@@ -290,18 +290,23 @@ def draw():
     return layout
 
 
-def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("output", nargs="?", default=OUTPUT, metavar="GDS")
+def write_block(argv, name, description, draw_block, default):
+    """The command line of a drawing script: draw the block and write its GDS."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("output", nargs="?", default=default, metavar="GDS")
     output = parser.parse_args(argv[1:]).output
     try:
         os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
-        draw().write(output)
+        draw_block().write(output)
     except (OSError, RuntimeError) as error:
-        print(f"sample_array: cannot write {output}: {error}", file=sys.stderr)
+        print(f"{name}: cannot write {output}: {error}", file=sys.stderr)
         return 1
     print(f"wrote {output}")
     return 0
+
+
+def main(argv):
+    return write_block(argv, "sample_array", __doc__, draw, OUTPUT)
 
 
 if __name__ == "__main__":

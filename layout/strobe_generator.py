@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """SUMAC-STROBE strobe generator: 32 ring stages under the sample array's cells, drawn with klayout.db."""
 
-import argparse
 import os
 import sys
 
@@ -987,17 +986,7 @@ def draw_row(top, stage, spins, clocks, starts):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("output", nargs="?", default=OUTPUT, metavar="GDS")
-    output = parser.parse_args(argv[1:]).output
-    try:
-        os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
-        draw().write(output)
-    except (OSError, RuntimeError) as error:
-        print(f"strobe_generator: cannot write {output}: {error}", file=sys.stderr)
-        return 1
-    print(f"wrote {output}")
-    return 0
+    return array.write_block(argv, "strobe_generator", __doc__, draw, OUTPUT)
 
 
 if __name__ == "__main__":
