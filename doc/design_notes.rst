@@ -260,6 +260,9 @@ Failures and fixes
    * - Drawn receiver, trim step
      - The drawn receiver's slower chain inputs turn each code's level shift into more time: at ss_cold the trim's range is 61 ps and its largest step 2.58 ps, over the 1.5 ps goal, and its least 1.51 ps (same run).
      - Not fixed. A smaller unit current would bring the step under 1.5 ps but, with the same spread of steps, leave the range near the 30 ps goal at tt; both follow the slope, which the drawing must give back (The drawn clock receiver).
+   * - trig_mtbf with the drawn receiver
+     - The bench reads the StrongARM's outputs 0.9 ns after the CKA edge, and its runs ended at 13.4 ns. With the drawn receiver CKA rises at 12.52 ns at ss_cold, so the reading fell 20 ps past the end of the run and the row gave no figure in the CI run of commit a27e421 (2026-12-21).
+     - The bench's two delay runs end at 13.6 ns: 19.1 log10 years at ss_cold (``signoff sim signoff/sumac_strobe.toml trig_mtbf --corner ss_cold``, 2026-12-21, 727 CPU seconds).
    * - Headroom bench and the drawn receiver
      - With the receiver's layout key the bench stopped with "no such device or model name m.xclock.xmtail1", because the extracted devices are renumbered.
      - The bench reads the receiver's current sources from replicas of the schematic's size whose gate and drain follow copies of the receiver's node voltages through unity-gain sources. With the schematic the figures equal those of the devices themselves at tt. With the drawn receiver they move by up to 7 mV (level source 177.4 against 184.7 mV at tt), since the extracted netlist, whose sources are single fingers, sets those nodes slightly differently. The least margin is 110.0 mV at ff_hot (``signoff sim signoff/sumac_strobe.toml headroom -j 1``, 2026-12-21, 24 CPU s).
