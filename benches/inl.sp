@@ -25,7 +25,7 @@ Rsrc src vin 50
 
 * Clock runs only while a level is acquired. It restarts 12 CKP periods (about
 * 11 ns) before RUN rises, which keeps the divider's phase, and the clock
-* receiver recovers from a restart within 2.2 ns at every corner (startup
+* receiver recovers from a restart within 2.1 ns at every corner (restart
 * bench), so every register of the strobe generator has been clocked with RUN
 * low before the rings start.
 * EN moves 0.5 ns after a CKP rising edge, while CKP is high.

@@ -1,4 +1,4 @@
-SUMAC-STROBE start-up: clock receiver and strobe generator from a supply ramp and after a clock stop
+SUMAC-STROBE start-up: clock receiver and strobe generator from a supply ramp
 
 .include $ROOT/benches/include/clock_source.sp
 
@@ -8,9 +8,8 @@ Vdd VDD 0 pwl(0 0 100n {vdd})
 Vddd VDDD 0 pwl(0 0 100n {vddd})
 Ibias VDD ibias pwl(0 0 100n 10u)
 
-* The clock runs from the start, stops for 100 ns and restarts on the same
-* 2 ns grid. EN moves 0.5 ns after a CKP rising edge, while CKP is high.
-Ven en 0 pwl(0 1 170.5n 1 170.6n 0 270.5n 0 270.6n 1)
+* the clock runs from the start
+Ven en 0 1
 xck CKP CKN en clock_source
 
 * skew trim at its centre, code 32
@@ -20,12 +19,11 @@ Ctrig_a CKA 0 20f
 Ctrig_b CKB 0 20f
 
 * RUN from a controller flop on CLK125, high for exactly one lap (4 CLK125
-* periods) after each start. The request moves 1.5 ns after a CKP rising edge,
-* clear of every CLK125 edge. Both arms come about 11 ns after the start, as
-* early as the record bench arms after its clock restart.
+* periods). The request moves 1.5 ns after a CKP rising edge, clear of every
+* CLK125 edge. The arm comes 43.5 ns after the ramp: at ss_cold CLK125 is
+* steady from about 127 ns, and the controller waits two CLK125 periods.
 Vreset reset_b 0 pwl(0 0 101n 0 101.05n {vddd})
-Vrequest request 0 pwl(0 0 111.5n 0 111.55n {vddd} 143.5n {vddd} 143.55n 0
-+ 281.5n 0 281.55n {vddd} 313.5n {vddd} 313.55n 0)
+Vrequest request 0 pwl(0 0 143.5n 0 143.55n {vddd} 175.5n {vddd} 175.55n 0)
 xrun CLK125 request reset_b 0 0 VDDD VDDD RUN sky130_fd_sc_hd__dfrtp_1
 * controller clock pin and wire, estimate
 Cclk125 CLK125 0 20f
@@ -52,23 +50,12 @@ set num_threads=1
 option klu
 save v(EN) v(VDDD) v(CKA) v(CKB) v(CLK125) v(RUN) v(STROBE0) v(STROBE1) v(STROBE2) v(STROBE3) v(STROBE4) v(STROBE5) v(STROBE6) v(STROBE7) v(STROBE8) v(STROBE9) v(STROBE10) v(STROBE11) v(STROBE12) v(STROBE13) v(STROBE14) v(STROBE15) v(STROBE16) v(STROBE17) v(STROBE18) v(STROBE19) v(STROBE20) v(STROBE21) v(STROBE22) v(STROBE23) v(STROBE24) v(STROBE25) v(STROBE26) v(STROBE27) v(STROBE28) v(STROBE29) v(STROBE30) v(STROBE31)
 
-* While the clock is parked its phase generator still forces time steps, so
-* the phase is held low until the restart, on the same 2 ns grid. The time
-* step may then grow past 0.1 ns, up to a fiftieth of the run, and is held to
-* 0.1 ns again from 5 ns before the restart.
-stop when time > 170.8n
-tran 0.1n 334n
-delete all
-alter @v.xck.vphase[pulse] = [ 0 1 270n 100p 100p 0.9n 2n ]
-set nostepsizelimit
-stop when time > 265n
-resume
-delete all
-unset nostepsizelimit
-resume
+* The time step is held to 5 ps, a twentieth of the 100 ps clock edges, so
+* that the steps resolve the chains' start.
+tran 5p 192n 0 5p
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+option numdgt=12
 wrdata startup.txt v(EN) v(VDDD) v(CKA) v(CKB) v(CLK125) v(RUN) v(STROBE0) v(STROBE1) v(STROBE2) v(STROBE3) v(STROBE4) v(STROBE5) v(STROBE6) v(STROBE7) v(STROBE8) v(STROBE9) v(STROBE10) v(STROBE11) v(STROBE12) v(STROBE13) v(STROBE14) v(STROBE15) v(STROBE16) v(STROBE17) v(STROBE18) v(STROBE19) v(STROBE20) v(STROBE21) v(STROBE22) v(STROBE23) v(STROBE24) v(STROBE25) v(STROBE26) v(STROBE27) v(STROBE28) v(STROBE29) v(STROBE30) v(STROBE31)
 .endc
 .end

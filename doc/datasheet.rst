@@ -415,6 +415,8 @@ so TRIG arrives already registered on CLK125.
      - input
      - 1
      - Stops the acquisition as TRIG would, one cycle later because it is registered first.
+       A level: hold it high until RUN falls. It acts only after the first lap, and with POST 1 a
+       pulse of one cycle does not stop the record.
    * - post
      - input
      - 2
@@ -479,6 +481,16 @@ from the arm to the end of its readout. Edges are rising CLK125 edges unless sta
      - When
      - State after
      - What happens
+   * - Power-up
+     - before the first arm
+     - IDLE
+     - With both supplies and the bias reference ramped from zero over 100 ns, CKA and CKB
+       toggle at full swing 2.8 ns (ff_hot), 13.0 ns (tt) and 19.1 ns (ss_cold) after the end of
+       the ramp, and CLK125 is steady from about 27 ns after it at ss_cold; before that CLK125
+       may give a single early edge. Hold the controller in reset or in IDLE, with the clock
+       running, until CLK125 is steady and then for at least two more CLK125 periods before the
+       first arm, so that the strobe generator's run register is clocked with RUN low and the
+       rings are clear (start-up bench, design checks). Other ramps were not simulated.
    * - Reset
      - rst_n low
      - IDLE

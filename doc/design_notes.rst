@@ -611,15 +611,16 @@ Start-up of the clock receiver and the strobe generator
 The clock receiver's chains are biased by a replica inverter and reach it through AC coupling,
 and the rings of the strobe generator clear themselves while RUN is low, so neither block has a
 reset. The bench ``startup`` ramps both supplies and the bias reference from zero over 100 ns
-with the clock running, arms one lap about 11 ns later, stops the clock for 100 ns, restarts it
-and arms one more lap 11 ns after the restart. It loads the blocks as the strobe bench does,
-with the sample array's taps. scripts/startup.py takes the time from the end of the ramp (the
-supply within 0.1 %) or from the restart until CKA and CKB swing between 10 % and 90 % of the
-supply every 1 ns, and counts the strobes lost, doubled or stray in each first lap. The first
-lap's count runs on until the second arm, so a strobe while the clock is stopped counts too.
+with the clock running and arms one lap 43.5 ns after the ramp. The bench ``restart`` holds the
+supplies, runs the clock for 20 ns, stops it for 100 ns, restarts it and arms one lap 11 ns after
+the restart. Both load the blocks as the strobe bench does, with the sample array's taps, and
+hold ngspice's time step to 5 ps, a twentieth of the clock edges. scripts/startup.py takes the time from the end of
+the ramp (the supply within 0.1 %) or from the restart until CKA and CKB swing between 10 % and
+90 % of the supply every 1 ns, and counts the strobes lost, doubled or stray in the first lap, in
+the restart bench from the moment the clock stops.
 
-``signoff sim signoff/sumac_strobe.toml startup`` at each corner with the second-cut receiver,
-2026-12-21 (262, 199 and 235 CPU seconds):
+``signoff sim signoff/sumac_strobe.toml startup`` and ``restart`` at each corner, drawn clock
+receiver, 2026-12-22 (startup 1110 to 1166 CPU seconds, restart 622 to 638):
 
 .. list-table::
    :header-rows: 1
@@ -631,14 +632,14 @@ lap's count runs on until the second arm, so a strobe while the clock is stopped
      - ff_hot
    * - after the ramp (``ramp_start_ns``)
      - at most 10 ns
-     - 0.63 ns
-     - 4.03 ns
-     - 0.39 ns
+     - 12.96 ns
+     - 19.11 ns
+     - 2.79 ns
    * - after the restart (``restart_start_ns``)
      - at most 10 ns
-     - 1.84 ns
-     - 1.92 ns
-     - 0.71 ns
+     - 1.96 ns
+     - 2.04 ns
+     - 1.88 ns
    * - strobe errors, first lap after the ramp
      - 0
      - 0
@@ -650,19 +651,13 @@ lap's count runs on until the second arm, so a strobe while the clock is stopped
      - 0
      - 0
 
-Both blocks start and recover at every corner. At tt and ff_hot the chains already toggle rail to
-rail before the ramp ends, so the figure after the ramp is only the wait for the next clock
-edge. At ss_cold CKA and CKB stay low until the supply and the bias current reach their final
-values at the end of the ramp, and toggle from 2 ns later. The second stage needs nearly its full
-tail current there; with the full 10 uA the receiver still toggles at 1.50 V (a run of the
-receiver_skew deck at ss, 1.50 V, -40 C outside signoff, 2026-12-21). The first cut toggled from
-1.36 to 1.43 V on the ramp. While the clock is stopped, the coupling networks relax to their
-levels, the chain inputs sit at the replica's trip point, and CKA and CKB both settle about 0.22
-V below the rail, where the cross-coupled pair holds against the chain drivers. The rings see a
-static clock with RUN low and stay clear. After the restart the first edge that reverses a
-phase's parked level makes a full swing, so recovery takes one to two edges. The chain
-coupling (200 fF into 11 kohm) settles the even/odd skew to 0.3 ps within 20 ns of the clock's
-start, and the record bench arms its controller 11.4 ns after it restarts the clock.
+The receiver misses its start-up goal after the ramp at tt and ss_cold. At ss_cold CKB gives
+one edge at 107.6 ns, and CKA and CKB toggle regularly only from about 119 ns. CLK125 gives one
+edge at 110.9 ns and is steady from 127.1 ns, so an arm taken on that first edge would start the
+rings before they have been clocked with RUN low. The bench therefore arms two CLK125 periods
+after CLK125 is steady at ss_cold, and the datasheet asks the same of the host. After a restart
+the first edge that reverses a phase's parked level makes a full swing, so recovery takes one to
+two edges, and the record bench arms its controller 11.4 ns after it restarts the clock.
 
 Trigger at the crossings of the ranges
 --------------------------------------
@@ -1107,8 +1102,8 @@ the 360 allowed. What was done:
   latencies by under 15 ps (``signoff sim signoff/sumac_strobe.toml record latency --corner tt``,
   2026-12-21).
 * The inl bench restarts the clock 11 ns before RUN instead of 35 ns, a whole number of CLK125
-  periods less, which keeps the divider's phase. The start-up bench shows that the receiver
-  recovers from a restart within 2.2 ns at every corner. The INL at tt moved from 0.486 to
+  periods less, which keeps the divider's phase. The restart bench shows that the receiver
+  recovers from a restart within 2.1 ns at every corner. The INL at tt moved from 0.486 to
   0.439 mV.
 * The model's ENOB runs the write run's ramp burst only, and its variants without noise take 16
   records instead of 64.
@@ -1122,16 +1117,8 @@ The longest simulation was the pulse record at tt, 917 s, and the inl bench at t
 The largest benches were then timed again with ``signoff sim signoff/sumac_strobe.toml BENCH
 --corner CORNER`` on 2026-12-21. On the shared machine the same deck took up to 1.8 times as
 long from one run to the next, so every changed deck was run side by side with the unchanged one
-and the CPU seconds below are the user time of each whole command. Two changes were kept:
+and the CPU seconds below are the user time of each whole command. One change was kept:
 
-* The start-up bench uses device bypass, and while the clock is parked ngspice may take steps
-  longer than 0.1 ns. The deck sets ngspice's nostepsizelimit after the stop at 170.8 ns and
-  clears it again at 265 ns, 5 ns before the restart, so the park takes 44 time points instead
-  of 950. The strobe counts and the restart figure stayed the same, and the ramp figure moved
-  by less than one time step (table below). That figure starts at the first time point after the
-  supply is within 0.1 % of its value, so it follows the steps near the end of the ramp. With
-  0.099 ns instead of 0.1 ns steps and nothing else changed, the unchanged bench gave 0.445 ns
-  at tt.
 * The RUN-sweep bench's first run, which only measures the first CLK125 edge after 12 ns, stops
   at the first time point past that edge instead of running on to 24 ns. The swept run's output
   file is the same to the last digit at ss_cold and ff_hot.
@@ -1144,21 +1131,6 @@ and the CPU seconds below are the user time of each whole command. Two changes w
      - CPU seconds, before and after
      - Figures before
      - Figures after
-   * - startup
-     - tt
-     - 299 and 216
-     - ramp 0.431 ns, restart 1.949 ns, 0 and 0 strobe errors
-     - ramp 0.406 ns, restart 1.949 ns, 0 and 0 strobe errors
-   * - startup
-     - ss_cold
-     - 319 and 240
-     - ramp 0.473 ns, restart 2.195 ns, 0 and 0
-     - ramp 0.474 ns, restart 2.194 ns, 0 and 0
-   * - startup
-     - ff_hot
-     - 244 and 179
-     - ramp 0.388 ns, restart 1.881 ns, 0 and 0
-     - ramp 0.389 ns, restart 1.881 ns, 0 and 0
    * - run_sweep
      - ss_cold
      - 310 and 297
@@ -1170,8 +1142,7 @@ and the CPU seconds below are the user time of each whole command. Two changes w
      - 0 stop errors, shortest strobe 1.932 ns, arm 0.199 to 3.799 ns, stop 0.202 to 3.802 ns
      - the same
 
-Both should take about 6 CPU minutes off the CI run, a quarter of the start-up bench and 4 % of
-the RUN sweep. That is far short of what the next release needs. The rest of the time is spent
+It takes 4 % off the RUN sweep. That is far short of what the next release needs. The rest of the time is spent
 where the figures are made:
 
 * The trigger bench spends 77 % of each transient in device evaluation and about 16 % in the

@@ -211,8 +211,8 @@ and the plan's own figures. Its findings are numbered on from the first table.
      - Each block's shortest bench runs once at the five crossings, outside CI; a case that
        fails is mended and kept as a row, or listed with its figure.
      - ``make crossings`` (scripts/crossings.py, tests/test_crossings.py) writes
-       doc/crossings.md: bandwidth, noise, headroom, trigger_phase, run_sweep, startup and
-       trig_mtbf nominal, strobe with 10 and trigger with 30 mismatch samples at each crossing.
+       doc/crossings.md: bandwidth, noise, headroom, trigger_phase, run_sweep, startup, restart
+       and trig_mtbf nominal, strobe with 10 and trigger with 30 mismatch samples at each crossing.
        The trigger's crossing runs of 2026-12-20 found the clock receiver stuck in one sample at
        ff, 1.62 V, 85 C (mended: wider loads; the run of 2026-12-21 passed every trigger sample),
        and the run of 2026-12-21 found the sample-interval spread over 15 ps in 2 of 10 samples
@@ -290,6 +290,12 @@ that review stand in the plan. The table lists those that this repository covers
        (rows startup_ramp, startup_restart and their strobe counts) runs at code 32; the duty
        bench applies its found code before its record. The CPU time of every bench is in the
        README.
+   * - start
+     - Start-up steps up to 0.1 ns against 100 ps edges; 5 ps gives a start about three
+       times later. No wait before the first arm was stated.
+     - serious
+     - 5 ps steps; the datasheet's power-up step.
+     - Benches ``startup`` and ``restart``.
 
 Findings 17, 18, 19, 22, 23 and 24 concern the signal path and its power and are not covered
 yet; each is listed in signoff/pending.

@@ -43,15 +43,22 @@ def bench_clock_text(period_ns=BENCH_CLOCK_PERIOD_NS, end_ns=BENCH_CLOCK_END_NS)
     return "\n".join(lines) + "\n"
 
 
-def run_folder(argv, description, wave_file):
-    """The run folder of a post script: its one argument, or signoff's run folder."""
+def run_options(argv, description, wave_file, switches=()):
+    """The run folder of a post script, its one argument or signoff's run folder, and its switches (name, help)."""
     parser = argparse.ArgumentParser(prog=os.path.basename(argv[0]), description=description)
+    for name, text in switches:
+        parser.add_argument(name, action="store_true", help=text)
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"), metavar="RUN_FOLDER",
                         help=f"run folder holding {wave_file} (default: $SIGNOFF_DIR)")
-    folder = parser.parse_args(argv[1:]).folder
-    if not folder:
+    options = parser.parse_args(argv[1:])
+    if not options.folder:
         parser.error("give the run folder, or run the script through signoff, which sets SIGNOFF_DIR")
-    return folder
+    return options
+
+
+def run_folder(argv, description, wave_file):
+    """The run folder of a post script: its one argument, or signoff's run folder."""
+    return run_options(argv, description, wave_file).folder
 
 
 # waveforms

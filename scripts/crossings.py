@@ -24,9 +24,10 @@ CROSSINGS = [
 
 # the shortest bench of each block, nominal: the drawn array (bandwidth), the
 # readout (noise, headroom), the trigger (trigger_phase), the strobe generator
-# (run_sweep), the clock receiver and the rings from a supply ramp (startup),
+# (run_sweep), the clock receiver and the rings from a supply ramp (startup)
+# and after a clock stop (restart),
 # and the latches and TRIG register (trig_mtbf)
-NOMINAL = ["bandwidth", "noise", "headroom", "trigger_phase", "run_sweep", "startup", "trig_mtbf"]
+NOMINAL = ["bandwidth", "noise", "headroom", "trigger_phase", "run_sweep", "startup", "restart", "trig_mtbf"]
 
 # benches whose rows take mismatch samples, each with its own sample count
 # (options --strobe-samples, --trigger-samples and --receiver-samples): the

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
-"""Start-up bench: when CKA and CKB reach full swing, and the first lap's strobe count, after the ramp and after the restart."""
+"""Start-up benches: when CKA and CKB reach full swing, and the first lap's strobe count, after the supply ramp or after a clock restart."""
 import os
 import sys
 
 import numpy as np
 
-from channel_bench import BenchError, crossings, run_folder
+from channel_bench import CELLS, BenchError, crossings, run_options
 from strobe_timing import column, lap_instants, read_table, run_laps
 
 HALF_PERIOD = 1e-9      # CKA and CKB change every 1 ns
@@ -57,50 +57,71 @@ def lap_errors(table, time, level, clock_edges, start, end):
     return arm, lap_instants(table, time, level, arm, laps, end)[1]
 
 
-def analyse(table):
-    time = column(table, "time")
+def supply_settling(table, time):
+    """The final supply and the time from which it stays within SETTLED of it, or None if it never leaves it."""
     supply_wave = column(table, "vddd")
     supply = float(supply_wave[-1])
     if supply < 1.0:
         raise BenchError(f"the supply ends at {supply:.3f} V")
     outside = np.nonzero(np.abs(supply_wave - supply) > SETTLED * supply)[0]
-    if outside.size == 0 or outside[-1] + 1 >= time.size:
-        raise BenchError("the supply does not ramp and settle")
-    ramp_end = time[outside[-1] + 1]
+    if outside.size and outside[-1] + 1 >= time.size:
+        raise BenchError("the supply does not settle")
+    return supply, time[outside[-1] + 1] if outside.size else None
 
+
+def start_figures(table, time, supply, start, end, event):
+    """Start delay of the later of CKA and CKB, and the first lap's count errors, from start to end."""
+    level = supply / 2
+    delay = 1e9 * max(start_delay(swings(time, column(table, name), supply), start, end, f"{name.upper()} after the {event}")
+                      for name in ("cka", "ckb"))
+    clock_edges = crossings(time, column(table, "clk125"), level, True)
+    return delay, lap_errors(table, time, level, clock_edges, start, end)[1]
+
+
+def analyse_ramp(table):
+    """From the end of the supply ramp, the clock running throughout."""
+    time = column(table, "time")
+    supply, ramp_end = supply_settling(table, time)
+    if ramp_end is None:
+        raise BenchError("the supply does not ramp")
+    start, errors = start_figures(table, time, supply, ramp_end, time[-1], "ramp")
+    return {"ramp_start_ns": start, "ramp_count_errors": errors}
+
+
+def analyse_restart(table):
+    """From the restart of a clock stopped once, supplies steady; a strobe while the clock is stopped counts as an error."""
+    time = column(table, "time")
+    supply, ramp_end = supply_settling(table, time)
+    if ramp_end is not None:
+        raise BenchError("the supply ramps in the restart bench")
     enable = column(table, "en")
     stops = crossings(time, enable, ENABLE, False)
     restarts = crossings(time, enable, ENABLE, True)
-    if stops.size != 1 or restarts.size != 1 or not ramp_end < stops[0] < restarts[0]:
-        raise BenchError(f"expected the clock to stop once and restart once after the ramp, "
+    if stops.size != 1 or restarts.size != 1 or not stops[0] < restarts[0]:
+        raise BenchError(f"expected the clock to stop once and restart once, "
                          f"saw {stops.size} stops and {restarts.size} restarts")
     stop, restart, end = stops[0], restarts[0], time[-1]
-
     level = supply / 2
+    start = start_figures(table, time, supply, restart, end, "restart")[0]
     clock_edges = crossings(time, column(table, "clk125"), level, True)
-    figures = {}
-    for phase, start, finish in (("ramp", ramp_end, stop), ("restart", restart, end)):
-        figures[f"{phase}_start_ns"] = 1e9 * max(
-            start_delay(swings(time, column(table, name), supply), start, finish, f"{name.upper()} after the {phase}")
-            for name in ("cka", "ckb"))
-
-    # The first lap's window runs on to the second arm, so a strobe while the clock is
-    # stopped or restarting counts against it.
-    second_arm, figures["restart_count_errors"] = lap_errors(table, time, level, clock_edges, restart, end)
-    figures["ramp_count_errors"] = lap_errors(table, time, level, clock_edges, ramp_end, second_arm)[1]
-    return figures
+    arm, errors = lap_errors(table, time, level, clock_edges, restart, end)
+    for cell in range(CELLS):
+        falls = crossings(time, column(table, f"strobe{cell}"), level, False)
+        errors += int(np.sum((falls > stop) & (falls < arm)))
+    return {"restart_start_ns": start, "restart_count_errors": errors}
 
 
 def main(argv):
-    folder = run_folder(argv, __doc__, "startup.txt")
+    options = run_options(argv, __doc__, "startup.txt or restart.txt",
+                          [("--restart", "the clock-restart bench (restart.txt), not the supply ramp (startup.txt)")])
+    name, analyse = ("restart", analyse_restart) if options.restart else ("startup", analyse_ramp)
     try:
-        figures = analyse(read_table(os.path.join(folder, "startup.txt")))
+        figures = analyse(read_table(os.path.join(options.folder, f"{name}.txt")))
     except BenchError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
-    for name in ("ramp_start_ns", "restart_start_ns", "ramp_count_errors", "restart_count_errors"):
-        value = figures[name]
-        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.3f}" if isinstance(value, float) else f"{figure} = {value}")
     return 0
 
 

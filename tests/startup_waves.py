@@ -1,14 +1,15 @@
-"""Synthetic start-up bench output: EN, the supply ramp, CKA, CKB, CLK125, RUN and the 32 strobes."""
+"""Synthetic start-up and restart bench output: EN, the supply, CKA, CKB, CLK125, RUN and the 32 strobes."""
 import numpy as np
 
 from strobe_waves import VDD, pulse
 
 STEP = 10e-12
-END = 360e-9
 RAMP = 100e-9
-STOP = 190.5e-9          # EN falls and rises in 0.1 ns, so it crosses 0.5 at 190.55 and 290.55 ns
-RESTART = 290.5e-9
-ARMS = (136.5e-9, 304.5e-9)   # CLK125 rising edges, 0.5 ns + 8 ns x k
+RAMP_END = 192e-9         # end of the start-up bench's table
+RESTART_END = 184e-9      # end of the restart bench's table
+STOP = 20.5e-9            # EN falls and rises in 0.1 ns, so it crosses 0.5 at 20.55 and 120.55 ns
+RESTART = 120.5e-9
+ARMS = {False: 144.5e-9, True: 136.5e-9}   # CLK125 rising edges, 0.5 ns + 8 ns x k
 
 
 def clock(time, pieces, offset):
@@ -21,13 +22,20 @@ def clock(time, pieces, offset):
     return wave
 
 
-def table(path, cka, ckb, instants):
-    """cka, ckb: pieces as for clock(); instants: a list per cell of strobe falling edges."""
-    time = np.arange(0, END, STEP)
-    supply = VDD * np.clip(time / RAMP, 0, 1)
-    enable = 1 - np.clip((time - STOP) / 0.1e-9, 0, 1) + np.clip((time - RESTART) / 0.1e-9, 0, 1)
-    clk125 = sum(pulse(time, 0.5e-9 + 8e-9 * k, 4.5e-9 + 8e-9 * k) for k in range(int(END / 8e-9) + 1))
-    run = sum(pulse(time, arm + 0.3e-9, arm + 32.3e-9) for arm in ARMS)
+def table(path, cka, ckb, instants, restart=False):
+    """cka, ckb: pieces as for clock(); instants: a list per cell of strobe falling edges.
+    The start-up table ramps the supply with the clock running; the restart table holds the
+    supply and stops the clock from STOP to RESTART."""
+    time = np.arange(0, RESTART_END if restart else RAMP_END, STEP)
+    if restart:
+        supply = np.full_like(time, VDD)
+        enable = 1 - np.clip((time - STOP) / 0.1e-9, 0, 1) + np.clip((time - RESTART) / 0.1e-9, 0, 1)
+    else:
+        supply = VDD * np.clip(time / RAMP, 0, 1)
+        enable = np.ones_like(time)
+    clk125 = sum(pulse(time, 0.5e-9 + 8e-9 * k, 4.5e-9 + 8e-9 * k) for k in range(int(time[-1] / 8e-9) + 1))
+    arm = ARMS[restart]
+    run = pulse(time, arm + 0.3e-9, arm + 32.3e-9)
     columns = [time, enable, supply, clock(time, cka, 0.3e-9), clock(time, ckb, 1.3e-9), clk125, run]
     for times in instants:
         columns.append(sum((pulse(time, t - 1.9e-9, t) for t in times), np.zeros_like(time)))
@@ -39,10 +47,6 @@ def table(path, cka, ckb, instants):
     return path
 
 
-def laps():
-    """One ideal lap after each arm."""
-    instants = [[] for _ in range(32)]
-    for arm in ARMS:
-        for cell in range(32):
-            instants[cell].append(arm + 8e-9 + cell * 1e-9 + 0.2e-9)
-    return instants
+def laps(restart=False):
+    """One ideal lap after the arm."""
+    return [[ARMS[restart] + 8e-9 + cell * 1e-9 + 0.2e-9] for cell in range(32)]

@@ -171,7 +171,8 @@ the whole command.
 | record | three corners | 660 at tt | commit 3b38bcf |
 | latency | three corners | 344 to 362 | CI run of fcf5db8 |
 | live_input | three corners | 94 to 106 | CI run of fcf5db8 |
-| startup | three corners | 203 to 226 | this tree, receiver as schematic |
+| startup (5 ps steps) | three corners | 1110 to 1166 | `signoff sim` runs of 2026-12-22, drawn receiver |
+| restart (5 ps steps) | three corners | 622 to 638 | `signoff sim` runs of 2026-12-22, drawn receiver |
 | trig_mtbf | ss_cold | 727 | this tree, drawn receiver |
 | receiver_skew | three corners, 30 samples each | about 21 a sample | this tree, drawn receiver |
 | receiver_trim | three corners | about 420 | this tree, drawn receiver |
