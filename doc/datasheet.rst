@@ -575,7 +575,7 @@ Each is a goal rather than a limit of the specification.
 
 The four start-up rows below come from the signoff run of commit a27e421, whose time steps reached
 0.1 ns against 100 ps clock edges. With the steps held to 5 ps (the start-up and restart benches
-of commit cae67c1, whose `.ci/run` passed on 2026-12-22) the clock starts 12.96 ns (tt), 19.11 ns
+of commit cae67c1, whose ``.ci/run`` passed on 2026-12-22) the clock starts 12.96 ns (tt), 19.11 ns
 (ss_cold) and 2.79 ns (ff_hot) after the supply ramp, and 1.96, 2.04 and 1.88 ns after a restart,
 with no strobe lost, doubled or stray in either bench. These tables are regenerated from a whole
 signoff run only.

@@ -59,6 +59,12 @@ Failures and fixes
    * - Trigger overdrive needed to fire
      - Nominal, the front end missed 4 of the 10 worst phases at ff_hot with 10 mV of overdrive and all of them at 5 mV, so a 20 mV pulse left less than 10 mV for offset. The two preamplifiers gained only 2.7 and 2.2 at ff_hot, so a few mV at the input steered the stretcher's 120 uA only partly, and the swing node needed most of the pulse to slew up to the balance point.
      - More gain before the stretcher and a stronger stretcher input stage, as above, with the second stage's current doubled so that its larger pair does not slow the first stage. Nominal, every phase now fires at 6 mV of overdrive at every corner, and no quiet pulse fires 2 mV under the threshold (sweeps of the overdrive at VTH 0.35 V over the whole clock period, not kept in the project).
+   * - Start-up bench time step
+     - The start-up bench ran with ``tran 0.1n``, so ngspice took steps of up to 0.1 ns against 100 ps clock edges, and the clock's start after the supply ramp came about three times early (0.63, 4.03 and 0.39 ns at tt, ss_cold and ff_hot).
+     - The step is held to 5 ps. The one deck then took over 20 CPU minutes, so the restart after a clock stop is a bench of its own (Start-up of the clock receiver and the strobe generator).
+   * - Trigger hold at 1.62 V, 85 C
+     - A mismatch sample reported at ff, 1.62 V, 85 C missed 1 ns pulses that reached the held node just after a CKB edge: at the CKA decision a phase later the held node, released through 30 kohm, stood only 41 to 52 mV over the level, less than that latch's offset and kickback. The trigger bench runs three phases for each latch with pulses 1.1 ns wide at half height, so it did not see it. A copy of the bench with eight phases and 1 ns pulses, 30 samples at ff, 1.62 V, 85 C, missed nothing, but its worst sample kept 18 mV at the deciding edge (``signoff sim``, scratch clone, 2026-12-22).
+     - Not mended yet (signoff/pending, trigger_hold_low_supply_hot). A 60 kohm release raised the worst of 30 samples to 52 mV at ff and 51 mV at ss, 1.62 V, 85 C, but in ``.ci/run`` on a clean clone of that change (2026-12-22) its slow tail at ss_cold, with one latch still deciding fire 44 to 50 mV under the level, set the latch again after CLR fell in 12 of 30 samples, so it was not kept.
    * - Trigger bench phase coverage
      - The bench stepped the pulse over 1 ns, but the two latches decide on alternate phases of the 2 ns clock, so a dead or offset CKA latch could pass (second review, case 2).
      - trigger_phase steps over the whole 2 ns period. The mismatch bench runs the three worst phases twice, 1 ns apart, once for each latch. With the larger front end these are 100, 150 and 200 ps, because 200 ps is the first phase to miss at ss_cold when the overdrive is cut to 5 mV (100 and 150 ps at tt and ff_hot).

@@ -104,11 +104,8 @@ against 10 ns, now listed) or gave no figure (trig_mtbf, whose measuring window 
 early with the drawn receiver, since mended: 19.1 log10 years at ss_cold in a `signoff sim` run of
 the mended bench). Every row of the specification that was measured was met; the stretch row
 enob gave no figure at ss_cold (listed in signoff/pending). The start-up figures of that run came
-from time steps of up to 0.1 ns; with steps held to 5 ps (the start-up and restart benches of
-commit cae67c1, whose `.ci/run` on a clean clone passed on 2026-12-22) the clock starts 12.96 ns
-(tt), 19.11 ns (ss_cold) and 2.79 ns (ff_hot) after the supply ramp, so startup_ramp misses its
-10 ns goal at tt and ss_cold, and 1.96, 2.04 and 1.88 ns after a restart, with no strobe errors
-in either bench.
+from time steps of up to 0.1 ns; with 5 ps steps startup_ramp misses its goal at tt as well
+(datasheet, Design checks, which gives the figures).
 doc/datasheet.rst gives the same run's figures with minimum, typical and maximum. The sample
 array, the strobe generator and the clock receiver are simulated from their extracted layouts;
 the trigger, the TRIG register and the readout are schematics with wire estimates. Rows with
@@ -156,9 +153,10 @@ skew budget at five of them.
 
 `.ci/run` on the clean clone of commit a27e421 took 458 CPU minutes (user and system time of the
 whole job) in 86 minutes of wall time, over the 360 CPU minutes allowed; this is listed in
-signoff/pending. On commit cae67c1, with the start-up bench at 5 ps steps and the restart bench,
-it took 524 CPU minutes (user time) in 86 minutes, on a machine that also ran trigger
-simulations on further cores for most of that time (2026-12-22). During its first hour the machine also ran `make crossings` on four cores.
+signoff/pending. During its first hour the machine also ran `make crossings` on four cores.
+On commit cae67c1, with the start-up bench at 5 ps steps and the restart bench, it took 524 CPU
+minutes (user time) in 86 minutes, on a machine that also ran trigger simulations on further
+cores for most of that time (2026-12-22).
 The drawn clock receiver made its own two benches about eight times slower and slowed every
 bench that holds it. The table gives the CPU time of one `signoff sim` run of each bench at one
 corner (the user time of the command), from runs of 2026-12-21 named in the last column; record,
