@@ -490,7 +490,10 @@ from the arm to the end of its readout. Edges are rising CLK125 edges unless sta
        may give a single early edge. Hold the controller in reset or in IDLE, with the clock
        running, until CLK125 is steady and then for at least two more CLK125 periods before the
        first arm, so that the strobe generator's run register is clocked with RUN low and the
-       rings are clear (start-up bench, design checks). Other ramps were not simulated.
+       rings are clear (start-up bench, design checks). Other ramps were not simulated. These
+       times are for an ideal current source into IBIAS_CK. Capacitance at that pin, as a pad and
+       its wire add, delays the start several times over, so take the wait from CLK125 itself,
+       not from these times.
    * - Reset
      - rst_n low
      - IDLE
@@ -576,9 +579,9 @@ Each is a goal rather than a limit of the specification.
 The four start-up rows below come from the signoff run of commit a27e421, whose time steps reached
 0.1 ns against 100 ps clock edges. With the steps held to 5 ps (the start-up and restart benches
 of commit cae67c1, whose ``.ci/run`` passed on 2026-12-22) the clock starts 12.96 ns (tt), 19.11 ns
-(ss_cold) and 2.79 ns (ff_hot) after the supply ramp, and 1.96, 2.04 and 1.88 ns after a restart,
-with no strobe lost, doubled or stray in either bench. These tables are regenerated from a whole
-signoff run only.
+(ss_cold) and 2.79 ns (ff_hot) after the supply ramp from an ideal bias current source, and 1.96,
+2.04 and 1.88 ns after a restart, with no strobe lost, doubled or stray in either bench. These
+tables are regenerated from a whole signoff run only.
 
 .. include:: datasheet_results.rst
    :start-after: .. part: checks

@@ -296,6 +296,12 @@ that review stand in the plan. The table lists those that this repository covers
      - serious
      - 5 ps steps; the datasheet's power-up step.
      - Benches ``startup`` and ``restart``.
+   * - bias pin
+     - The power-up times hold for an ideal current into IBIAS_CK; 0.5 pF at that pin delays
+       the start several times over.
+     - minor
+     - The power-up step says so and takes the wait from CLK125.
+     - Document only; no bench puts capacitance on a bias pin.
 
 Findings 17, 18, 19, 22, 23 and 24 concern the signal path and its power and are not covered
 yet; each is listed in signoff/pending.
