@@ -17,16 +17,19 @@ Cloada cka 0 80f
 Cloadb ckb 0 80f
 
 * The first 10 ns hold CLR high while the AC-coupled clock receiver starts.
-* Each slot is 10.05 ns, so the pulse moves 50 ps against the 2 ns clock
+* Each slot is 12.05 ns, so the pulse moves 50 ps against the 2 ns clock
 * from one slot to the next and 40 slots cover the whole 2 ns clock period,
 * so each of the two latches, CKA's and CKB's, meets its own worst phases.
+* The held node stays over the level for up to about 6 ns after a pulse at
+* ss_cold, so CLR falls 11.05 ns after each pulse starts.
 * CLR is high for the first ns of every slot, the pulse starts 2 ns in and
 * TRIG is read 50 ps before the next CLR, against 0.8 V (half the lowest
-* supply).
+* supply). Each pulse rises from the 0.1 V baseline with 100 ps linear edges
+* and is 1 ns wide at half height (0.9 ns flat).
 Vth vth 0 0.35
-Vpulse src 0 pulse(0.1 0.37 12n 100p 100p 1n 10.05n)
+Vpulse src 0 pulse(0.1 0.37 12n 100p 100p 0.9n 12.05n)
 Rsrc src vin 50
-Vclr clr 0 pulse({vdd} 0 11n 50p 50p 8.95n 10.05n)
+Vclr clr 0 pulse({vdd} 0 11n 50p 50p 10.95n 12.05n)
 
 xdut vin vth cka ckb clr ibias_trig trig vdd 0 trigger
 
@@ -37,7 +40,7 @@ set num_threads=1
 option klu
 save v(trig) v(xdut.held) v(xdut.level)
 let slots = 40
-let slot = 10.05n
+let slot = 12.05n
 let step = 5p
 let missed = 0
 let false_fires = 0
@@ -49,8 +52,8 @@ foreach threshold 0.15 0.25 0.35
   foreach side 1 -1
     let top = $threshold + 0.02 * $side
     alter vth dc = $threshold
-    alter @vpulse[pulse] = [ 0.1 $&top 12n 100p 100p 1n 10.05n ]
-    tran 5p 412n 0 20p
+    alter @vpulse[pulse] = [ 0.1 $&top 12n 100p 100p 0.9n 12.05n ]
+    tran 5p 492n 0 20p
     linearize v(trig) v(xdut.held) v(xdut.level)
     let excess = v(xdut.held) - v(xdut.level)
     let above = excess gt 0

@@ -261,7 +261,13 @@ calibration.
    :end-before: .. end: figure strobe
 
 The trigger is untrimmed. Its static offset is found by a DC sweep of VIN with the clocks at
-rest, and the row in the design checks below holds its sigma.
+rest, and the row in the design checks below holds its sigma. The trigger rows drive VIN from
+50 ohm with pulses that rise from 0.1 V with 100 ps linear edges and are 1 ns wide at half height
+(0.9 ns flat), 20 mV over or under VTH. The firing pulses sit at eight phases 250 ps apart over
+the 2 ns clock period and the quiet ones at four phases 500 ps apart, and CKA and CKB come from
+the clock receiver, each loaded as in the channel. Rows marked 1.62 V, 85 C hold the
+specification's trigger rows at that crossing of the ranges with fast and with slow
+transistors.
 
 .. include:: datasheet_results.rst
    :start-after: .. part: figure trigger
@@ -506,7 +512,9 @@ from the arm to the end of its readout. Edges are rising CLK125 edges unless sta
    * - First lap
      - the fourth edge after the arm
      - ACQUIRE
-     - CLR falls and the trigger latch is free.
+     - CLR falls and the trigger latch is free. The trigger's held node stays over its level
+       for up to about 6 ns after a pulse starts (ss_cold, trigger bench, 30 samples), so a
+       pulse in the last few ns before CLR falls can still set the latch.
    * - Trigger, POST 0
      - the edge at which the channel registers TRIG (or after the one that registered
        force_trigger)

@@ -46,7 +46,7 @@ Failures and fixes
      - Every bench input of the controller switches in 1 ps, so its crossing sits on a breakpoint, the clock is selected inside the co-simulation wrapper instead of in a kit multiplexer, and the controller's time precision is 100 ps.
    * - Trigger preamplifiers
      - The preamplifiers could not limit at 20 mV of overdrive. The 40/1 lvt pair is in strong inversion at 100 uA a side, so each stage gains only 2 to 3 and the positive excursion at the latch was 30 to 70 mV.
-     - A third, mirror-loaded stage swings rail to rail into a peak hold (a follower onto 60 fF, released through 30 kohm in about 1.8 ns), and the StrongARMs compare the held node with a replica level.
+     - A third, mirror-loaded stage swings rail to rail into a peak hold (a follower onto 60 fF, released through a resistor, now 45 kohm), and the StrongARMs compare the held node with a replica level.
    * - Trigger quiet pulses
      - Pulses 20 mV below threshold glitched positive. The VIN edge couples through the gate-drain capacitance of the 40/1 input device onto the first stage output.
      - Neutralising capacitors slowed the first stage and were taken out again. The swing node must slew about 0.6 V before the held node passes the level, which rejects the glitch (133 mV of quiet margin or more).
@@ -63,11 +63,11 @@ Failures and fixes
      - The start-up bench ran with ``tran 0.1n``, so ngspice took steps of up to 0.1 ns against 100 ps clock edges, and the clock's start after the supply ramp came about three times early (0.63, 4.03 and 0.39 ns at tt, ss_cold and ff_hot).
      - The step is held to 5 ps. The one deck then took over 20 CPU minutes, so the restart after a clock stop is a bench of its own (Start-up of the clock receiver and the strobe generator).
    * - Trigger hold at 1.62 V, 85 C
-     - A mismatch sample reported at ff, 1.62 V, 85 C missed 1 ns pulses that reached the held node just after a CKB edge: at the CKA decision a phase later the held node, released through 30 kohm, stood only 41 to 52 mV over the level, less than that latch's offset and kickback. The trigger bench runs three phases for each latch with pulses 1.1 ns wide at half height, so it did not see it. A copy of the bench with eight phases and 1 ns pulses, 30 samples at ff, 1.62 V, 85 C, missed nothing, but its worst sample kept 18 mV at the deciding edge (``signoff sim``, scratch clone, 2026-12-22).
-     - Not mended yet (signoff/pending, trigger_hold_low_supply_hot). A 60 kohm release raised the worst of 30 samples to 52 mV at ff and 51 mV at ss, 1.62 V, 85 C, but in ``.ci/run`` on a clean clone of that change (2026-12-22) its slow tail at ss_cold, with one latch still deciding fire 44 to 50 mV under the level, set the latch again after CLR fell in 12 of 30 samples, so it was not kept.
+     - A mismatch sample reported at ff, 1.62 V, 85 C missed 1 ns pulses that reached the held node just after a CKB edge: at the CKA decision a phase later the held node, released through 30 kohm, stood only 41 to 52 mV over the level. The trigger bench ran three phases for each latch with pulses 1.1 ns wide at half height and did not see it; a copy with eight phases and 1 ns pulses kept 18 mV at the deciding edge in the worst of its 30 samples there (54 mV nominal). A 60 kohm release alone (52 mV in the worst sample) failed trigger_fires and trigger_quiet at ss_cold in ``.ci/run`` on a clean clone (2026-12-22): in 12 of 30 samples a latch still decided fire with the held node 44 to 50 mV under the level, 10 ns after the pulse, and set TRIG again when CLR fell.
+     - The cause is the StrongARM's own offset, 14 to 18 mV sigma (the latch alone, 30 samples at ss, 1.62 V, 85 C), against a held node 50 to 100 mV over the level one phase after a pulse. Inputs of 6/0.35 um and cross-coupled pairs of 3/0.35 and 2/0.25 um bring it to about 10 mV, and a 45 kohm release keeps 86 mV at that decision (nominal, ff, 1.62 V, 85 C) while the held node is back under the level about 6 ns after a pulse at ss_cold (Trigger hold at 1.62 V, 85 C).
    * - Trigger bench phase coverage
      - The bench stepped the pulse over 1 ns, but the two latches decide on alternate phases of the 2 ns clock, so a dead or offset CKA latch could pass (second review, case 2).
-     - trigger_phase steps over the whole 2 ns period. The mismatch bench runs the three worst phases twice, 1 ns apart, once for each latch. With the larger front end these are 100, 150 and 200 ps, because 200 ps is the first phase to miss at ss_cold when the overdrive is cut to 5 mV (100 and 150 ps at tt and ff_hot).
+     - trigger_phase steps over the whole 2 ns period in 50 ps, and the mismatch bench in 250 ps, eight firing and four quiet phases (row Trigger hold at 1.62 V, 85 C).
    * - inl bench at ff_hot
      - At ff_hot some laps lost whole CLK125 cycles of strobes (cells 8 to 31 of one lap, cells 24 to 31 of others, or every odd cell), and the cells left unwritten read up to 135 mV off. The bench ran with trtol=40 to save time, and the time steps grew too long for the strobe generator's flip-flops; the bench's own RUN register also glitched once. With default truncation control the same bench read 0.75 mV at ff_hot (``signoff sim`` of the bench with only that option changed, 2026-12-20), while dropping device bypass alone did not help.
      - Default truncation control, with device bypass kept. The clock also restarts 35 ns before RUN instead of 0.9 ns, so the AC-coupled receiver has settled before the rings start.
@@ -76,7 +76,7 @@ Failures and fixes
      - POST is 0 or 1; 2 and 3 act as 1.
    * - Trigger latches at ss_cold
      - With regular-threshold cross-coupled devices, which are nearly off at mid-rail at 1.62 V and -40 C, the CKA StrongARM did not decide within its 1 ns evaluation at 1 mV of overdrive or less and took 780 ps at 10 mV and 367 ps at 300 mV, and the set-reset latch regenerated with a tau of 249 ps and needed a 121 ps set pulse. These come from trig_mtbf on the first-cut netlist in a scratch clone (2026-12-20); signoff voids that run, because the delay at 1 mV cannot be measured.
-     - lvt cross-coupled pairs in both StrongARMs, a 3/0.35 um input pair, an 8 um tail switch and a 2/4 um clock inverter, an lvt set gate and an lvt set-reset latch. ``signoff sim signoff/sumac_strobe.toml trig_mtbf --corner ss_cold`` (2026-12-20) gives a StrongARM tau of 35.8 ps with t0 303 ps, and delays of 796 ps at 1 uV, 549 ps at 1 mV, 466 ps at 10 mV and 324 ps at 300 mV. The latch tau is 29.6 ps with a 68.7 ps set pulse at balance, and the held node passes the level at 2275 mV/ns. Each latch loads CKA or CKB with about 7.5 fF (3.8 fF before; charge drawn on a clock edge at tt, not kept in the project), inside the 20 fF that the strobe bench assumes.
+     - lvt cross-coupled pairs in both StrongARMs, a 3/0.35 um input pair (6/0.35 um since the row Trigger hold at 1.62 V, 85 C), an 8 um tail switch and a 2/4 um clock inverter, an lvt set gate and an lvt set-reset latch. ``signoff sim signoff/sumac_strobe.toml trig_mtbf --corner ss_cold`` (2026-12-20) gives a StrongARM tau of 35.8 ps with t0 303 ps, and delays of 796 ps at 1 uV, 549 ps at 1 mV, 466 ps at 10 mV and 324 ps at 300 mV. The latch tau is 29.6 ps with a 68.7 ps set pulse at balance, and the held node passes the level at 2275 mV/ns. Each latch loads CKA or CKB with about 7.5 fF (3.8 fF before; charge drawn on a clock edge at tt, not kept in the project), inside the 20 fF that the strobe bench assumes.
    * - StrongARM balance
      - With the set gate on fire_a_b alone, the StrongARM balanced at 2 to 9 mV of held over level, from the unequal loads on its two output inverters.
      - The quiet side of each latch (quiet_b in the trigger_latch subcircuit) carries a dummy gate load of the set gate's size. The balance is 0.38 mV, which is tiny against the held node's swing.
@@ -732,11 +732,90 @@ runs, three at a time. The misses at ff, 1.62 V, 85 C are the stuck CKA of
 sample 16 (Failures and fixes). At that crossing the least time above the level in the mismatch
 bench was 1.00 ns (sample 7, whose offset is the largest), although every pulse fired.
 
-These runs were made with the first clock receiver. After its loads were widened, ``make
-crossings`` ran the trigger bench again at all five crossings with 30 samples each (Crossed
+These runs were made with the first clock receiver, the earlier trigger bench (three phases for
+each latch, pulses 1.1 ns wide at half height), the first StrongARM sizes and the 30 kohm
+release. After its loads were widened, ``make crossings`` ran the trigger bench again at all five crossings with 30 samples each (Crossed
 corners, below): no sample missed a firing pulse or fired on a quiet one, the offset sigma was
 1.74 to 2.22 mV (2.22 mV at ff, 1.62 V, 85 C) and the least time above the level in the mismatch
 bench 1.22 ns (ff, 1.62 V, 85 C).
+
+Trigger hold at 1.62 V, 85 C
+----------------------------
+
+A pulse that reaches the held node just after one latch's clock edge is decided by the other
+latch a clock phase (1 ns) later, when the pulse has ended and the held node is falling back
+through its release. What it still stands over the level there must cover that latch's offset
+and the kickback of its clock edge. At 1.62 V and 85 C with fast transistors and low passives
+the excursion is least. The rows trigger_fires_low_supply_hot and trigger_quiet_low_supply_hot
+hold the specification's trigger rows there and at ss, 1.62 V, 85 C, with 30 samples.
+
+The bench ``trigger`` runs one transient a threshold: eight firing pulses at phases 250 ps apart
+over the whole 2 ns clock period, then four quiet pulses 500 ps apart, each pulse 1 ns wide at
+half height (100 ps edges, 0.9 ns flat) from the 0.1 V baseline, with CKA and CKB from the
+clock receiver, each loaded by benches/include/phase_load.sp. Each slot leaves 10.15 ns from
+the pulse's start to the next fall of CLR, so the held node must also be back under the level,
+by more than a latch's offset, within that time.
+
+Two sizes set these margins. The release is 45 kohm (2.7 ns with the 60 fF at tt), with the
+replica level's resistor alike. Each StrongARM's inputs are 6/0.35 um and its cross-coupled
+pairs 3/0.35 um (PMOS) and 2/0.25 um (NMOS). Held and level sit near 0.24 V at 1.62 V, so the
+latch inputs run far above threshold and gain little, and the cross-coupled pairs' mismatch
+counts nearly one to one at the input: the latch's own offset was 14 to 18 mV sigma with the
+first sizes (3/0.35, 2/0.35 and 1.5/0.15 um) and is about 10 mV now.
+
+.. list-table:: The trigger with the 45 kohm release and the present StrongARM
+   :header-rows: 1
+
+   * - Figure
+     - ff, 1.62 V, 85 C
+     - ss, 1.62 V, 85 C
+     - ss_cold
+   * - decision excess, nominal
+     - 86 mV
+     - 132 mV
+     - not run
+   * - latch offset sigma, the latch alone
+     - not run
+     - 10.1 mV (14 to 18 mV with the first sizes)
+     - not run
+   * - pulses missed and quiet pulses fired, 30 samples
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+   * - least peak over the level, 30 samples
+     - 143 mV
+     - 105 mV
+     - 310 mV
+   * - least and most time above the level, 30 samples
+     - 1.42 to 2.34 ns
+     - 1.69 to 3.86 ns
+     - 5.02 to 6.13 ns
+   * - static offset sigma (trigger_offset's figure), 30 samples
+     - 2.02 mV
+     - 1.75 mV
+     - 1.59 mV
+
+The 30-sample figures come from ``signoff sim signoff/sumac_strobe.toml trigger --samples 30``
+at ``--corner ss_cold``, and at ``--corner ff_hot`` and ``--corner ss_cold`` with ``--at
+vdd=1.62 --at vddd=1.62 --at temp=85``, in a scratch clone of this tree on 2026-12-23; the time
+above the level is taken at VTH 0.35 V. tt and ff_hot were not run there with this trigger.
+The decision excess is the held node over the level at the rising crossings of CKA and CKB
+through half the supply, the largest from the pulse's start to 4 ns after it (the decision that
+fires it), least over the eight firing phases and the three thresholds; it comes from nominal
+runs of that bench's decks with the held node, the level and both clocks written out, read by a
+script that is not kept. The latch offset comes from a scratch bench, not kept, that drives a
+copy of the StrongARM from a held and a level node of 60 fF and 10 kohm each, ramps the held
+node through the level at 0.5 mV/ns under CKA and takes the difference before the first clock
+edge that decides fire, with 30 samples at ss, 1.62 V, 85 C. The same bench gave 408 and 412 ps
+from the clock edge to FIRE_B for 10 mV with the first and the present sizes (nominal).
+
+The power bench gives 7.914 mW at tt with this trigger (``signoff sim signoff/sumac_strobe.toml
+power --corner tt``, 2026-12-23), against 7.86 mW with the first StrongARM and the 30 kohm
+release; the specification allows 8 mW. VIN sees the same devices as before. ``signoff sim``
+of trigger_phase at tt, ss_cold and ff_hot on the same day ran into signoff's 30-minute time-out
+on a machine running eight other simulations, after 3 of its 6 transients (VTH 0.15 V both
+sides, 0.25 V firing), in which no pulse was missed and none fired falsely. The skewed process
+corners (sf, fs) have not been run with this trigger (signoff/pending, crossing_trigger_fs_hot).
 
 Crossed corners
 ---------------
@@ -835,6 +914,10 @@ short set pulse; the density of set widths at the latch's balance follows from t
 and the even spread of its overdrive, and a latch that hovers longer than the register's 2.8 ns
 at the slower of the two regeneration constants is counted as a failure: 10^-31.6 a second.
 The chain's MTBF is 10^19.1 years against the goal of 100 years (the row trig_mtbf).
+These figures were measured with the first StrongARM sizes (3/0.35 um inputs). With the present
+sizes (Trigger hold at 1.62 V, 85 C) the row trig_mtbf is judged in every signoff run; a
+``signoff sim`` of the bench at ss_cold on 2026-12-23 ran into signoff's 30-minute time-out on a
+machine running eleven other simulations, and gave no figure.
 
 Controller flow
 ---------------

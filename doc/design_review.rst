@@ -35,9 +35,10 @@ pending. Bench figures are judged by ``signoff run signoff/sumac_strobe.toml``.
        1.2 ns or more above the decision level at VTH 0.35 V.
      - Bench ``trigger_phase`` (phase stepped 50 ps over the whole 2 ns clock period at each
        threshold, every corner, goals of zero misses and zero false fires) and bench
-       ``trigger`` (the three worst phases of each latch in 30 mismatch samples, rows
-       trigger_fires and trigger_quiet, 30 samples at each of tt, ss_cold and ff_hot, judged
-       by ``signoff run``), with the static offset sigma of the front end in row
+       ``trigger`` (pulses 1 ns wide at half height at eight phases 250 ps apart over the
+       2 ns period, rows trigger_fires and trigger_quiet, 30 samples at each of tt, ss_cold
+       and ff_hot, and at ff and ss, 1.62 V, 85 C, judged by ``signoff run``), with the
+       static offset sigma of the front end in row
        trigger_offset and the least time above the decision level in row
        trigger_time_above, each held by a goal. ``make crossings`` runs both benches at the
        crossings of the ranges.
@@ -134,12 +135,12 @@ nothing simulated. Both held for the plan as it stood.
        clock phases, so the pattern repeats every 2 ns, and every pulse of that sweep met the
        CKB decision. A dead or offset CKA latch would have passed both trigger rows.
      - serious
-     - ``trigger_phase`` steps the pulse over the whole 2 ns period, and the mismatch bench
-       ``trigger`` runs the three worst phases once for each latch (50 to 150 ps and 1050 to
-       1150 ps into the period), for the firing and the quiet pulses alike.
+     - ``trigger_phase`` steps the pulse over the whole 2 ns period in 50 ps, and the mismatch
+       bench ``trigger`` in 250 ps (eight firing and four quiet phases).
      - Benches ``trigger_phase`` (goals, every corner) and ``trigger`` (rows trigger_fires and
-       trigger_quiet, 30 samples, judged at tt by ``signoff run`` and run at every corner with
-       ``signoff sim``).
+       trigger_quiet, 30 samples at tt, ss_cold and ff_hot, and rows
+       trigger_fires_low_supply_hot and trigger_quiet_low_supply_hot at ff and ss, 1.62 V,
+       85 C, judged by ``signoff run``).
 
 Review of the corner, layout and TRIG plan
 ------------------------------------------
@@ -290,6 +291,12 @@ that review stand in the plan. The table lists those that this repository covers
        (rows startup_ramp, startup_restart and their strobe counts) runs at code 32; the duty
        bench applies its found code before its record. The CPU time of every bench is in the
        README.
+   * - hold
+     - One phase after a 1 ns pulse the held node stood 41 to 52 mV over the level
+       at ff, 1.62 V, 85 C.
+     - serious
+     - StrongARM offset 10 mV sigma, was 14 to 18; 45 kohm release.
+     - Bench ``trigger`` at 1.62 V, 85 C.
    * - start
      - Start-up steps up to 0.1 ns against 100 ps edges; 5 ps gives a start about three
        times later. No wait before the first arm was stated.

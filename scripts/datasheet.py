@@ -40,6 +40,8 @@ PARAMETERS = {
     "strobe_count": "Strobes lost or doubled",
     "trigger_fires": "Trigger pulses 20 mV over VTH missed",
     "trigger_quiet": "Trigger pulses 20 mV under VTH that fired",
+    "trigger_fires_low_supply_hot": "Trigger pulses 20 mV over VTH missed, 1.62 V, 85 C",
+    "trigger_quiet_low_supply_hot": "Trigger pulses 20 mV under VTH that fired, 1.62 V, 85 C",
     "noise": "Input-referred noise (.noise plus kT/C estimate)",
     "power": "Supply power while acquiring",
     "model_agreement": "Model record against transistor record",

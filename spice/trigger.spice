@@ -6,15 +6,21 @@
 XMCKN clock CK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCKP clock CK VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMTOP top clock VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* only sees the hold swing, sized for a short first phase
-XMINF side_fire LEVEL top VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMINQ side_quiet HELD top VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* One clock phase after a pulse the held node stands under 100 mV over the
+* level, so the latch's own offset must be small against that. Held and level
+* sit near 0.24 V, where these inputs run far above threshold and gain
+* little, so the cross-coupled pairs count nearly one to one at the input.
+* Inputs 6/0.35 and the pairs below give about 10 mV sigma of latch offset
+* at ss, 1.62 V, 85 C, against 14 to 18 mV with 3/0.35 inputs and 2/0.35 and
+* 1.5/0.15 pairs, for 4 ps more delay at 10 mV.
+XMINF side_fire LEVEL top VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMINQ side_quiet HELD top VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * lvt cross-coupled pairs, because regular devices are nearly off at mid-rail
 * at ss_cold (tau 190 ps, now about 35 ps)
-XMPCF fire quiet side_fire VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPCQ quiet fire side_quiet VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNCF fire quiet VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMNCQ quiet fire VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPCF fire quiet side_fire VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPCQ quiet fire side_quiet VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMNCF fire quiet VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNCQ quiet fire VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRSF fire clock VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRSQ quiet clock VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMRXF side_fire clock VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -75,15 +81,19 @@ XMMIRS swing mirror VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.3
 XMPEAK VDD swing held VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * 60 fF against latch kickback
 XCHOLD held VSS sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
-* 30 kohm, 1.8 ns release
-XRLEAK held VSS VSS sky130_fd_pr__res_high_po w=1 l=90
+* 45 kohm, 2.7 ns release at tt: at ff, 1.62 V, 85 C the held node still
+* stands 86 mV over the level at the decision that follows a 1 ns pulse by a
+* clock phase, and at ss_cold it is back under the level about 6 ns after
+* the pulse starts, well before the latch is freed again
+XRLEAK held VSS VSS sky130_fd_pr__res_high_po w=1 l=135
 * a quarter of the balanced mirror current by ratio, 33 uA at tt with its
-* higher Vds, which puts the decision 0.4 to 0.8 mV over VTH
+* higher Vds, which puts the decision about 1 mV over VTH
 XMREPSRC balance pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMREPD balance balance VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMREPF VDD balance level VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XCLEVEL level VSS sky130_fd_pr__cap_mim_m3_1 w=5.3 l=5.3
-XRLEVEL level VSS VSS sky130_fd_pr__res_high_po w=1 l=90
+* the same as the leak, so that the replica carries the follower's current
+XRLEVEL level VSS VSS sky130_fd_pr__res_high_po w=1 l=135
 
 * StrongARM latches, one on each clock phase
 xlatch_a CKA level held fire_a_b VDD VSS trigger_latch

@@ -76,7 +76,8 @@ datasheet (doc/datasheet.rst), the design review table, the design notes and the
 results.
 
 The channel meets every row of the specification at its locked corners: the trigger fires and
-stays quiet in 30 untrimmed samples at tt, ss_cold and ff_hot, TRIG is retimed in the channel by
+stays quiet in 30 untrimmed samples at tt, ss_cold and ff_hot, and at ff and ss with 1.62 V and
+85 C (project rows), for 1 ns pulses at eight phases over the clock period, TRIG is retimed in the channel by
 its own register with an MTBF far beyond any lifetime, and the blocks' shortest benches were run
 at the crossings of the supply, temperature and passive ranges and at the skewed process corners
 (doc/crossings.md). Three blocks are drawn (layout/, `make layout`): the sample array, the strobe
@@ -132,6 +133,12 @@ mismatch give the worst of their samples.
 | receiver_trim_step (goal) | at most 1.5 ps | | 2.58 ps | | open |
 | duty_spread (goal, 51/49 % clock, trimmed) | at most 15 ps rms | | 10.60 ps (6 samples) | | met |
 
+The trigger rows above come from the earlier trigger bench (three phases for each latch, pulses
+1.1 ns wide at half height) and the first StrongARM sizes. With the present trigger and bench,
+30 samples each at ss_cold, at ff, 1.62 V, 85 C and at ss, 1.62 V, 85 C missed no firing pulse
+and fired on no quiet one, and power at tt is 7.914 mW (`signoff sim` runs of 2026-12-23; design
+notes, Trigger hold at 1.62 V, 85 C).
+
 The project's own checks from the design reviews (headroom, ADC settling, the RUN sweep, the
 trigger's phase, offset and time above the level, the TRIG chain's MTBF, latency, the live input,
 start-up, the receiver's trim range and the model's timing), each held by a goal, are in the
@@ -170,7 +177,7 @@ the whole command.
 | strobe | ss_cold, 30 samples | 90 nominal at tt, about 100 a sample | this tree, receiver as schematic |
 | duty | ss_cold, 6 samples | 166 a sample | this tree, receiver as schematic |
 | run_sweep | three corners | 297 to 302 | this tree, receiver as schematic |
-| trigger | three corners, 30 samples each | 33 to 42 a sample | CI run of fcf5db8 |
+| trigger | tt, ss_cold and ff_hot, and ff and ss at 1.62 V, 85 C, 30 samples each | 323 a sample at ss, 1.62 V, 85 C, on a machine running eight simulations | `signoff sim` of 2026-12-23, drawn receiver |
 | trigger_phase | three corners | 255 to 367 | CI run of fcf5db8 |
 | power | tt | 188 (312 with the drawn receiver before its trim change) | this tree |
 | record | three corners | 660 at tt | commit 3b38bcf |
