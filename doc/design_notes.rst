@@ -65,6 +65,9 @@ Failures and fixes
    * - Trigger hold at 1.62 V, 85 C
      - A mismatch sample reported at ff, 1.62 V, 85 C missed 1 ns pulses that reached the held node just after a CKB edge: at the CKA decision a phase later the held node, released through 30 kohm, stood only 41 to 52 mV over the level. The trigger bench ran three phases for each latch with pulses 1.1 ns wide at half height and did not see it; a copy with eight phases and 1 ns pulses kept 18 mV at the deciding edge in the worst of its 30 samples there (54 mV nominal). A 60 kohm release alone (52 mV in the worst sample) failed trigger_fires and trigger_quiet at ss_cold in ``.ci/run`` on a clean clone (2026-12-22): in 12 of 30 samples a latch still decided fire with the held node 44 to 50 mV under the level, 10 ns after the pulse, and set TRIG again when CLR fell.
      - The cause is the StrongARM's own offset, 14 to 18 mV sigma (the latch alone, 30 samples at ss, 1.62 V, 85 C), against a held node 50 to 100 mV over the level one phase after a pulse. Inputs of 6/0.35 um and cross-coupled pairs of 3/0.35 and 2/0.25 um bring it to about 10 mV, and a 45 kohm release keeps 86 mV at that decision (nominal, ff, 1.62 V, 85 C) while the held node is back under the level about 6 ns after a pulse at ss_cold (Trigger hold at 1.62 V, 85 C).
+   * - Trigger bench time
+     - On 2026-12-23 ``.ci/run`` on a clean clone of commit 9973d90 had not finished after 111 minutes. The trigger bench (eight firing and four quiet 1 ns pulses a threshold, the drawn receiver, 150 samples over five corners) took about 256 CPU seconds a sample at tt and 340 at ss_cold, and trigger_phase about 580 CPU seconds for each of its six transients (12.05 ns slots, 20 ps maximum step), which passes signoff's 30-minute time-out. ``signoff sim`` of trig_mtbf ran into the same time-out on a loaded machine.
+     - Not mended yet (signoff/pending, ci_cpu_time). Not tried: trigger_phase's slots back to 10.05 ns (the held node is under the level within 6.1 ns at ss_cold with 45 kohm) and its maximum step at 40 ps as in the trigger bench.
    * - Trigger bench phase coverage
      - The bench stepped the pulse over 1 ns, but the two latches decide on alternate phases of the 2 ns clock, so a dead or offset CKA latch could pass (second review, case 2).
      - trigger_phase steps over the whole 2 ns period in 50 ps, and the mismatch bench in 250 ps, eight firing and four quiet phases (row Trigger hold at 1.62 V, 85 C).

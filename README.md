@@ -77,8 +77,8 @@ results.
 
 The channel meets every row of the specification at its locked corners: the trigger fires and
 stays quiet in 30 untrimmed samples at tt, ss_cold and ff_hot, and at ff and ss with 1.62 V and
-85 C (project rows), for 1 ns pulses at eight phases over the clock period, TRIG is retimed in the channel by
-its own register with an MTBF far beyond any lifetime, and the blocks' shortest benches were run
+85 C (project rows), for 1 ns pulses at eight phases over the clock period, TRIG is retimed in
+the channel by its own register with an MTBF far beyond any lifetime, and the blocks' shortest benches were run
 at the crossings of the supply, temperature and passive ranges and at the skewed process corners
 (doc/crossings.md). Three blocks are drawn (layout/, `make layout`): the sample array, the strobe
 generator under it and the clock receiver, and every bench that holds one of them simulates its
@@ -177,8 +177,8 @@ the whole command.
 | strobe | ss_cold, 30 samples | 90 nominal at tt, about 100 a sample | this tree, receiver as schematic |
 | duty | ss_cold, 6 samples | 166 a sample | this tree, receiver as schematic |
 | run_sweep | three corners | 297 to 302 | this tree, receiver as schematic |
-| trigger | tt, ss_cold and ff_hot, and ff and ss at 1.62 V, 85 C, 30 samples each | 323 a sample at ss, 1.62 V, 85 C, on a machine running eight simulations | `signoff sim` of 2026-12-23, drawn receiver |
-| trigger_phase | three corners | 255 to 367 | CI run of fcf5db8 |
+| trigger | tt, ss_cold and ff_hot, and ff and ss at 1.62 V, 85 C, 30 samples each | about 256 a sample at tt and 340 at ss_cold (CI's eight workers); 323 at ss, 1.62 V, 85 C | unfinished `.ci/run` of 9973d90 and `signoff sim`, 2026-12-23, drawn receiver |
+| trigger_phase | three corners | about 580 a transient, six transients a corner (about 3500), over the 30-minute time-out | unfinished `.ci/run` of 9973d90, 2026-12-23, drawn receiver |
 | power | tt | 188 (312 with the drawn receiver before its trim change) | this tree |
 | record | three corners | 660 at tt | commit 3b38bcf |
 | latency | three corners | 344 to 362 | CI run of fcf5db8 |
