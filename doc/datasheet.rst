@@ -260,12 +260,14 @@ calibration.
    :start-after: .. part: figure strobe
    :end-before: .. end: figure strobe
 
-The trigger is untrimmed. Its static offset is found by a DC sweep of VIN with the clocks at
-rest, and the row in the design checks below holds its sigma. The trigger rows drive VIN from
-50 ohm with pulses that rise from 0.1 V with 100 ps linear edges and are 1 ns wide at half height
-(0.9 ns flat), 20 mV over or under VTH. The firing pulses sit at eight phases 250 ps apart over
-the 2 ns clock period and the quiet ones at four phases 500 ps apart, and CKA and CKB come from
-the clock receiver, each loaded as in the channel. Rows marked 1.62 V, 85 C hold the
+The trigger is untrimmed. Its static offset at VTH 0.25 V is found by a DC sweep of VIN with the
+clocks at rest, and the row in the design checks below holds its sigma. The trigger rows drive VIN
+from 50 ohm with pulses that rise from 0.1 V with 100 ps linear edges and are 1 ns wide at half
+height (0.9 ns flat), 20 mV over or under VTH. The firing pulses sit at eight phases 250 ps apart
+over the 2 ns clock period and the quiet ones at four phases 500 ps apart, and CKA and CKB come
+from the clock receiver, each loaded as in the channel. Each mismatch run holds three triggers,
+one for each threshold, each with its own draw, on the clocks of one receiver: 30 runs test 30
+triggers at each threshold. Rows marked 1.62 V, 85 C hold the
 specification's trigger rows at that crossing of the ranges with fast and with slow
 transistors.
 

@@ -66,8 +66,8 @@ Failures and fixes
      - A mismatch sample reported at ff, 1.62 V, 85 C missed 1 ns pulses that reached the held node just after a CKB edge: at the CKA decision a phase later the held node, released through 30 kohm, stood only 41 to 52 mV over the level. The trigger bench ran three phases for each latch with pulses 1.1 ns wide at half height and did not see it; a copy with eight phases and 1 ns pulses kept 18 mV at the deciding edge in the worst of its 30 samples there (54 mV nominal). A 60 kohm release alone (52 mV in the worst sample) failed trigger_fires and trigger_quiet at ss_cold in ``.ci/run`` on a clean clone (2026-12-22): in 12 of 30 samples a latch still decided fire with the held node 44 to 50 mV under the level, 10 ns after the pulse, and set TRIG again when CLR fell.
      - The cause is the StrongARM's own offset, 14 to 18 mV sigma (the latch alone, 30 samples at ss, 1.62 V, 85 C), against a held node 50 to 100 mV over the level one phase after a pulse. Inputs of 6/0.35 um and cross-coupled pairs of 3/0.35 and 2/0.25 um bring it to about 10 mV, and a 45 kohm release keeps 86 mV at that decision (nominal, ff, 1.62 V, 85 C) while the held node is back under the level about 6 ns after a pulse at ss_cold (Trigger hold at 1.62 V, 85 C).
    * - Trigger bench time
-     - On 2026-12-23 ``.ci/run`` on a clean clone of commit 9973d90 had not finished after 111 minutes. The trigger bench (eight firing and four quiet 1 ns pulses a threshold, the drawn receiver, 150 samples over five corners) took about 256 CPU seconds a sample at tt and 340 at ss_cold, and trigger_phase about 580 CPU seconds for each of its six transients (12.05 ns slots, 20 ps maximum step), which passes signoff's 30-minute time-out. ``signoff sim`` of trig_mtbf ran into the same time-out on a loaded machine.
-     - Not mended yet (signoff/pending, ci_cpu_time). Not tried: trigger_phase's slots back to 10.05 ns (the held node is under the level within 6.1 ns at ss_cold with 45 kohm) and its maximum step at 40 ps as in the trigger bench.
+     - On 2026-12-23 ``.ci/run`` on a clean clone of commit 9973d90 had not finished after 111 minutes, and the CI of that stop (commit 1d6a03e) ran past its 120 minutes. The trigger bench (eight firing and four quiet 1 ns pulses a threshold, the drawn receiver, 150 samples over five corners) took about 256 CPU seconds a sample at tt and 340 at ss_cold, and trigger_phase about 580 CPU seconds for each of its six transients (12.05 ns slots, 20 ps maximum step), which passes signoff's 30-minute time-out. ``signoff sim`` of trig_mtbf ran into the same time-out on a loaded machine.
+     - The drawn clock receiver took most of each transient (106 s of a 150 ns transient at tt, against 35 s with the receiver as schematic and 13 s with ideal clocks), and with its bias at 10 uA every DC point of the offset sweeps needed gmin stepping (63 s a sample at tt for the three thresholds' sweeps; runs of the deck outside signoff, 2026-12-23). Now one transient holds three triggers, one a threshold, each with its own draw, the second and third on the first one's clocks through ideal buffers; trigger_phase holds its six nominal triggers in one transient the same way. The receiver's bias is off during the offset sweep, which then needs no gmin stepping and gives the same offset to the last printed digit (sample 1 at ss_cold, old deck, both ways); the sweep runs at VTH 0.25 V only, the row's threshold. The trigger bench takes about 155 CPU seconds a sample and trigger_phase about 600 a corner (README).
    * - Trigger bench phase coverage
      - The bench stepped the pulse over 1 ns, but the two latches decide on alternate phases of the 2 ns clock, so a dead or offset CKA latch could pass (second review, case 2).
      - trigger_phase steps over the whole 2 ns period in 50 ps, and the mismatch bench in 250 ps, eight firing and four quiet phases (row Trigger hold at 1.62 V, 85 C).
@@ -272,6 +272,9 @@ Failures and fixes
    * - trig_mtbf with the drawn receiver
      - The bench reads the StrongARM's outputs 0.9 ns after the CKA edge, and its runs ended at 13.4 ns. With the drawn receiver CKA rises at 12.52 ns at ss_cold, so the reading fell 20 ps past the end of the run and the row gave no figure in the CI run of commit a27e421 (2026-12-21).
      - The bench's two delay runs end at 13.6 ns: 19.1 log10 years at ss_cold (``signoff sim signoff/sumac_strobe.toml trig_mtbf --corner ss_cold``, 2026-12-21, 727 CPU seconds).
+   * - trig_mtbf bench time
+     - Each of the bench's 119 transients held the drawn clock receiver, whose extracted devices took most of every time step, and most of them needed gmin stepping for their operating point: 15 to 25 CPU seconds a transient at ss_cold on 2026-12-23, so that a ``signoff sim`` of the bench ran past signoff's 30-minute time-out (stopped after 72 transients in 22 minutes).
+     - The bench is two decks run by scripts/trig_mtbf.py. Only the StrongARM needs a running clock, so the set-reset latch and the register (78 transients) run without the receiver, with CKA and CKB held low; with the StrongARM figures of 2026-12-20 that deck took 125 CPU seconds and gave the latch and register figures of that date to three digits (latch tau 29.65 ps, set pulse 68.70 ps, register tau 35.15 ps, 10^19.09 years; run outside signoff in the bench's run folder, 2026-12-23). The StrongARM's balance bisection takes 22 halvings (14 nV) instead of 28.
    * - Headroom bench and the drawn receiver
      - With the receiver's layout key the bench stopped with "no such device or model name m.xclock.xmtail1", because the extracted devices are renumbered.
      - The bench reads the receiver's current sources from replicas of the schematic's size whose gate and drain follow copies of the receiver's node voltages through unity-gain sources. With the schematic the figures equal those of the devices themselves at tt. With the drawn receiver they move by up to 7 mV (level source 177.4 against 184.7 mV at tt), since the extracted netlist, whose sources are single fingers, sets those nodes slightly differently. The least margin is 110.0 mV at ff_hot (``signoff sim signoff/sumac_strobe.toml headroom -j 1``, 2026-12-21, 24 CPU s).
@@ -730,7 +733,8 @@ benches use {vdd} alone, so signoff refuses ``--at vddd`` for them and only vdd 
      - 39
 
 The offset sigma is that of ``offset_mv`` (VTH 0.25 V), and the largest offset is the largest
-``offset_max_mv``, the magnitude over the three thresholds. Seconds are wall time of one-thread
+``offset_max_mv``, the magnitude over the three thresholds, which that bench printed (the present
+bench sweeps VTH 0.25 V alone). Seconds are wall time of one-thread
 runs, three at a time. The misses at ff, 1.62 V, 85 C are the stuck CKA of
 sample 16 (Failures and fixes). At that crossing the least time above the level in the mismatch
 bench was 1.00 ns (sample 7, whose offset is the largest), although every pulse fired.
@@ -752,12 +756,14 @@ and the kickback of its clock edge. At 1.62 V and 85 C with fast transistors and
 the excursion is least. The rows trigger_fires_low_supply_hot and trigger_quiet_low_supply_hot
 hold the specification's trigger rows there and at ss, 1.62 V, 85 C, with 30 samples.
 
-The bench ``trigger`` runs one transient a threshold: eight firing pulses at phases 250 ps apart
-over the whole 2 ns clock period, then four quiet pulses 500 ps apart, each pulse 1 ns wide at
-half height (100 ps edges, 0.9 ns flat) from the 0.1 V baseline, with CKA and CKB from the
-clock receiver, each loaded by benches/include/phase_load.sp. Each slot leaves 10.15 ns from
-the pulse's start to the next fall of CLR, so the held node must also be back under the level,
-by more than a latch's offset, within that time.
+The bench ``trigger`` gives each threshold eight firing pulses at phases 250 ps apart over the
+whole 2 ns clock period, then four quiet pulses 500 ps apart, each pulse 1 ns wide at half
+height (100 ps edges, 0.9 ns flat) from the 0.1 V baseline, with CKA and CKB from the clock
+receiver, each loaded by benches/include/phase_load.sp. Each slot leaves 10.15 ns from the
+pulse's start to the next fall of CLR, so the held node must also be back under the level, by
+more than a latch's offset, within that time. Since the row Trigger bench time of Failures and
+fixes, one transient holds three triggers, one a threshold, each with its own mismatch draw;
+the first of them loads the receiver and the other two take its clocks through ideal buffers.
 
 Two sizes set these margins. The release is 45 kohm (2.7 ns with the 60 fF at tt), with the
 replica level's resistor alike. Each StrongARM's inputs are 6/0.35 um and its cross-coupled
@@ -798,7 +804,9 @@ first sizes (3/0.35, 2/0.35 and 1.5/0.15 um) and is about 10 mV now.
      - 1.75 mV
      - 1.59 mV
 
-The 30-sample figures come from ``signoff sim signoff/sumac_strobe.toml trigger --samples 30``
+The 30-sample figures in the table come from the bench's earlier form, one trigger and one
+transient a threshold with the same pulses and slots, through ``signoff sim
+signoff/sumac_strobe.toml trigger --samples 30``
 at ``--corner ss_cold``, and at ``--corner ff_hot`` and ``--corner ss_cold`` with ``--at
 vdd=1.62 --at vddd=1.62 --at temp=85``, in a scratch clone of this tree on 2026-12-23; the time
 above the level is taken at VTH 0.35 V. tt and ff_hot were not run there with this trigger.
@@ -891,7 +899,11 @@ the held node's slope through the replica level (the spread of the StrongARM's o
 StrongARM's delay against overdrive from its balance point, the set pulse width that balances
 the set-reset latch and its delay against the width beyond it, and the register's balance time
 and delay from CLK125 for data 10 fs to 1 ps before it. Each delay is fitted as
-t0 - tau ln(distance).
+t0 - tau ln(distance). scripts/trig_mtbf.py runs it as two decks, one after the other:
+benches/trig_mtbf_strongarm.sp, with the clock receiver, for the held node and the StrongARM on
+its CKA edge, then benches/trig_mtbf_latch.sp, which takes those figures, holds CKA and CKB low
+(both StrongARMs in reset, FIRE_B high) and has no receiver, for the latch, the register and the
+MTBF (Failures and fixes, trig_mtbf bench time).
 
 .. list-table:: ``signoff sim signoff/sumac_strobe.toml trig_mtbf --corner ss_cold``, 2026-12-20
    :header-rows: 1
@@ -918,9 +930,13 @@ and the even spread of its overdrive, and a latch that hovers longer than the re
 at the slower of the two regeneration constants is counted as a failure: 10^-31.6 a second.
 The chain's MTBF is 10^19.1 years against the goal of 100 years (the row trig_mtbf).
 These figures were measured with the first StrongARM sizes (3/0.35 um inputs). With the present
-sizes (Trigger hold at 1.62 V, 85 C) the row trig_mtbf is judged in every signoff run; a
-``signoff sim`` of the bench at ss_cold on 2026-12-23 ran into signoff's 30-minute time-out on a
-machine running eleven other simulations, and gave no figure.
+sizes (Trigger hold at 1.62 V, 85 C) and the bench in two decks, ``signoff sim
+signoff/sumac_strobe.toml trig_mtbf --corner ss_cold`` (a scratch clone, 2026-12-23, with 28
+halvings for the StrongARM's balance, which the bench now stops at 22; 1097 CPU seconds) gave a
+StrongARM tau of 39.9 ps with t0 271 ps, delays of 547 ps at 1 mV, 455 ps at 10 mV and 309 ps at
+300 mV, and a held node through the level at 2334 mV/ns. The latch (29.65 ps, set pulse 68.70 ps)
+and the register (35.15 ps, balance 256 ps before the CLK125 edge) are as above, and the MTBF is
+10^19.09 years, still set by the register.
 
 Controller flow
 ---------------

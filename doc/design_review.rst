@@ -175,10 +175,10 @@ and the plan's own figures. Its findings are numbered on from the first table.
      - blocker
      - TRIG is treated as asynchronous. MTBF over 100 years at ss_cold with one trigger every
        1.6 us, from the measured regeneration constants of every stage.
-     - Bench ``trig_mtbf`` at ss_cold: the regeneration constants of the StrongARM, the
-       set-reset latch and the TRIG register (spice/trig_sync.spice, which replaced the kit
-       flip-flop of the controller), and the chain's MTBF, row trig_mtbf with a goal of at least
-       2 (log10 years). Bench ``latency``: pulse start to the newest sample at POST 0 and 1 at
+     - Bench ``trig_mtbf`` at ss_cold, two decks run by scripts/trig_mtbf.py: the regeneration
+       constants of the StrongARM, the set-reset latch and the TRIG register
+       (spice/trig_sync.spice, which replaced the kit flip-flop of the controller), and the
+       chain's MTBF, row trig_mtbf with a goal of at least 2 (log10 years). Bench ``latency``: pulse start to the newest sample at POST 0 and 1 at
        every corner, rows latency_post0 and latency_post1 with goals.
    * - 12
      - Once the array is drawn, a fault patched into its schematic no longer reaches the

@@ -1,25 +1,22 @@
-trig_mtbf: regeneration of the trigger's StrongARM, its set-reset latch and the TRIG register, and the chain's MTBF
-* Meant for ss_cold, where the latches are slowest.
+trig_mtbf, latch part: the set-reset latch, the TRIG register and the chain's MTBF
+* Run by scripts/trig_mtbf.py after benches/trig_mtbf_strongarm.sp, whose
+* figures it writes into the control block below. Meant for ss_cold, where
+* the latches are slowest.
+* Neither part here needs a running clock, so this deck holds no clock
+* receiver, which took most of each time step: CKA and CKB are held low, so
+* both StrongARMs stay in reset with FIRE_B high, as they stay quiet with the
+* held node 0.3 V under the level and the clock running.
 
 * supplies and bias references
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
-Ick vdd ibias_ck 10u
 Itr vdd ibias_trig 10u
+Vcka cka 0 0
+Vckb ckb 0 0
 
-* clock through the real receiver
-Ven en 0 {vdd}
-.include $ROOT/benches/include/clock_source.sp
-xck ckp ckn en clock_source
-* skew trim at its centre, code 32
-xrx ckp ckn ibias_ck 0 0 0 0 0 vddd cka ckb vdd 0 clock_receiver
-* strobe generator clock pins, estimate
-Cloada cka 0 80f
-Cloadb ckb 0 80f
-
-* front end input: a firing pulse 20 mV over VTH, 50 ohm source
+* front end input at its baseline, overridden by the drives below
 Vth vth 0 0.35
-Vpulse src 0 pulse(0.1 0.37 12.05n 100p 100p 1n 100n)
+Vpulse src 0 0.1
 Rsrc src vin 50
 Vclr clr 0 pulse({vdd} 0 10.45n 50p 50p 100n 200n)
 
@@ -33,13 +30,12 @@ Vsync_in sync_in 0 pulse(0 {vddd} 5n 100p 100p 20n 40n)
 xsync sync_in clk125 sync_out vddd 0 trig_sync
 Csync_out sync_out 0 10f
 
-* bench drive of the latch inputs
-* Each source reaches its node through a resistor that is 1 ohm while it
-* drives and 1 Tohm (a few pA) while the node is left to the circuit.
+* bench drive of the latch inputs: 1 ohm to the level and the held node, and
+* 1 Tohm (a few pA) to fire_a_b until the set pulses start
 Vlevel_drive level_drive 0 0.15
-Rlevel_drive level_drive xdut.level 1e12
+Rlevel_drive level_drive xdut.level 1
 Vheld_drive held_drive 0 0.15
-Rheld_drive held_drive xdut.held 1e12
+Rheld_drive held_drive xdut.held 1
 Vfire_drive fire_drive 0 pulse({vdd} 0 12.6n 20p 20p 100p 100n)
 Rfire_drive fire_drive xdut.fire_a_b 1e12
 
@@ -53,8 +49,6 @@ let supply = 0
 let supply_digital = 0
 let half_digital = 0
 let half = 0
-let level_rest = 0
-let held_slope_mv_per_ns = 0
 let low = 0
 let high = 0
 let middle = 0
@@ -62,17 +56,10 @@ let step = 0
 let index = 0
 let held_value = 0
 let width = 0
-let balance = 0
-let decided = 0
-let other = 0
 let final = 0
-compose overdrives values 1e-6 3e-6 1e-5 3e-5 1e-4 3e-4 1e-3 3e-3 1e-2 3e-2 0.1 0.3
-let delays = vector(length(overdrives))
 compose distances values 1e-14 3e-14 1e-13 3e-13 1e-12
 let latch_delays = vector(length(distances))
 let set_pulse = vector(7)
-let strongarm_tau_ps = -1
-let strongarm_t0_ps = -1
 let latch_set_width_ps = -1
 let latch_tau_ps = -1
 let latch_t0_ps = -1
@@ -83,111 +70,16 @@ let register_t0_ps = -1
 let register_balance_ns = -1
 let mtbf_log10_years = -1
 
-* 1. Held node against the level, front end free: the rate at which the held
-* node passes the replica level for a firing pulse 20 mV over VTH 0.35 V,
-* taken between -10 and +10 mV of held minus level. The first latch decision
-* after the crossing comes anywhere in the next 1 ns, so its overdrive is spread
-* evenly from 0 up to this slope times 1 ns.
-save v(vdd) v(vddd) v(xdut.held) v(xdut.level)
-tran 5p 15n 0 10p
-let supply = v(vdd)[0]
+* figures of benches/trig_mtbf_strongarm.sp
+* (the StrongARM deck's figures are written here)
+
+op
+let supply = v(vdd)
 let half = 0.5*supply
-let supply_digital = v(vddd)[0]
+let supply_digital = v(vddd)
 let half_digital = 0.5*supply_digital
-meas tran level_found find v(xdut.level) at=11.9n
-let level_rest = level_found
-let excess = v(xdut.held) - v(xdut.level)
-let t_below = sentinel
-let t_above = sentinel
-meas tran t_below when excess=-0.01 rise=1 td=12n
-meas tran t_above when excess=0.01 rise=1 td=12n
-if t_below > 0 and t_above > t_below
-  let held_slope_mv_per_ns = 20/((t_above - t_below)*1e9)
-else
-  echo "held node did not rise past the level"
-end
-echo "level at rest $&level_rest V"
 destroy all
-
-* Sources are altered from vectors, never through $&, which rounds to six
-* digits and would quantize the overdrive at about 1 uV.
-
-* 2. CKA StrongARM with driven inputs, because the front end cannot set
-* microvolts at the held node. The level sits at its resting value and
-* the held node at level plus the overdrive, both set well before the CKA edge
-* at 12.3 to 12.6 ns. The delay runs from CKA through half the supply to fire_a_b
-* through half the supply. The balance point is found first by bisection,
-* because the latch's systematic offset is far above 1 uV; overdrives are
-* counted from it.
-save v(cka) v(xdut.fire_a_b) v(xdut.xlatch_a.fire) v(xdut.xlatch_a.quiet)
-alter rlevel_drive = 1
-alter rheld_drive = 1
 alter vlevel_drive dc = level_rest
-let low = -0.03
-let high = 0.03
-let step = 0
-while step < 28
-  let middle = (low + high)/2
-  let held_value = level_rest + middle
-  alter vheld_drive dc = held_value
-  tran 2p 13.6n 0 10p
-  let t_edge = sentinel
-  meas tran t_edge when v(cka)=$&half rise=1 td=11.8n
-  if t_edge < 0
-    echo "no CKA edge"
-    destroy all
-    break
-  end
-  let t_end = t_edge + 0.9n
-  meas tran fire_end find v(xdut.xlatch_a.fire) at=$&t_end
-  meas tran quiet_end find v(xdut.xlatch_a.quiet) at=$&t_end
-  let decided = fire_end
-  let other = quiet_end
-  if decided > other
-    let high = middle
-  else
-    let low = middle
-  end
-  destroy all
-  let step = step + 1
-end
-let balance = (low + high)/2
-let balance_uv = balance*1e6
-echo "StrongARM balance at $&balance_uv uV of held over level after $&step steps"
-
-* delay against the overdrive from the balance point, 1 uV to 300 mV
-let index = 0
-while index < length(overdrives)
-  let held_value = level_rest + balance + overdrives[index]
-  alter vheld_drive dc = held_value
-  tran 2p 13.6n 0 10p
-  let t_edge = sentinel
-  let t_fire = sentinel
-  meas tran t_edge when v(cka)=$&half rise=1 td=11.8n
-  meas tran t_fire when v(xdut.fire_a_b)=$&half fall=1 td=11.8n
-  let delays[index] = (t_fire - t_edge)*1e12
-  if t_edge < 0 or t_fire < t_edge or t_fire > t_edge + 1n
-    let delays[index] = -1
-  end
-  destroy all
-  let index = index + 1
-end
-print overdrives delays
-
-* Fit delay = t0 + tau ln(1 V/overdrive) over 1 uV to 1 mV, where the
-* StrongARM regenerates. t0 is the delay extrapolated back to 1 V, so the
-* overdrive still unresolved after a time T is 1 V exp(-(T - t0)/tau).
-let fitted = delays[0,6]
-let x = ln(1/overdrives[0,6])
-if vecmin(fitted) > 0 and step = 28
-  let xm = mean(x)
-  let ym = mean(fitted)
-  let strongarm_tau_ps = mean((x - xm)*(fitted - ym))/mean((x - xm)*(x - xm))
-  let strongarm_t0_ps = ym - strongarm_tau_ps*xm
-end
-let strongarm_delay_1mv_ps = delays[6]
-let strongarm_delay_10mv_ps = delays[8]
-let strongarm_delay_300mv_ps = delays[11]
 
 * 3. Set-reset latch, whose set pulse is what a late StrongARM decision hands
 * on. Both StrongARMs now see the held node 0.3 V under the
@@ -348,12 +240,6 @@ if register_tau_ps > 0 and strongarm_tau_ps > 0 and latch_tau_ps > 0 and held_sl
   echo "register failures: 10^$&register_log10_rate a second; set-reset latch: 10^$&latch_log10_rate a second"
 end
 
-echo "held_slope_mv_per_ns = $&held_slope_mv_per_ns"
-echo "strongarm_tau_ps = $&strongarm_tau_ps"
-echo "strongarm_t0_ps = $&strongarm_t0_ps"
-echo "strongarm_delay_1mv_ps = $&strongarm_delay_1mv_ps"
-echo "strongarm_delay_10mv_ps = $&strongarm_delay_10mv_ps"
-echo "strongarm_delay_300mv_ps = $&strongarm_delay_300mv_ps"
 echo "latch_set_width_ps = $&latch_set_width_ps"
 echo "latch_tau_ps = $&latch_tau_ps"
 echo "latch_t0_ps = $&latch_t0_ps"

@@ -177,15 +177,15 @@ the whole command.
 | strobe | ss_cold, 30 samples | 90 nominal at tt, about 100 a sample | this tree, receiver as schematic |
 | duty | ss_cold, 6 samples | 166 a sample | this tree, receiver as schematic |
 | run_sweep | three corners | 297 to 302 | this tree, receiver as schematic |
-| trigger | tt, ss_cold and ff_hot, and ff and ss at 1.62 V, 85 C, 30 samples each | about 256 a sample at tt and 340 at ss_cold (CI's eight workers); 323 at ss, 1.62 V, 85 C | unfinished `.ci/run` of 9973d90 and `signoff sim`, 2026-12-23, drawn receiver |
-| trigger_phase | three corners | about 580 a transient, six transients a corner (about 3500), over the 30-minute time-out | unfinished `.ci/run` of 9973d90, 2026-12-23, drawn receiver |
+| trigger | tt, ss_cold and ff_hot, and ff and ss at 1.62 V, 85 C, 30 samples each | 186 nominal at tt; 155 to 188 a sample (two samples each at tt, ss_cold and tt, ss and ff at 1.62 V, 85 C, four to six runs at a time) | `signoff sim` in a scratch clone of this tree, 2026-12-23, drawn receiver |
+| trigger_phase | three corners | 656 at tt, 578 at ss_cold, 802 at ff_hot | `signoff sim` in a scratch clone of this tree, 2026-12-23, drawn receiver |
 | power | tt | 188 (312 with the drawn receiver before its trim change) | this tree |
 | record | three corners | 660 at tt | commit 3b38bcf |
 | latency | three corners | 344 to 362 | CI run of fcf5db8 |
 | live_input | three corners | 94 to 106 | CI run of fcf5db8 |
 | startup (5 ps steps) | three corners | 1110 to 1166 | `signoff sim` runs of 2026-12-22, drawn receiver |
 | restart (5 ps steps) | three corners | 622 to 638 | `signoff sim` runs of 2026-12-22, drawn receiver |
-| trig_mtbf | ss_cold | 727 | this tree, drawn receiver |
+| trig_mtbf | ss_cold | 1097 with 28 halvings for the StrongARM's balance (the bench now takes 22): about 970 for the StrongARM deck, 125 for the latch deck | `signoff sim` in a scratch clone of this tree, 2026-12-23, drawn receiver |
 | receiver_skew | three corners, 30 samples each | about 21 a sample | this tree, drawn receiver |
 | receiver_trim | three corners | about 420 | this tree, drawn receiver |
 | model_agreement | tt | 593 | this tree, receiver as schematic |
@@ -211,7 +211,7 @@ measured figure and its reason.
 | rtl/ | the acquisition controller core |
 | model/ | the real-number model of the channel |
 | flow/ | the controller's OpenROAD flow: its config.mk, SDC and corner report |
-| scripts/ | measurement scripts run after the benches and the module that they share (channel_bench.py: the cell count, the ngspice runner and the ADC value), the record bench's runner, the model benches and their parameter extraction, the controller's flow script, the datasheet's tables and plots, the record and routed-controller plots and the crossed-corner run |
+| scripts/ | measurement scripts run after the benches and the module that they share (channel_bench.py: the cell count, the ngspice runner and the ADC value), the record bench's and the trig_mtbf bench's runners, the model benches and their parameter extraction, the controller's flow script, the datasheet's tables and plots, the record and routed-controller plots and the crossed-corner run |
 | tests/ | pytest tests of the measurement scripts and of every script's usage and input errors, the planted faults (tests/faults/) and test inputs (tests/cases/) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | layout/ | the drawing scripts of the sample array, the strobe generator and the clock receiver, and their picture script |
