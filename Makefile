@@ -51,11 +51,15 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-# the drawn sample array, strobe generator and clock receiver (build/layout/*.gds), redrawn every time
+# the drawn sample array, strobe generator and clock receiver (build/layout/*.gds), redrawn every
+# time, and the receiver's extracted netlist with its parallel fingers merged, which the channel's
+# benches simulate (build/extracted/clock_receiver_merged.spice)
 layout: python
 	$(PYTHON) layout/sample_array.py
 	$(PYTHON) layout/strobe_generator.py
 	$(PYTHON) layout/clock_receiver.py
+	$(SIGNOFF) extract signoff/clock_receiver.toml clock_receiver
+	$(PYTHON) scripts/merge_parallel.py build/extracted/clock_receiver.spice build/extracted/clock_receiver_merged.spice
 
 # the layout pictures of the design notes (doc/sample_array.png, doc/strobe_generator.png, doc/clock_receiver.png)
 layout-image: layout

@@ -67,7 +67,7 @@ Failures and fixes
      - The cause is the StrongARM's own offset, 14 to 18 mV sigma (the latch alone, 30 samples at ss, 1.62 V, 85 C), against a held node 50 to 100 mV over the level one phase after a pulse. Inputs of 6/0.35 um and cross-coupled pairs of 3/0.35 and 2/0.25 um bring it to about 10 mV, and a 45 kohm release keeps 86 mV at that decision (nominal, ff, 1.62 V, 85 C) while the held node is back under the level about 6 ns after a pulse at ss_cold (Trigger hold at 1.62 V, 85 C).
    * - Trigger bench time
      - On 2026-12-23 ``.ci/run`` on a clean clone of commit 9973d90 had not finished after 111 minutes, and the CI of that stop (commit 1d6a03e) ran past its 120 minutes. The trigger bench (eight firing and four quiet 1 ns pulses a threshold, the drawn receiver, 150 samples over five corners) took about 256 CPU seconds a sample at tt and 340 at ss_cold, and trigger_phase about 580 CPU seconds for each of its six transients (12.05 ns slots, 20 ps maximum step), which passes signoff's 30-minute time-out. ``signoff sim`` of trig_mtbf ran into the same time-out on a loaded machine.
-     - The drawn clock receiver took most of each transient (106 s of a 150 ns transient at tt, against 35 s with the receiver as schematic and 13 s with ideal clocks), and with its bias at 10 uA every DC point of the offset sweeps needed gmin stepping (63 s a sample at tt for the three thresholds' sweeps; runs of the deck outside signoff, 2026-12-23). Now one transient holds three triggers, one a threshold, each with its own draw, the second and third on the first one's clocks through ideal buffers; trigger_phase holds its six nominal triggers in one transient the same way. The receiver's bias is off during the offset sweep, which then needs no gmin stepping and gives the same offset to the last printed digit (sample 1 at ss_cold, old deck, both ways); the sweep runs at VTH 0.25 V only, the row's threshold. The trigger bench takes about 155 CPU seconds a sample and trigger_phase about 600 a corner (README).
+     - The drawn clock receiver took most of each transient (106 s of a 150 ns transient at tt, against 35 s with the receiver as schematic and 13 s with ideal clocks), and with its bias at 10 uA every DC point of the offset sweeps needed gmin stepping (63 s a sample at tt for the three thresholds' sweeps; runs of the deck outside signoff, 2026-12-23). Now one transient holds three triggers, one a threshold, each with its own draw, the second and third on the first one's clocks through ideal buffers; trigger_phase holds its six nominal triggers in one transient the same way. The receiver's bias is off during the offset sweep, which then needs no gmin stepping and gives the same offset to the last printed digit (sample 1 at ss_cold, old deck, both ways); the sweep runs at VTH 0.25 V only, the row's threshold. The trigger bench took about 155 CPU seconds a sample and trigger_phase about 600 a corner (README); with the receiver's fingers merged (row Drawn receiver, simulation time) a nominal trigger run at tt takes 67 CPU seconds.
    * - Trigger bench phase coverage
      - The bench stepped the pulse over 1 ns, but the two latches decide on alternate phases of the 2 ns clock, so a dead or offset CKA latch could pass (second review, case 2).
      - trigger_phase steps over the whole 2 ns period in 50 ps, and the mismatch bench in 250 ps, eight firing and four quiet phases (row Trigger hold at 1.62 V, 85 C).
@@ -272,6 +272,9 @@ Failures and fixes
    * - trig_mtbf with the drawn receiver
      - The bench reads the StrongARM's outputs 0.9 ns after the CKA edge, and its runs ended at 13.4 ns. With the drawn receiver CKA rises at 12.52 ns at ss_cold, so the reading fell 20 ps past the end of the run and the row gave no figure in the CI run of commit a27e421 (2026-12-21).
      - The bench's two delay runs end at 13.6 ns: 19.1 log10 years at ss_cold (``signoff sim signoff/sumac_strobe.toml trig_mtbf --corner ss_cold``, 2026-12-21, 727 CPU seconds).
+   * - Drawn receiver, simulation time
+     - The benches that hold the drawn clock receiver simulated Magic's netlist, in which every finger of a transistor is a device of its own: 401 MOSFETs against 82 in the schematic. They took most of each time step (a 150 ns trigger transient at tt took 189 CPU s with them and 75 s with them merged, runs of the deck outside signoff on a loaded machine, 2026-12-23), and the CI of the channel ran past 120 minutes.
+     - The channel's configuration simulates the receiver's extracted netlist with the parallel fingers of each transistor merged into one device (``make layout``: ``signoff extract``, then scripts/merge_parallel.py), which signoff matches against the schematic before it uses it. The merged devices are the schematic's: the same finger width and count, the summed junctions and all of Magic's wiring capacitance. The kit's mismatch scales as 1/sqrt(l w), so a merged device has the spread of its fingers' sum, but each draw differs from the per-finger draws. The nominal trigger run at tt took 67 CPU seconds against 186 with the same figures to 0.7 mV (``signoff sim``, 2026-12-23).
    * - trig_mtbf bench time
      - Each of the bench's 119 transients held the drawn clock receiver, whose extracted devices took most of every time step, and most of them needed gmin stepping for their operating point: 15 to 25 CPU seconds a transient at ss_cold on 2026-12-23, so that a ``signoff sim`` of the bench ran past signoff's 30-minute time-out (stopped after 72 transients in 22 minutes).
      - The bench is two decks run by scripts/trig_mtbf.py. Only the StrongARM needs a running clock, so the set-reset latch and the register (78 transients) run without the receiver, with CKA and CKB held low; with the StrongARM figures of 2026-12-20 that deck took 125 CPU seconds and gave the latch and register figures of that date to three digits (latch tau 29.65 ps, set pulse 68.70 ps, register tau 35.15 ps, 10^19.09 years; run outside signoff in the bench's run folder, 2026-12-23). The StrongARM's balance bisection takes 22 halvings (14 nV) instead of 28.

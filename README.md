@@ -165,7 +165,11 @@ On commit cae67c1, with the start-up bench at 5 ps steps and the restart bench, 
 minutes (user time) in 86 minutes, on a machine that also ran trigger simulations on further
 cores for most of that time (2026-12-22).
 The drawn clock receiver made its own two benches about eight times slower and slowed every
-bench that holds it. The table gives the CPU time of one `signoff sim` run of each bench at one
+bench that holds it. Since 2026-12-23 the channel's benches simulate the receiver's extracted
+netlist with the parallel fingers of each transistor merged (82 devices instead of 401; design
+notes, Failures and fixes, Drawn receiver, simulation time): the nominal trigger run at tt took 67
+CPU seconds instead of 186, and two samples of the trigger at ss_cold and at ss, 1.62 V, 85 C about
+97 a sample. The other times in the table were taken before that change. The table gives the CPU time of one `signoff sim` run of each bench at one
 corner (the user time of the command), from runs of 2026-12-21 named in the last column; record,
 model_agreement and model_enob run several simulations at once, and their times are those of
 the whole command.
@@ -211,7 +215,7 @@ measured figure and its reason.
 | rtl/ | the acquisition controller core |
 | model/ | the real-number model of the channel |
 | flow/ | the controller's OpenROAD flow: its config.mk, SDC and corner report |
-| scripts/ | measurement scripts run after the benches and the module that they share (channel_bench.py: the cell count, the ngspice runner and the ADC value), the record bench's and the trig_mtbf bench's runners, the model benches and their parameter extraction, the controller's flow script, the datasheet's tables and plots, the record and routed-controller plots and the crossed-corner run |
+| scripts/ | measurement scripts run after the benches and the module that they share (channel_bench.py: the cell count, the ngspice runner and the ADC value), the record bench's and the trig_mtbf bench's runners, the merging of the drawn receiver's parallel fingers (merge_parallel.py), the model benches and their parameter extraction, the controller's flow script, the datasheet's tables and plots, the record and routed-controller plots and the crossed-corner run |
 | tests/ | pytest tests of the measurement scripts and of every script's usage and input errors, the planted faults (tests/faults/) and test inputs (tests/cases/) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | layout/ | the drawing scripts of the sample array, the strobe generator and the clock receiver, and their picture script |
