@@ -14,7 +14,7 @@ SIGNOFF_OUT ?= build/signoff
 RUN_NAME ?=
 CONTROLLER_RUN := build/signoff/sumac_strobe.sim.controller_flow
 
-.PHONY: all cosim python layout layout-image controller-image record duty crossings datasheet test pytest signoff clean
+.PHONY: all cosim python layout extracted layout-image controller-image record duty crossings datasheet test pytest signoff clean
 
 all: cosim
 
@@ -27,6 +27,7 @@ help:
 	@echo "make cosim             the controller compiled for the co-simulation in the whole-channel benches"
 	@echo "make python            the Python environment of the scripts in build/venv"
 	@echo "make layout            draw the sample array, strobe generator and clock receiver (build/layout/)"
+	@echo "make extracted         the receiver's extracted netlist with merged fingers (build/extracted/)"
 	@echo "make layout-image      redraw the layout pictures in doc/"
 	@echo "make controller-image  run the controller flow and redraw doc/controller_routed.png"
 	@echo "make datasheet         datasheet tables and plots in doc/ from SIGNOFF_OUT (build/signoff)"
@@ -51,13 +52,16 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-# the drawn sample array, strobe generator and clock receiver (build/layout/*.gds), redrawn every
-# time, and the receiver's extracted netlist with its parallel fingers merged, which the channel's
-# benches simulate (build/extracted/clock_receiver_merged.spice)
+# the drawn sample array, strobe generator and clock receiver (build/layout/*.gds), redrawn every time
 layout: python
 	$(PYTHON) layout/sample_array.py
 	$(PYTHON) layout/strobe_generator.py
 	$(PYTHON) layout/clock_receiver.py
+
+# the receiver's extracted netlist with its parallel fingers merged, which the channel's benches
+# simulate (build/extracted/clock_receiver_merged.spice); apart from layout, because a fault's
+# build runs make layout and a faulty receiver does not extract
+extracted: layout
 	$(SIGNOFF) extract signoff/clock_receiver.toml clock_receiver
 	$(PYTHON) scripts/merge_parallel.py build/extracted/clock_receiver.spice build/extracted/clock_receiver_merged.spice
 
@@ -73,7 +77,7 @@ controller-image: python
 	$(PYTHON) scripts/plot_routed.py $(CONTROLLER_RUN) doc/controller_routed.png
 
 # main job: the whole-channel record at typical, with its plot
-record: cosim python layout
+record: cosim python extracted
 	$(SIGNOFF) sim $(MAIN) record --corner tt
 	cd scripts && $(PYTHON) plot_record.py ../$(RECORD_RUN)/record_sine.txt ../$(RECORD_RUN)/record_pulse.txt \
 	    "signoff sim record, tt" ../build/record_typical.png
@@ -87,7 +91,7 @@ datasheet: python layout
 # 20 ps longer and 20 ps shorter than half the period, about 70 CPU minutes each
 DUTY_CASES ?= 20p -20p
 DUTY_JOBS ?= $(shell nproc)
-duty: cosim python layout
+duty: cosim python extracted
 	@status=0; for high in $(DUTY_CASES); do \
 	    $(SIGNOFF) sim $(MAIN) duty --corner ss_cold --samples 30 --at host_high=$$high \
 	        -j $(DUTY_JOBS) --out build/duty/$$high || status=1; \
@@ -95,7 +99,7 @@ duty: cosim python layout
 
 # Crossed corners, outside CI: about an hour on 8 cores, result in doc/crossings.md
 CROSSINGS_JOBS ?= $(shell nproc)
-crossings: cosim python
+crossings: cosim python extracted
 	$(PYTHON) scripts/crossings.py --jobs $(CROSSINGS_JOBS)
 
 # the project's tests: measurement scripts, then sign-off of every configuration
@@ -104,7 +108,7 @@ test: pytest signoff
 pytest: python
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim python layout
+signoff: cosim python extracted
 	@status=0; for config in $(CONFIGS); do \
 	    $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
