@@ -275,6 +275,9 @@ Failures and fixes
    * - Drawn receiver, simulation time
      - The benches that hold the drawn clock receiver simulated Magic's netlist, in which every finger of a transistor is a device of its own: 401 MOSFETs against 82 in the schematic. They took most of each time step (a 150 ns trigger transient at tt took 189 CPU s with them and 75 s with them merged, runs of the deck outside signoff on a loaded machine, 2026-12-23), and the CI of the channel ran past 120 minutes.
      - The channel's configuration simulates the receiver's extracted netlist with the parallel fingers of each transistor merged into one device (``make extracted``: ``signoff extract``, then scripts/merge_parallel.py), which signoff matches against the schematic before it uses it. The merged devices are the schematic's: the same finger width and count, the summed junctions and all of Magic's wiring capacitance. The kit's mismatch scales as 1/sqrt(l w), so a merged device has the spread of its fingers' sum, but each draw differs from the per-finger draws. The nominal trigger run at tt took 67 CPU seconds against 186 with the same figures to 0.7 mV (``signoff sim``, 2026-12-23).
+   * - Receiver extraction and the planted receiver fault
+     - In ``.ci/run`` of commit b59b6fe (2026-12-23) the clock receiver's configuration failed its fault check: the crossed-quad fault builds with ``make layout``, which then also ran ``signoff extract`` for the merged netlist, and a crossed receiver does not extract, so the fault's build failed instead of its LVS catching it.
+     - The extraction and the merge are a target of their own, ``make extracted``, on which ``make signoff``, ``record``, ``duty`` and ``crossings`` depend; ``make layout`` only draws.
    * - trig_mtbf bench time
      - Each of the bench's 119 transients held the drawn clock receiver, whose extracted devices took most of every time step, and most of them needed gmin stepping for their operating point: 15 to 25 CPU seconds a transient at ss_cold on 2026-12-23, so that a ``signoff sim`` of the bench ran past signoff's 30-minute time-out (stopped after 72 transients in 22 minutes).
      - The bench is two decks run by scripts/trig_mtbf.py. Only the StrongARM needs a running clock, so the set-reset latch and the register (78 transients) run without the receiver, with CKA and CKB held low; with the StrongARM figures of 2026-12-20 that deck took 125 CPU seconds and gave the latch and register figures of that date to three digits (latch tau 29.65 ps, set pulse 68.70 ps, register tau 35.15 ps, 10^19.09 years; run outside signoff in the bench's run folder, 2026-12-23). The StrongARM's balance bisection takes 22 halvings (14 nV) instead of 28.
